@@ -1,0 +1,90 @@
+import numpy as np
+import pytest
+
+from yellow_ramp.readout import (
+    ReadoutError, bus_value, load_wrdata, pedestal_table, read_events, subtract_pedestals)
+
+PERIOD = 4e-9
+VDD = 1.8
+
+
+def bus_waveforms(cycles, fields):
+    """Square waveforms, one sample every quarter period, from per-cycle values."""
+    time = np.arange(len(cycles) * 4) * PERIOD / 4
+    values = {name: np.repeat([cycle[name] for cycle in cycles], 4) for name in fields}
+    return time, values
+
+
+def readout_of(codes_by_event, gap=3):
+    cycles = [{"valid": 0, "cell": 0, "code": 0}] * gap
+    for codes in codes_by_event:
+        cycles += [{"valid": 1, "cell": cell, "code": code} for cell, code in enumerate(codes)]
+        cycles += [{"valid": 0, "cell": 0, "code": 0}] * gap
+    time, values = bus_waveforms(cycles, ["valid", "cell", "code"])
+    valid = values["valid"] * VDD
+    cell_bits = [((values["cell"] >> bit) & 1) * VDD for bit in range(4)]
+    code_bits = [((values["code"] >> bit) & 1) * VDD for bit in range(8)]
+    return time, valid, cell_bits, code_bits
+
+
+def test_bus_value_is_lsb_first():
+    assert list(bus_value([np.array([1.8, 0.0]), np.array([0.0, 1.8])], 0.9)) == [1, 2]
+
+
+def test_two_events_are_read_in_order():
+    first = list(range(100, 116))
+    second = list(range(255, 239, -1))
+    events = read_events(*readout_of([first, second]), PERIOD, VDD / 2)
+    assert events == [first, second]
+
+
+def test_cut_off_readout_fails():
+    time, valid, cell_bits, code_bits = readout_of([list(range(16))], gap=0)
+    keep = time < 10 * PERIOD
+    with pytest.raises(ReadoutError):
+        read_events(time[keep], valid[keep], [b[keep] for b in cell_bits], [b[keep] for b in code_bits],
+                    PERIOD, VDD / 2)
+
+
+def test_cells_out_of_order_fail():
+    time, valid, cell_bits, code_bits = readout_of([list(range(16))])
+    cell_bits[0] = np.roll(cell_bits[0], 4)
+    with pytest.raises(ReadoutError):
+        read_events(time, valid, cell_bits, code_bits, PERIOD, VDD / 2)
+
+
+def test_pedestal_table_and_subtraction():
+    baseline = np.array([130, 126] * 8)
+    table = pedestal_table(baseline)
+    assert list(table[:2]) == [2.0, -2.0]
+    corrected = subtract_pedestals(baseline + 10, table)
+    assert np.allclose(corrected, 138.0)
+
+
+def test_pedestal_table_needs_sixteen_codes():
+    with pytest.raises(ReadoutError):
+        pedestal_table([128] * 15)
+    with pytest.raises(ReadoutError):
+        subtract_pedestals([128] * 15, np.zeros(16))
+
+
+def test_wrdata_is_read(tmp_path):
+    path = tmp_path / "bus.txt"
+    path.write_text("0 0.0 0 1.8\n1e-9 1.8 1e-9 0.0\n")
+    time, columns = load_wrdata(path, ["a", "b"])
+    assert list(time) == [0.0, 1e-9]
+    assert list(columns["b"]) == [1.8, 0.0]
+
+
+@pytest.mark.parametrize("text", ["", "0 0.0 0\n1e-9 1.8 1e-9\n", "0 0.0 0 x\n1e-9 1 1e-9 1\n",
+                                  "1e-9 0 1e-9 0\n0 0 0 0\n"])
+def test_garbled_wrdata_fails(tmp_path, text):
+    path = tmp_path / "bus.txt"
+    path.write_text(text)
+    with pytest.raises(ReadoutError):
+        load_wrdata(path, ["a", "b"])
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(ReadoutError):
+        load_wrdata(tmp_path / "absent.txt", ["a"])
