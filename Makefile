@@ -1,0 +1,48 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/yellow_ramp.toml
+RTL := rtl/gray_counter.sv rtl/capture.sv rtl/trim_search.sv rtl/sequencer.sv rtl/channel_logic.sv
+STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+
+.PHONY: all build test test-python test-rtl capture signoff check clean
+
+all: build
+
+# LOGIC
+build: build/rtl/channel_logic.vvp build/logic/channel_logic.spice
+
+build/rtl/channel_logic.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $(RTL)
+
+build/logic/channel_logic.v: $(RTL) flow/synth.ys
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log flow/synth.ys
+
+build/logic/channel_logic.spice: build/logic/channel_logic.v tools/netlist_to_spice.py
+	$(PYTHON) tools/netlist_to_spice.py build/logic/channel_logic.v $(STDCELLS)/spice/sky130_fd_sc_hd.spice $@
+
+# TESTS
+test: test-python test-rtl
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl: $(RTL) tests/rtl/tb_channel_logic.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o build/rtl/tb_channel_logic.vvp $(RTL) tests/rtl/tb_channel_logic.sv
+	vvp -n build/rtl/tb_channel_logic.vvp
+
+# MAIN JOB
+capture: build
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	$(PYTHON) tools/plot_capture.py build/signoff/yellow_ramp.sim.channel/spec/channel/tt doc/capture_tt.png
+
+# SIGN-OFF
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+check: build test signoff
+
+clean:
+	rm -rf build

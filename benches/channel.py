@@ -1,0 +1,272 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from yellow_ramp.readout import load_wrdata, pedestal_table, read_events, subtract_pedestals  # noqa: E402
+from yellow_ramp.sinefit import fit_sine  # noqa: E402
+
+VCAL = 0.55
+VRAMP0 = 0.07
+TARGET = 218
+STEP = 400e-12
+PERIOD = 4e-9
+SINE_FREQUENCY = 250e6
+SINE_OFFSET = 0.35           # at the pin
+SINE_AMPLITUDE = 0.22
+WEAKEST_CONTROL = 0.7
+SEARCH_RUNS = 8
+SEARCH_TOLERANCE = 1.5e-12
+SEARCH_STOP = 70e-9           # a line slower than 3.8 ns a step does not finish, and counts as slow
+
+# event times, after the longest calibration expected (bias wait and six conversions)
+RESET_RELEASE = 200e-9
+PEDESTAL_TRIGGER = 9.6e-6
+# a pulse every 40 ns from before the channel re-arms, so the sine event follows the first as closely as the
+# sequencer allows, and the pulses that come before arming must be ignored
+TRAIN_START = 10.75e-6
+TRAIN_STOP = 11.4e-6
+TRAIN_PERIOD = 40e-9
+SINE_START = 10.7e-6
+SINE_END = SINE_START + 200 * PERIOD
+STOP = 12.8e-6
+
+UPPER_LEVELS = ("array.spice", "channel.spice")
+CHANNEL_PINS = ("vdd 0 vin vcal vramp0 vctrl trigger arm hold cal ramp_low ramp_ref trim0 trim1 trim2 trim3 trim4 "
+                "stopped line_ready " + " ".join(f"comp{k}" for k in range(16)))
+
+
+def upper_levels():
+    """The array and channel levels, whose cells come from signoff's netlist, so their includes are dropped."""
+    path = Path(os.environ["SIGNOFF_DIR"]) / "upper_levels.spice"
+    with open(path, "w") as output:
+        for level in UPPER_LEVELS:
+            for line in (ROOT / "circuits" / level).read_text().splitlines():
+                if not line.lower().startswith(".include"):
+                    output.write(line + "\n")
+    return path
+
+
+def header(title):
+    lines = [title,
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {upper_levels()}"]
+    return "\n".join(lines) + "\n"
+
+
+def pins_and_supply(supply):
+    return f"""
+vdd vdd 0 {supply}
+vcal vcal 0 {VCAL}
+vramp0 vramp0_pin 0 {VRAMP0}
+rramp0 vramp0_pin vramp0 5
+"""
+
+
+def run_ngspice(deck, name):
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    path = directory / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory, capture_output=True, text=True)
+    (directory / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"ngspice failed on {name}: see {name}.log")
+    return result.stdout
+
+
+def measured(output, name):
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    return None
+
+
+def delay_step(vdd, vctrl, run):
+    """Mean tap-to-tap step of the channel's own line after a trigger; None if the line is too slow to finish."""
+    deck = header("delay-line step at one control") + pins_and_supply(vdd) + f"""
+.csparam half={{vdd/2}}
+vctrl vctrl 0 {vctrl:.5f}
+vin_source vin_open 0 {2 * SINE_OFFSET}
+rin_source vin_open vin 50
+varm arm 0 pwl(0 0 1n 0 1.1n {vdd})
+vhold hold 0 0
+vcal_gate cal 0 0
+vlow ramp_low 0 0
+vref ramp_ref 0 {vdd}
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vtrigger_source trigger_open 0 pulse(0 {vdd} 3n 100p 100p 100n 400n)
+rtrigger trigger_open trigger 50
+xchannel {CHANNEL_PINS} channel
+.options klu
+.control
+save v(xchannel.tap1) v(xchannel.tap15)
+stop when v(xchannel.tap15) < $&half
+tran 0.1n {SEARCH_STOP}
+meas tran first when v(xchannel.tap1)=$&half fall=1
+meas tran last when v(xchannel.tap15)=$&half fall=1
+let step = (last - first) / 14
+print step
+.endc
+.end
+"""
+    return measured(run_ngspice(deck, f"search_{run}"), "step")
+
+
+def find_control(vdd):
+    """VCTRL for a 400 ps step on the channel's own line: false position on the log of the step."""
+    low, high = WEAKEST_CONTROL, vdd
+    step_low, step_high = delay_step(vdd, low, 0), delay_step(vdd, high, 1)
+    if step_high is None or step_high > STEP or (step_low is not None and step_low < STEP):
+        sys.exit(f"400 ps is out of the control range: {step_low} at {low} V, {step_high} at {high} V")
+    for run in range(2, SEARCH_RUNS):
+        if step_low is None:
+            middle = (low + high) / 2
+        else:
+            share = np.log(step_low / STEP) / np.log(step_low / step_high)
+            middle = low + (high - low) * min(max(share, 0.1), 0.9)
+        step = delay_step(vdd, middle, run)
+        if step is not None and abs(step - STEP) < SEARCH_TOLERANCE:
+            return middle
+        if step is None or step > STEP:
+            low, step_low = middle, step
+        else:
+            high, step_high = middle, step
+    if step_low is None:
+        sys.exit(f"no 400 ps bracket after {SEARCH_RUNS} runs")
+    share = np.log(step_low / STEP) / np.log(step_low / step_high)
+    return low + (high - low) * share
+
+
+def trigger_pwl(vdd):
+    edges = [PEDESTAL_TRIGGER] + list(np.arange(TRAIN_START, TRAIN_STOP, TRAIN_PERIOD))
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.7e} 0", f"{edge + 200e-12:.7e} {vdd}", f"{edge + 20e-9:.7e} {vdd}",
+                   f"{edge + 20.2e-9:.7e} 0"]
+    return " ".join(points)
+
+
+def channel_deck(vdd, vctrl):
+    target_bits = "\n".join(
+        f"vtarget{bit} target{bit} 0 {vdd if (TARGET >> bit) & 1 else 0}" for bit in range(8))
+    logic_inputs = "clk_d rst_d stopped_d ready_d " + " ".join(f"comp{k}_d" for k in range(16)) + " " + \
+        " ".join(f"target{bit}_d" for bit in range(8))
+    outputs = ["arm", "hold", "cal", "ramp_low", "ramp_ref"] + [f"trim{bit}" for bit in range(5)] + \
+        [f"code{bit}" for bit in range(8)] + [f"cell{bit}" for bit in range(4)] + ["valid", "cal_done", "cal_fail"]
+    readout = ["valid"] + [f"cell{bit}" for bit in range(4)] + [f"code{bit}" for bit in range(8)] + \
+        [f"trim{bit}" for bit in range(5)] + ["cal_done", "cal_fail"]
+    return header("channel: calibration, pedestal capture and a 250 MHz sine") + \
+        pins_and_supply(f"pwl(0 0 100n {vdd})") + f"""
+vctrl vctrl 0 {vctrl:.5f}
+.csparam half={{vdd/2}}
+
+* INPUT FROM 50 OHM
+* The baseline carries the pedestal capture. The sine runs only around the trigger train, as a whole number
+* of periods, because a running sine sets the time step everywhere.
+vsignal vin_open sine_off sin({2 * SINE_OFFSET} {2 * SINE_AMPLITUDE} {SINE_FREQUENCY} {SINE_START} 0 0)
+vsignal_end sine_off 0 sin(0 {-2 * SINE_AMPLITUDE} {SINE_FREQUENCY} {SINE_END} 0 0)
+rsignal vin_open vin 50
+
+* CLOCK, RESET, TRIGGER AND TARGET
+* CLK reaches only the logic, so it is a digital source; its delay stands for the clock tree and the
+* registers' clock-to-output time. Every logic output reaches the analog with 100 ps edges.
+vclock_control clock_control 0 0
+aclock clock_control clk_d clock_source
+.model clock_source d_osc cntl_array=[-1 1] freq_array=[{1 / PERIOD} {1 / PERIOD}] duty_cycle=0.5 init_phase=0
++ rise_delay=300p fall_delay=300p
+vreset rst_open 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-9} {vdd})
+rreset rst_open rst_n 50
+vtrigger_source trigger_open 0 pwl({trigger_pwl(vdd)})
+rtrigger trigger_open trigger 50
+{target_bits}
+
+xchannel {CHANNEL_PINS} channel
+
+* LOGIC
+ainputs [rst_n stopped line_ready {" ".join(f"comp{k}" for k in range(16))} {" ".join(f"target{b}" for b in range(8))}]
++ [rst_d stopped_d ready_d {" ".join(f"comp{k}_d" for k in range(16))} {" ".join(f"target{b}_d" for b in range(8))}]
++ input_bridge
+.model input_bridge adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=50p fall_delay=50p
+* d_cosim fills a Verilog vector from its most significant bit, so both lists run from the top bit down.
+alogic [{" ".join(reversed(logic_inputs.split()))}] [{" ".join(o + "_d" for o in reversed(outputs))}] channel_logic
+.model channel_logic d_cosim simulation="ivlng" sim_args=["{ROOT / 'build' / 'rtl' / 'channel_logic.vvp'}"]
+aoutputs [{" ".join(o + "_d" for o in outputs)}] [{" ".join(outputs)}] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+{chr(10).join(f"c{o} {o} 0 10f" for o in outputs)}
+
+* The logic outputs set the time step where it matters; elsewhere 4 ns steps carry the ramp.
+.options klu
+.control
+save {" ".join(readout)} ramp_ref v(xchannel.ramp)
+tran 1n {STOP} 0 4n
+meas tran release_ped find v(xchannel.ramp) when v(ramp_ref)=$&half fall=7
+meas tran release_sine find v(xchannel.ramp) when v(ramp_ref)=$&half fall=8
+let ramp_release_first_mv = 1e3 * abs(release_ped - {VRAMP0})
+let ramp_release_second_mv = 1e3 * abs(release_sine - {VRAMP0})
+print ramp_release_first_mv
+print ramp_release_second_mv
+linearize {" ".join(readout)}
+wrdata readout.txt {" ".join(readout)}
+.endc
+.end
+""", readout
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vctrl = find_control(vdd)
+    print(f"vctrl_v = {vctrl:.4f}")
+
+    deck, readout = channel_deck(vdd, vctrl)
+    output = run_ngspice(deck, "channel")
+    for name in ("ramp_release_first_mv", "ramp_release_second_mv"):
+        value = measured(output, name)
+        if value is None:
+            sys.exit(f"{name} was not measured: see channel.log")
+        print(f"{name} = {value:.4f}")
+
+    time, columns = load_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "readout.txt", readout)
+    threshold = vdd / 2
+    events = read_events(time, columns["valid"], [columns[f"cell{b}"] for b in range(4)],
+                         [columns[f"code{b}"] for b in range(8)], PERIOD, threshold)
+    trim = sum(int(columns[f"trim{b}"][-1] > threshold) << b for b in range(5))
+    print(f"trim = {trim}")
+    print(f"cal_done = {int(columns['cal_done'][-1] > threshold)}")
+    print(f"cal_fail = {int(columns['cal_fail'][-1] > threshold)}")
+    if len(events) != 2:
+        sys.exit(f"expected a pedestal and a sine readout, found {len(events)} readouts")
+    baseline, sine = events
+    print("pedestal codes: " + " ".join(map(str, baseline)))
+    print("sine codes: " + " ".join(map(str, sine)))
+
+    corrected = subtract_pedestals(sine, pedestal_table(baseline))
+    fit = fit_sine(corrected, SINE_FREQUENCY, STEP)
+    lsb = (VCAL - VRAMP0) / TARGET
+    print(f"fit_residual_lsb = {fit.residual_rms:.4f}")
+    print(f"fit_amplitude_lsb = {fit.amplitude:.3f}")
+    print(f"fit_offset_lsb = {fit.offset:.3f}")
+    print(f"fit_step_ps = {fit.step * 1e12:.2f}")
+    print(f"amplitude_error_pct = {abs(fit.amplitude * lsb / SINE_AMPLITUDE - 1) * 100:.3f}")
+    print(f"offset_error_lsb = {abs(fit.offset - (SINE_OFFSET - VRAMP0) / lsb):.3f}")
+    print(f"step_error_pct = {abs(fit.step / STEP - 1) * 100:.3f}")
+
+    with open(Path(os.environ["SIGNOFF_DIR"]) / "capture.csv", "w") as table:
+        table.write(f"# fit amplitude {fit.amplitude} phase {fit.phase} offset {fit.offset} step {fit.step}\n")
+        table.write("cell,pedestal_code,sine_code,corrected_code\n")
+        for cell, (pedestal, code, value) in enumerate(zip(baseline, sine, corrected)):
+            table.write(f"{cell},{pedestal},{code},{value:.3f}\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,68 @@
+import os
+import sys
+from pathlib import Path
+
+from channel import CHANNEL_PINS, PERIOD, ROOT, SINE_OFFSET, find_control, header, measured, pins_and_supply, run_ngspice
+
+# ANALOG EVENT
+# the logic's sequence as sources: ramp reset, arm, trigger, window, conversion of 256 counts with mid-scale trim
+ARM = 100e-9
+TRIGGER = 300e-9
+HOLD = TRIGGER + 6 * PERIOD
+RELEASE = TRIGGER + 12 * PERIOD
+CONVERSION_END = RELEASE + 256 * PERIOD
+COUNTS = 100
+
+
+def analog_deck(vdd, vctrl):
+    return header("power of the analog channel over one sampling and conversion event") + pins_and_supply(vdd) + f"""
+vctrl vctrl 0 {vctrl:.5f}
+vin_source vin_open 0 sin({2 * SINE_OFFSET} 0.44 250e6 0 0 0)
+rin_source vin_open vin 50
+varm arm 0 pwl(0 0 {ARM} 0 {ARM + 100e-12} {vdd} {HOLD} {vdd} {HOLD + 100e-12} 0)
+vhold hold 0 pwl(0 0 {HOLD} 0 {HOLD + 100e-12} {vdd})
+vcal_gate cal 0 0
+vlow ramp_low 0 pwl(0 {vdd} {32e-9} {vdd} {32.1e-9} 0)
+vref ramp_ref 0 pwl(0 0 {36e-9} 0 {36.1e-9} {vdd} {RELEASE} {vdd} {RELEASE + 100e-12} 0)
+vtrim4 trim4 0 {vdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vtrigger_source trigger_open 0 pulse(0 {vdd} {TRIGGER} 200p 200p 20n 10u)
+rtrigger trigger_open trigger 50
+xchannel {CHANNEL_PINS} channel
+.control
+save i(vdd)
+tran 0.5n {CONVERSION_END} 0 0.2n
+meas tran analog_current avg i(vdd) from={TRIGGER} to={CONVERSION_END}
+let analog_current_ma = -1e3 * analog_current
+print analog_current_ma
+.endc
+.end
+"""
+
+
+# LOGIC ON THE KIT'S CELLS
+def logic_deck(vdd):
+    netlist = ROOT / "build" / "logic" / "channel_logic.spice"
+    if not netlist.exists():
+        sys.exit(f"{netlist} is missing: run make build")
+    return f"""synthesised channel logic on the kit's cell transistors
+.include {os.environ['SIGNOFF_HEADER']}
+.include {netlist}
+"""
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vctrl = find_control(vdd)
+    print(f"vctrl_v = {vctrl:.4f}")
+    analog = measured(run_ngspice(analog_deck(vdd, vctrl), "analog"), "analog_current_ma")
+    if analog is None:
+        sys.exit("analog current was not measured: see analog.log")
+    print(f"analog_current_ma = {analog:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,52 @@
+.include bias.spice
+.include delay_line.spice
+.include ramp.spice
+.include array.spice
+
+.subckt channel vdd vss vin vcal vramp0 vctrl trigger arm hold cal ramp_low ramp_ref trim0 trim1 trim2 trim3 trim4
++ stopped line_ready comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13
++ comp14 comp15
+* BLOCKS
+xbias vdd vss vctrl vn vp icomp vbp_ramp vbc_ramp bias
+xramp vdd vss vbp_ramp vbc_ramp trim0_b trim1_b trim2_b trim3_b trim4_b ramp_low_b ramp_ref_b vramp0 ramp ramp
+xline vdd vss line_in vn vp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ delay_line
+xarray vdd vss vin vcal ramp cal_b icomp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
++ tap14 tap15 comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14 comp15
++ array
+
+* ARMED LATCH
+* TRIGGER clocks the flip-flop directly, so the window starts a fixed gate delay after it and only a rising edge
+* counts; arm low clears it.
+xtie vss vss vdd vdd one nc_low sky130_fd_sc_hd__conb_1
+xtrigger trigger vss vss vdd vdd trigger_b sky130_fd_sc_hd__buf_2
+xlatch trigger_b one arm_b vss vss vdd vdd stopped sky130_fd_sc_hd__dfrtp_1
+xlinein stopped hold_b vss vss vdd vdd line_in sky130_fd_sc_hd__nor2_1
+xready tap15 vss vss vdd vdd line_ready sky130_fd_sc_hd__buf_1
+
+* LOGIC TO ANALOG
+xbarm arm vss vss vdd vdd arm_b sky130_fd_sc_hd__buf_2
+xbhold hold vss vss vdd vdd hold_b sky130_fd_sc_hd__buf_2
+xbcal cal vss vss vdd vdd cal_b sky130_fd_sc_hd__buf_4                 $ 16 cell drivers and the bus
+xblow ramp_low vss vss vdd vdd ramp_low_b sky130_fd_sc_hd__buf_2
+xbref ramp_ref vss vss vdd vdd ramp_ref_b sky130_fd_sc_hd__buf_2
+xbtrim0 trim0 vss vss vdd vdd trim0_b sky130_fd_sc_hd__buf_2
+xbtrim1 trim1 vss vss vdd vdd trim1_b sky130_fd_sc_hd__buf_2
+xbtrim2 trim2 vss vss vdd vdd trim2_b sky130_fd_sc_hd__buf_2
+xbtrim3 trim3 vss vss vdd vdd trim3_b sky130_fd_sc_hd__buf_2
+xbtrim4 trim4 vss vss vdd vdd trim4_b sky130_fd_sc_hd__buf_2
+
+* WIRE LOADS
+* control wires about 150 um of met2 from the logic edge to the blocks
+carm arm_b vss 20f
+chold hold_b vss 20f
+clow ramp_low_b vss 20f
+cref ramp_ref_b vss 20f
+ctrim0 trim0_b vss 20f
+ctrim1 trim1_b vss 20f
+ctrim2 trim2_b vss 20f
+ctrim3 trim3_b vss 20f
+ctrim4 trim4_b vss 20f
+cline line_in vss 5f
+cstopped stopped vss 10f
+.ends
