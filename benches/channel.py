@@ -20,7 +20,7 @@ SINE_FREQUENCY = 250e6
 SINE_OFFSET = 0.35           # at the pin
 SINE_AMPLITUDE = 0.22
 WEAKEST_CONTROL = 0.7
-SEARCH_RUNS = 8
+SEARCH_RUNS = 10
 SEARCH_TOLERANCE = 1.5e-12
 SEARCH_STOP = 70e-9           # a line slower than 3.8 ns a step does not finish, and counts as slow
 
@@ -124,28 +124,36 @@ print step
 
 
 def find_control(vdd):
-    """VCTRL for a 400 ps step on the channel's own line: false position on the log of the step."""
+    """VCTRL for a 400 ps step on the channel's own line.
+
+    False position (Illinois) on the step rate, which is close to linear in VCTRL; a line too slow to
+    finish counts as a rate of zero.
+    """
+    def error(step):
+        return (0.0 if step is None else 1 / step) - 1 / STEP
+
     low, high = WEAKEST_CONTROL, vdd
     step_low, step_high = delay_step(vdd, low, 0), delay_step(vdd, high, 1)
     if step_high is None or step_high > STEP or (step_low is not None and step_low < STEP):
         sys.exit(f"400 ps is out of the control range: {step_low} at {low} V, {step_high} at {high} V")
+    error_low, error_high = error(step_low), error(step_high)
+    kept = None
     for run in range(2, SEARCH_RUNS):
-        if step_low is None:
-            middle = (low + high) / 2
-        else:
-            share = np.log(step_low / STEP) / np.log(step_low / step_high)
-            middle = low + (high - low) * min(max(share, 0.1), 0.9)
+        middle = high - error_high * (high - low) / (error_high - error_low)
         step = delay_step(vdd, middle, run)
         if step is not None and abs(step - STEP) < SEARCH_TOLERANCE:
             return middle
-        if step is None or step > STEP:
-            low, step_low = middle, step
+        if error(step) < 0:
+            low, error_low = middle, error(step)
+            if kept == "low":
+                error_high /= 2
+            kept = "low"
         else:
-            high, step_high = middle, step
-    if step_low is None:
-        sys.exit(f"no 400 ps bracket after {SEARCH_RUNS} runs")
-    share = np.log(step_low / STEP) / np.log(step_low / step_high)
-    return low + (high - low) * share
+            high, error_high = middle, error(step)
+            if kept == "high":
+                error_low /= 2
+            kept = "high"
+    sys.exit(f"no step within {SEARCH_TOLERANCE * 1e12} ps of 400 ps after {SEARCH_RUNS} runs")
 
 
 def trigger_pwl(vdd):
@@ -208,8 +216,10 @@ aoutputs [{" ".join(o + "_d" for o in outputs)}] [{" ".join(outputs)}] output_br
 * The logic outputs set the time step where it matters; elsewhere 4 ns steps carry the ramp.
 .options klu
 .control
-save {" ".join(readout)} ramp_ref v(xchannel.ramp)
+save {" ".join(readout)} ramp_ref vin v(xchannel.ramp)
 tran 1n {STOP} 0 4n
+meas tran pin_baseline find v(vin) at={PEDESTAL_TRIGGER}
+print pin_baseline
 meas tran release_ped find v(xchannel.ramp) when v(ramp_ref)=$&half fall=7
 meas tran release_sine find v(xchannel.ramp) when v(ramp_ref)=$&half fall=8
 let ramp_release_first_mv = 1e3 * abs(release_ped - {VRAMP0})
@@ -236,6 +246,13 @@ def main():
             sys.exit(f"{name} was not measured: see channel.log")
         print(f"{name} = {value:.4f}")
 
+    # The pin voltage follows R_TERM against the 50 ohm source, so the applied sine is the one at the pin.
+    pin_baseline = measured(output, "pin_baseline")
+    if pin_baseline is None:
+        sys.exit("the pin baseline was not measured: see channel.log")
+    pin_share = pin_baseline / SINE_OFFSET
+    print(f"termination_ohm = {50 * pin_share / (2 - pin_share):.2f}")
+
     time, columns = load_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "readout.txt", readout)
     threshold = vdd / 2
     events = read_events(time, columns["valid"], [columns[f"cell{b}"] for b in range(4)],
@@ -257,8 +274,8 @@ def main():
     print(f"fit_amplitude_lsb = {fit.amplitude:.3f}")
     print(f"fit_offset_lsb = {fit.offset:.3f}")
     print(f"fit_step_ps = {fit.step * 1e12:.2f}")
-    print(f"amplitude_error_pct = {abs(fit.amplitude * lsb / SINE_AMPLITUDE - 1) * 100:.3f}")
-    print(f"offset_error_lsb = {abs(fit.offset - (SINE_OFFSET - VRAMP0) / lsb):.3f}")
+    print(f"amplitude_error_pct = {abs(fit.amplitude * lsb / (SINE_AMPLITUDE * pin_share) - 1) * 100:.3f}")
+    print(f"offset_error_lsb = {abs(fit.offset - (pin_baseline - VRAMP0) / lsb):.3f}")
     print(f"step_error_pct = {abs(fit.step / STEP - 1) * 100:.3f}")
 
     with open(Path(os.environ["SIGNOFF_DIR"]) / "capture.csv", "w") as table:

@@ -9,7 +9,7 @@
 * BLOCKS
 xbias vdd vss vctrl vn vp icomp vbp_ramp vbc_ramp bias
 xramp vdd vss vbp_ramp vbc_ramp trim0_b trim1_b trim2_b trim3_b trim4_b ramp_low_b ramp_ref_b vramp0 ramp ramp
-xline vdd vss line_in vn vp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
+xline vdd vss line_in vn vp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 line_end
 + delay_line
 xarray vdd vss vin vcal ramp cal_b icomp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
 + tap14 tap15 comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14 comp15
@@ -22,7 +22,7 @@ xtie vss vss vdd vdd one nc_low sky130_fd_sc_hd__conb_1
 xtrigger trigger vss vss vdd vdd trigger_b sky130_fd_sc_hd__buf_2
 xlatch trigger_b one arm_b vss vss vdd vdd stopped sky130_fd_sc_hd__dfrtp_1
 xlinein stopped hold_b vss vss vdd vdd line_in sky130_fd_sc_hd__nor2_1
-xready tap15 vss vss vdd vdd line_ready sky130_fd_sc_hd__buf_1
+xready line_end vss vss vdd vdd line_ready sky130_fd_sc_hd__buf_1
 
 * LOGIC TO ANALOG
 xbarm arm vss vss vdd vdd arm_b sky130_fd_sc_hd__buf_2

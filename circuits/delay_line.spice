@@ -12,6 +12,7 @@ xn2s n2 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=4 ad=0.15 as=0.15 pd=1.58
 .ends
 
 .subckt delay_line vdd vss in vn vp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
++ end
 x0 in tap0 vdd vss vn vp delay_stage
 x1 tap0 tap1 vdd vss vn vp delay_stage
 x2 tap1 tap2 vdd vss vn vp delay_stage
@@ -29,5 +30,6 @@ x13 tap12 tap13 vdd vss vn vp delay_stage
 x14 tap13 tap14 vdd vss vn vp delay_stage
 x15 tap14 tap15 vdd vss vn vp delay_stage
 * DUMMY LOAD STAGE
+* Tap 15 sees the same load as every other tap; line-ready is taken after it.
 xdummy tap15 end vdd vss vn vp delay_stage
 .ends
