@@ -2,6 +2,7 @@ import os
 import sys
 from pathlib import Path
 
+from logic_power import PowerError, logic_current_ma
 from channel import CHANNEL_PINS, PERIOD, ROOT, SINE_OFFSET, find_control, header, measured, pins_and_supply, run_ngspice
 
 # ANALOG EVENT
@@ -11,7 +12,6 @@ TRIGGER = 300e-9
 HOLD = TRIGGER + 6 * PERIOD
 RELEASE = TRIGGER + 12 * PERIOD
 CONVERSION_END = RELEASE + 256 * PERIOD
-COUNTS = 100
 
 
 def analog_deck(vdd, vctrl):
@@ -32,25 +32,15 @@ vtrim0 trim0 0 0
 vtrigger_source trigger_open 0 pulse(0 {vdd} {TRIGGER} 200p 200p 20n 10u)
 rtrigger trigger_open trigger 50
 xchannel {CHANNEL_PINS} channel
+.options klu
 .control
 save i(vdd)
-tran 0.5n {CONVERSION_END} 0 0.2n
+tran 0.5n {CONVERSION_END} 0 4n
 meas tran analog_current avg i(vdd) from={TRIGGER} to={CONVERSION_END}
 let analog_current_ma = -1e3 * analog_current
 print analog_current_ma
 .endc
 .end
-"""
-
-
-# LOGIC ON THE KIT'S CELLS
-def logic_deck(vdd):
-    netlist = ROOT / "build" / "logic" / "channel_logic.spice"
-    if not netlist.exists():
-        sys.exit(f"{netlist} is missing: run make build")
-    return f"""synthesised channel logic on the kit's cell transistors
-.include {os.environ['SIGNOFF_HEADER']}
-.include {netlist}
 """
 
 
@@ -62,6 +52,13 @@ def main():
     if analog is None:
         sys.exit("analog current was not measured: see analog.log")
     print(f"analog_current_ma = {analog:.4f}")
+    # the logic: gate-level switching over the conversion window, each step's energy from the kit's cell transistors
+    try:
+        logic = logic_current_ma(vdd, Path(os.environ["SIGNOFF_DIR"]) / "logic")
+    except PowerError as error:
+        sys.exit(f"logic current was not measured: {error}")
+    print(f"logic_current_ma = {logic:.4f}")
+    print(f"supply_current_ma = {analog + logic:.4f}")
 
 
 if __name__ == "__main__":
