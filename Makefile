@@ -36,6 +36,7 @@ test-rtl: $(RTL) tests/rtl/tb_channel_logic.sv
 # MAIN JOB
 capture: build
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	cat build/signoff/yellow_ramp.sim.channel/spec/channel/tt/command.log
 	$(PYTHON) tools/plot_capture.py build/signoff/yellow_ramp.sim.channel/spec/channel/tt doc/capture_tt.png
 
 # SIGN-OFF

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and read only
+the requirements and the plan. F1 to F12 are their findings, and the plan was changed to the fix
+given. R1 to R3 are cases from a second reading of the plan, taken up with the first whole channel;
+each was worked against the circuits as built. A run named below exists unless the entry says that it
+does not yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - serious
+     - R_TERM at the far end of a 5 ohm line carries 11 mA along it, so the far cell reads 0.6 V
+       as 0.55 V (24 LSB low).
+     - R_TERM sits at the pin (ten 500 ohm res_high_po in parallel); the met5 line carries only the
+       cells' sampling current.
+     - Bench bandwidth prints ``near_dc_gain`` and ``far_dc_gain`` at every corner.
+   * - F2
+     - serious
+     - With mismatch, 16 pedestals of about 4 mV sigma stay in the codes and a fit with one common
+       offset misses the 1 LSB row, while the sine rows run without mismatch.
+     - The readout subtracts each cell's pedestal, taken from a baseline capture that the channel
+       bench makes before the sine.
+     - Project row ``sine_capture_mismatch``: the channel bench on three mismatch seeds at tt against
+       the 1 LSB limit. It is still missed (0.83 to 1.28 LSB): with the pedestals removed, the delay
+       line's fixed-pattern time error of about 10 ps rms remains, and stands in the pending list.
+   * - F3
+     - serious
+     - A sample below the ramp start has its comparator high at release; an edge-clocked register
+       sees no edge and reads 255.
+     - A cell whose synchronised comparator is high when counting starts (or at the end of a
+       conversion without a captured edge) reads 0; one that never fires reads 255.
+     - RTL testbench cases for a cell below the ramp start and one above its top. A transistor
+       capture with VIN below VRAMP0 does not exist yet.
+   * - F4
+     - serious
+     - A trigger just after re-arm starts the ramp high, so low cells pre-trip and the rest read low.
+     - The ramp is held in reset at least 32 cycles before every conversion, first to VSS and then to
+       VRAMP0; the VRAMP0 path is about 130 ohm with the pin's 20 ohm.
+     - Bench ramp prints ``reset_settle_ns``; project row ``ramp_release`` holds the ramp level at
+       the release of the second of two events back to back (channel bench); RTL testbench case
+       ``ramp_reset_32_cycles_before_conversion``.
+   * - F5
+     - moderate
+     - A stop edge that leaves at a clock edge moves the window by 4 to 8 ns against TRIGGER.
+     - TRIGGER clocks a kit flip-flop (on transistors in the channel) whose output drops the
+       delay-line input through a NOR gate; only a synchronised copy reaches the sequencer.
+     - The channel bench samples through this latch. The logic bench's sweep of the TRIGGER phase
+       does not exist yet.
+   * - F6
+     - moderate
+     - With the bias dead every code is 255, the search keeps every bit and CAL_DONE still rises.
+     - CAL_DONE only when the last pair brackets 16 x TARGET and neither of the pair's conversions
+       holds a code of 0 or 255; otherwise CAL_FAIL and a retry after a fresh bias wait.
+     - RTL testbench cases ``all_codes_255_fail``, ``all_codes_0_fail`` and
+       ``retry_after_bias_wait``; the planted fault that removes the start-up devices fails
+       ``bias_startup``.
+   * - F7
+     - serious
+     - At ss_hot the switch resistance doubles over the input range and the input-dependent
+       sampling delay reaches 78 ps, a residual of about 2.7 LSB.
+     - Line TG of NMOS 14 um and PMOS 4 um, Cs of 60 fF, skewed local drivers; the aperture budget is
+       15 ps at tt and 35 ps at every corner.
+     - Bench bandwidth prints ``aperture_spread_ps`` at every corner; rows ``sine_capture`` and
+       ``sine_capture_typical``.
+   * - F8
+     - serious
+     - Per-cell synchronisers and registers at 250 MHz draw about 1.2 mA, which the analog budget
+       left out.
+     - Each cell's register is clocked by its own comparator; clock gates stop the search, readout
+       and synchroniser registers when idle, which leaves 42 flip-flops on the free-running clock.
+     - Bench power prints the analog channel on transistors and the synthesised logic from per-cell
+       transistor energies, and their sum.
+   * - F9
+     - serious
+     - The CI estimate left out the fault phase and undercounted the transistors; CI could take 55
+       to 120 minutes.
+     - Channel runs use KLU, a 4 ns largest step and a digital clock source for the logic; the only
+       circuit fault aims at the start-up bench.
+     - The wall time of the whole sign-off run is recorded in the README. The model agreement bench
+       does not exist yet.
+   * - F10
+     - serious
+     - At ss_cold the PMOS pair with a threshold near -0.9 V leaves the tail 0.12 V at a 0.6 V input,
+       and any L of 0.25 um or more cuts it off.
+     - Pair at L = 0.15 um with each well on the common source, a W = 36 um weak-inversion tail, and
+       a folded first stage so the pair drains sit low.
+     - Channel bench at ss_cold (the sine reaches 0.57 V); the comparator delay at 0.6 V and ss_cold
+       was 10.3 ns in a block run. The agreement bench does not exist yet.
+   * - F11
+     - moderate
+     - With the slope 2% slow, 0.6 V maps to code 252 and some cells never fire.
+     - VRAMP0 = 0.07 V and about 2.2 mV a code, so 0.1 to 0.6 V maps to codes 14 to 241.
+     - The model's full-scale and INL runs with the trim one step off do not exist yet.
+   * - F12
+     - moderate
+     - A fired comparator changes its ramp-side load by 3 to 6 fF, so 15 early firings move a late
+       code by 1.2 LSB with a 15 pF ramp capacitor.
+     - Cramp is 51 pF of MIM; the pair is W = 16 um, whose load change was measured at 3.7 to 6.3 fF
+       over the corners.
+     - The comparator's load change was measured in a block run. The model or agreement run with 15
+       early cells does not exist yet.
+   * - R1
+     - serious
+     - After the one-point calibration, a mean pedestal of -40 mV turns into an 8% slope error and a
+       9% gain error over 0.1 to 0.6 V, and a 0.1 V input reads 0; the full-scale error taken at
+       0.6 V hides it.
+     - Dummy switches on Cs (NMOS at 0.4 of the switch width, PMOS at half) bring the mean pedestal
+       to -6 to -18 mV at tt. The correction of TARGET by a second reference level and the
+       full-scale error taken on the code span from 0.1 to 0.6 V belong to the logic and the model,
+       which do not have them yet; both stand in the pending list.
+     - Project row ``sine_amplitude`` holds the fitted amplitude to the applied one within 5%.
+   * - R2
+     - serious
+     - A trigger just after re-arming, or one still high from the last event, gives a pulse too
+       short to travel the line; the old samples leave with VALID.
+     - The sequencer raises the line first and arms the latch only after the synchronised last tap
+       has been high for 4 cycles; the latch is edge-triggered, so a TRIGGER already high is ignored.
+     - RTL testbench cases for a trigger before arming and one already high at arming; the channel
+       bench sends a 40 ns trigger train across the re-arm and takes the event that follows it.
+   * - R3
+     - serious
+     - The fit leaves amplitude, offset and step free, so a dead channel (all codes 255) or a 20%
+       gain error fits with a small residual.
+     - The sine covers 0.13 to 0.57 V, and project rows hold the fitted values to the applied ones.
+     - Project rows ``sine_amplitude`` (5%), ``sine_offset`` (8 LSB), ``sine_step`` (5%) and
+       ``calibration_done`` at every corner.
