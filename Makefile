@@ -3,8 +3,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/yellow_ramp.toml
 RTL := rtl/gray_counter.sv rtl/capture.sv rtl/trim_search.sv rtl/sequencer.sv rtl/channel_logic.sv
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build test test-python test-rtl capture signoff check clean
+.PHONY: all build layout test test-python test-rtl capture signoff check clean
 
 all: build
 
@@ -21,6 +22,14 @@ build/logic/channel_logic.v: $(RTL) flow/synth.ys
 
 build/logic/channel_logic.spice: build/logic/channel_logic.v tools/netlist_to_spice.py
 	$(PYTHON) tools/netlist_to_spice.py build/logic/channel_logic.v $(STDCELLS)/spice/sky130_fd_sc_hd.spice $@
+
+# LAYOUT
+layout: build/gds/array.gds
+
+build/gds/array.gds: layout/array.tcl
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl </dev/null >build/gds/array.log 2>&1 || (tail -20 build/gds/array.log; exit 1)
+	test -s $@
 
 # TESTS
 test: test-python test-rtl

@@ -36,13 +36,13 @@ SINE_START = 10.7e-6
 SINE_END = SINE_START + 200 * PERIOD
 STOP = 12.8e-6
 
-UPPER_LEVELS = ("array.spice", "channel.spice")
+UPPER_LEVELS = ("channel.spice",)
 CHANNEL_PINS = ("vdd 0 vin vcal vramp0 vctrl trigger arm hold cal ramp_low ramp_ref trim0 trim1 trim2 trim3 trim4 "
                 "stopped line_ready " + " ".join(f"comp{k}" for k in range(16)))
 
 
 def upper_levels():
-    """The array and channel levels, whose cells come from signoff's netlist, so their includes are dropped."""
+    """The channel level, whose blocks come from signoff's netlist, so its includes are dropped."""
     path = Path(os.environ["SIGNOFF_DIR"]) / "upper_levels.spice"
     with open(path, "w") as output:
         for level in UPPER_LEVELS:

@@ -3,7 +3,6 @@
 xtail cs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 1.5x the 4 uA reference, weak inversion
 xsig d1 sig cs cs sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2.4 um2: ramp load step at firing near 6 fF
 xramp d2 ramp cs cs sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ well on the source for headroom
-cwell cs vss 15f $ shared pair n-well to substrate, estimate
 
 * FOLDED CASCODE
 * The pair drains are folded down to about 0.35 V: at ff_hot the pair source sits near 0.55 V

@@ -13,8 +13,6 @@ xtap4n gate_n gate_p vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 p
 xtap4p gate_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtap5n dummy_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtap5p dummy_n gate_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-cgate_n gate_n vss 2f $ gate wiring, estimate
-cgate_p gate_p vss 1f
 
 * LINE SWITCH
 * The NMOS dummy is 0.4 of the switch rather than half: the line, loaded by the cells still
@@ -36,8 +34,6 @@ xcal4n cal_n cal_p vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=
 xcal4p cal_n cal_p vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcal5n cal_dummy cal_n vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcal5p cal_dummy cal_n vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-ccal_n cal_n vss 2f
-ccal_p cal_p vss 1f
 
 * CALIBRATION SWITCH
 * Same size and drive as the line switch, so that both leave the same charge on Cs.
@@ -48,7 +44,6 @@ xcaldummyp hold cal_n hold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.5
 
 * HOLD CAPACITOR
 xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33 $ 60 fF, top plate on the held node
-chold_wire hold vss 3f $ wiring, estimate
 
 * CONVERTER
 xcomparator vdd vss hold ramp vbp comp comparator
