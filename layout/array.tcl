@@ -1,0 +1,571 @@
+# SIZES
+# Switch drivers by stage: total N width, N fingers, total P width, P fingers (all L = 0.15)
+set driver {
+    1 {0.42 1 1 1}
+    2 {3 2 1.5 1}
+    3 {3 2 12 6}
+    4 {20 8 6 4}
+    5 {3 2 6 4}
+}
+set switch {14 8 4 2}            ;# line and calibration TG: N width, fingers, P width, fingers
+set switch_dummy {5.6 4 2 2}     ;# half-charge dummies beside each TG
+set hold_side 5.33               ;# MIM of 60 fF
+set pitch 24.0                   ;# cell pitch along the row
+set ncells 16
+set line_width 4.0               ;# met5 input line
+set term_count 10                ;# R_TERM segments, res_high_po 2.85 x 3.13
+
+# GRID AND PRIMITIVES
+snap internal
+drc off
+proc g {v} {expr {int(round($v * 200.0))}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [g [expr {min($x1,$x2)}]] [g [expr {min($y1,$y2)}]] \
+        [g [expr {max($x1,$x2)}]] [g [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# Centred on the grid point nearest (x, y), so that stacked pads stay concentric
+proc pad {layer x y wx wy} {
+    set cx [g $x]
+    set cy [g $y]
+    set hx [expr {[g $wx]/2}]
+    set hy [expr {[g $wy]/2}]
+    box values [expr {$cx-$hx}] [expr {$cy-$hy}] [expr {$cx+$hx}] [expr {$cy+$hy}]
+    paint $layer
+}
+
+proc via1 {x y} {pad m1 $x $y 0.26 0.36; pad m2 $x $y 0.26 0.36; pad via1 $x $y 0.26 0.26}
+proc via1h {x y} {pad m1 $x $y 0.36 0.26; pad m2 $x $y 0.36 0.26; pad via1 $x $y 0.26 0.26}
+proc via2 {x y} {pad m2 $x $y 0.38 0.28; pad m3 $x $y 0.38 0.38; pad via2 $x $y 0.28 0.28}
+proc via3 {x y} {pad m3 $x $y 0.32 0.42; pad m4 $x $y 0.38 0.38; pad via3 $x $y 0.32 0.32}
+proc via4 {x y} {pad m4 $x $y 1.6 1.6; pad m5 $x $y 1.6 1.6; pad via4 $x $y 1.18 1.18}
+
+# TRACKS
+# Every net in a cell runs vertically on met3 at its own x; device terminals reach it on
+# met2 (diffusion) or met1 (gate). A track is drawn once all its contacts are known.
+proc track_reset {} {global tracks; set tracks [dict create]}
+
+proc tp {name x y} {
+    global tracks
+    if {![dict exists $tracks $name]} {dict set tracks $name [list $x {}]}
+    dict set tracks $name [list [tx $name] [concat [lindex [dict get $tracks $name] 1] $y]]
+}
+
+proc tx {name} {global tracks; lindex [dict get $tracks $name] 0}
+
+proc track_draw {} {
+    global tracks
+    dict for {name t} $tracks {
+        lassign $t x ys
+        if {[llength $ys] == 0} continue
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        set y0 [expr {min($y0, ($y0+$y1)/2.0 - 0.35)}]
+        set y1 [expr {max($y1, ($y0+$y1)/2.0 + 0.35)}]
+        rect m3 [expr {$x-0.19}] [expr {$y0-0.21}] [expr {$x+0.19}] [expr {$y1+0.21}]
+    }
+}
+
+# Is y clear of every contact on the track?
+proc track_free {name y gap} {
+    foreach yc [lindex [dict get $::tracks $name] 1] {
+        if {abs($yc-$y) < $gap} {return 0}
+    }
+    return 1
+}
+
+# Declare a track's x before its first contact
+proc track {name x} {dict set ::tracks $name [list $x {}]}
+
+# m2 bar from x1 to the track, with its via2
+proc to_track {name x1 y} {
+    set xt [tx $name]
+    rect m2 [expr {min($x1,$xt)-0.13}] [expr {$y-0.13}] [expr {max($x1,$xt)+0.13}] [expr {$y+0.13}]
+    via2 $xt $y
+    tp $name $xt $y
+}
+
+# m1 bar from x1 to the track, with via1 and via2
+proc gate_to_track {name x1 y} {
+    set xt [tx $name]
+    rect m1 [expr {min($x1,$xt)}] [expr {$y-0.13}] [expr {max($x1,$xt)}] [expr {$y+0.13}]
+    via1h $xt $y
+    via2 $xt $y
+    tp $name $xt $y
+}
+
+# TAPS
+# A strip of tap diffusion with licon, li, mcon and met1 along its long side.
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {set diff nsd; set cont nsc} else {set diff psd; set cont psc}
+    if {$x2 - $x1 > $y2 - $y1} {
+        set yc [expr {($y1+$y2)/2.0}]
+        rect $diff $x1 [expr {$yc-0.085}] $x2 [expr {$yc+0.085}]
+        rect li $x1 [expr {$yc-0.085}] $x2 [expr {$yc+0.085}]
+        rect $cont [expr {$x1+0.12}] [expr {$yc-0.085}] [expr {$x2-0.12}] [expr {$yc+0.085}]
+        rect mcon [expr {$x1+0.12}] [expr {$yc-0.085}] [expr {$x2-0.12}] [expr {$yc+0.085}]
+        rect m1 [expr {$x1+0.06}] [expr {$yc-0.115}] [expr {$x2-0.06}] [expr {$yc+0.115}]
+    } else {
+        set xc [expr {($x1+$x2)/2.0}]
+        rect $diff [expr {$xc-0.085}] $y1 [expr {$xc+0.085}] $y2
+        rect li [expr {$xc-0.085}] $y1 [expr {$xc+0.085}] $y2
+        rect $cont [expr {$xc-0.085}] [expr {$y1+0.12}] [expr {$xc+0.085}] [expr {$y2-0.12}]
+        rect mcon [expr {$xc-0.085}] [expr {$y1+0.12}] [expr {$xc+0.085}] [expr {$y2-0.12}]
+        rect m1 [expr {$xc-0.115}] [expr {$y1+0.06}] [expr {$xc+0.115}] [expr {$y2-0.06}]
+    }
+}
+
+# Vertical tap strip under a track, tied to it every few microns
+proc tap_on_track {kind name y1 y2} {
+    set x [tx $name]
+    tap $kind [expr {$x-0.085}] $y1 [expr {$x+0.085}] $y2
+    for {set y [expr {$y1+0.6}]} {$y < $y2-0.5} {set y [expr {$y+0.5}]} {
+        if {[track_free $name $y 2.5]} {
+            via1 $x $y
+            via2 $x $y
+            tp $name $x $y
+        }
+    }
+}
+
+# DEVICES
+# Each MOS is a kit gencell without guard ring, gates vertical, centred at (x, y).
+# Returns its stripes (source/drain met1 x), gate pad rows and pad x positions.
+# Cells are named here: the kit's own names come from a short hash that collides.
+set gencells [dict create]
+proc gencell {device args} {
+    global gencells
+    set key [list $device {*}$args]
+    if {![dict exists $gencells $key]} {
+        set name [string map {sky130_fd_pr__ {} . p} [join $key _]]
+        set parameters [magic::gencell_defaults $device sky130 [dict create {*}$args]]
+        cellname create $name
+        pushstack $name
+        sky130::${device}_draw $parameters
+        property library sky130
+        property gencell $device
+        property parameters $parameters
+        popstack
+        dict set gencells $key $name
+    }
+    return [dict get $gencells $key]
+}
+
+proc place {cell x y {orient 0}} {
+    box values 0 0 0 0
+    getcell $cell $orient child 0 0 parent [g $x] [g $y]
+}
+
+proc mos {type w l nf x y {exit top}} {
+    set device sky130_fd_pr__${type}_01v8
+    set alternate [expr {$nf > 1 && $l < 0.26}]
+    set extra {}
+    if {!$alternate} {set extra [expr {$exit eq "top" ? {botc 0} : {topc 0}}]}
+    # The kit centres the drawn extent, pads included, on the origin; shift so that the
+    # diffusion is centred on y.
+    set gp [expr {$type eq "pfet" ? 0.32 : 0.275}]
+    set reach [expr {$gp + 0.165}]
+    set above [expr {$alternate || $exit eq "top" ? $reach : 0.13}]
+    set below [expr {$alternate || $exit ne "top" ? $reach : 0.13}]
+    place [gencell $device w $w l $l nf $nf guard 0 {*}$extra] $x [expr {$y + ($above-$below)/2.0}]
+    lassign [box values] bx1 by1 bx2 by2
+    set inset [expr {$type eq "pfet" ? 0.325 : 0.145}]
+    set x1 [expr {$bx1/200.0 + $inset}]
+    set x2 [expr {$bx2/200.0 - $inset}]
+    set step [expr {($x2-$x1)/$nf}]
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend stripes [expr {$x1 + $i*$step}]}
+    set top {}
+    set bot {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set xg [expr {$x1 + ($i+0.5)*$step}]
+        if {$alternate} {
+            if {$i % 2} {lappend top $xg} else {lappend bot $xg}
+        } elseif {$exit eq "top"} {
+            lappend top $xg
+        } else {
+            lappend bot $xg
+        }
+    }
+    dict create type $type w $w l $l x $x y $y stripes $stripes top $top bot $bot exit $exit \
+        ytop [expr {$y + $w/2.0 + $gp}] ybot [expr {$y - $w/2.0 - $gp}]
+}
+
+# Source/drain: nets names each stripe in order; bars gives, per net, the bar's y offset
+# from the device centre and the track it goes to ("" joins the stripes only).
+proc sd {dev nets bars} {
+    set stripes [dict get $dev stripes]
+    set y [dict get $dev y]
+    set w [dict get $dev w]
+    dict for {net bar} $bars {
+        lassign $bar dy name
+        set yb [expr {$y + $dy}]
+        set xs {}
+        foreach sx $stripes n $nets {
+            if {$n eq $net} {
+                rect m1 [expr {$sx-0.13}] [expr {$y-$w/2}] [expr {$sx+0.13}] [expr {$y+$w/2}]
+                via1 $sx $yb
+                lappend xs $sx
+            }
+        }
+        set xa [tcl::mathfunc::min {*}$xs]
+        set xb [tcl::mathfunc::max {*}$xs]
+        rect m2 [expr {$xa-0.13}] [expr {$yb-0.13}] [expr {$xb+0.13}] [expr {$yb+0.13}]
+        if {$name ne ""} {to_track $name $xa $yb}
+    }
+}
+
+# Gate: met1 bars over the pad rows, a spine on the track side when the pads alternate,
+# and an exit from the device's exit row to the track.
+proc gate {dev name} {
+    set xt [tx $name]
+    set stripes [dict get $dev stripes]
+    if {$xt >= [dict get $dev x]} {
+        set xs [expr {[lindex $stripes end] + 0.45}]
+    } else {
+        set xs [expr {[lindex $stripes 0] - 0.45}]
+    }
+    set rows {}
+    foreach side {top bot} {
+        set pads [dict get $dev $side]
+        if {[llength $pads]} {
+            set yr [dict get $dev y$side]
+            lappend rows $yr
+            set xa [tcl::mathfunc::min {*}$pads $xs]
+            set xb [tcl::mathfunc::max {*}$pads $xs]
+            rect m1 [expr {$xa-0.145}] [expr {$yr-0.13}] [expr {$xb+0.145}] [expr {$yr+0.13}]
+        }
+    }
+    if {[llength $rows] == 2} {
+        rect m1 [expr {$xs-0.145}] [expr {[lindex $rows 1]-0.13}] [expr {$xs+0.145}] [expr {[lindex $rows 0]+0.13}]
+    }
+    set ye [dict get $dev y[expr {[dict get $dev exit] eq "top" ? "top" : "bot"}]]
+    gate_to_track $name $xs $ye
+}
+
+# CELL FLOOR PLAN (x across the cell, from its left edge)
+set xvss 1.0                     ;# vss track over the p-tap strip
+set xn 3.6                       ;# NMOS column
+set xt0 6.6                      ;# first of the middle tracks, 0.7 apart
+set xp 15.0                      ;# PMOS column
+set xvdd 20.4                    ;# vdd track over the n-tap strip
+
+proc tx_at {i} {global xt0; expr {$xt0 + 0.7*$i}}
+
+# SWITCH HALF
+# A driver chain of five inverters from its input, then the TG and its dummies. names gives
+# the input, the four inner nodes and the switched signal, in that order.
+proc switch_half {y0 names} {
+    global driver switch switch_dummy xn xp xvdd
+    lassign $names in b bb p n dummy sig
+    foreach name [list $in $b $bb $p $n $dummy $sig hold] i {0 1 2 3 4 5 6 7} {
+        if {![dict exists $::tracks $name]} {track $name [tx_at $i]}
+    }
+    set y $y0
+    set chain [list $in $b $bb $p $n $dummy]
+    dict for {stage sizes} $driver {
+        lassign $sizes wn nfn wp nfp
+        set a [lindex $chain [expr {$stage-1}]]
+        set z [lindex $chain $stage]
+        set fn [expr {double($wn)/$nfn}]
+        set fp [expr {double($wp)/$nfp}]
+        set yc [expr {$y + (max($fn,$fp) + 1.3)/2.0}]
+        # Both outputs meet their track at one height
+        set dz [expr {$nfn == 1 && $nfp == 1 ? 0 : min($fn,$fp)/4}]
+        set dn [mos nfet $fn 0.15 $nfn $xn $yc top]
+        set dp [mos pfet $fp 0.15 $nfp $xp $yc bot]
+        if {$nfn == 1} {
+            sd $dn {vss z} [list vss [list $dz vss] z [list $dz $z]]
+        } else {
+            sd $dn [alternate vss z $nfn] [list vss [list [expr {-$fn/4}] vss] z [list $dz $z]]
+        }
+        if {$nfp == 1} {
+            sd $dp {z vdd} [list z [list $dz $z] vdd [list $dz vdd]]
+        } else {
+            sd $dp [alternate vdd z $nfp] [list z [list $dz $z] vdd [list [expr {-$fp/4}] vdd]]
+        }
+        gate $dn $a
+        gate $dp $a
+        set y [expr {$yc + (max($fn,$fp) + 1.3)/2.0}]
+    }
+    lassign $switch wn nfn wp nfp
+    set fn [expr {double($wn)/$nfn}]
+    set fp [expr {double($wp)/$nfp}]
+    set yc [expr {$y + (max($fn,$fp) + 1.3)/2.0}]
+    set ds [expr {min($fn,$fp)/4}]
+    set dn [mos nfet $fn 0.15 $nfn $xn $yc top]
+    set dp [mos pfet $fp 0.15 $nfp $xp $yc bot]
+    sd $dn [alternate hold s $nfn] [list s [list -$ds $sig] hold [list $ds hold]]
+    sd $dp [alternate hold s $nfp] [list s [list -$ds $sig] hold [list $ds hold]]
+    gate $dn $n
+    gate $dp $p
+    set y [expr {$yc + (max($fn,$fp) + 1.3)/2.0}]
+    lassign $switch_dummy wn nfn wp nfp
+    set fn [expr {double($wn)/$nfn}]
+    set fp [expr {double($wp)/$nfp}]
+    set yc [expr {$y + (max($fn,$fp) + 1.3)/2.0}]
+    set dn [mos nfet $fn 0.15 $nfn $xn $yc top]
+    set dp [mos pfet $fp 0.15 $nfp $xp $yc bot]
+    sd $dn [lrepeat [expr {$nfn+1}] hold] {hold {0 hold}}
+    sd $dp [lrepeat [expr {$nfp+1}] hold] {hold {0 hold}}
+    gate $dn $dummy
+    gate $dp $n
+    set y [expr {$yc + (max($fn,$fp) + 1.3)/2.0}]
+    rect nwell [expr {$xp-3.0}] $y0 [expr {$xvdd+0.4}] $y
+    tap_on_track p vss [expr {$y0+0.3}] [expr {$y-0.3}]
+    tap_on_track n vdd [expr {$y0+0.3}] [expr {$y-0.3}]
+    return $y
+}
+
+# Stripe nets a b a b ... for nf fingers
+proc alternate {a b nf} {
+    set nets {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend nets [expr {$i % 2 ? $b : $a}]}
+    return $nets
+}
+
+# Several devices treated as one for bars and gate rows
+proc merge {devs} {
+    set m [lindex $devs 0]
+    foreach key {stripes top bot} {
+        set all {}
+        foreach d $devs {lappend all {*}[dict get $d $key]}
+        dict set m $key $all
+    }
+    dict set m x [expr {([lindex [dict get $m stripes] 0] + [lindex [dict get $m stripes] end])/2.0}]
+    return $m
+}
+
+# Label on the given layer at (x, y); as a port when a number is given
+proc pin {name layer x y {port {}}} {
+    pad $layer $x $y 0.2 0.2
+    pad $layer $x $y 0.01 0.01
+    label $name FreeSans 0.3 0 0 0 c $layer
+    if {$port ne ""} {port make $port}
+}
+
+# Horizontal m4 bus across the whole cell, tied to its track
+proc bus {name y0 y1} {
+    global pitch
+    rect m4 0 $y0 $pitch $y1
+    if {$name ne ""} {
+        set y [expr {($y0+$y1)/2.0}]
+        via3 [tx $name] $y
+        tp $name [tx $name] $y
+    }
+}
+
+# Poly resistor contact: li, mcon and met1 over the kit's xpolycontact
+proc res_head {x y1 y2} {
+    rect li [expr {$x-0.175}] $y1 [expr {$x+0.175}] $y2
+    rect mcon [expr {$x-0.085}] [expr {$y1+0.1}] [expr {$x+0.085}] [expr {$y2-0.1}]
+    rect m1 [expr {$x-0.175}] [expr {$y1+0.04}] [expr {$x+0.175}] [expr {$y2-0.04}]
+}
+
+# SAMPLE CELL
+# From the bottom: vss bus and the tap entry, the line half under the met5 line, the hold MIM,
+# the calibration half, the bus zone, the comparator, and the vdd bus with the comp exit.
+set xc [expr {$pitch/2.0}]
+set ybus {vss {0.5 1.7}}
+proc sample_cell {} {
+    global xc xvss xvdd hold_side pitch zone line_y cell_height
+    cellname create sample_cell
+    load sample_cell
+    track_reset
+    track vss $xvss
+    track vdd $xvdd
+    track hold [tx_at 7]
+
+    # line half
+    bus vss 0.5 1.7
+    track tap [tx_at 0]
+    tp tap [tx tap] 0.21
+    set y [switch_half 2.5 {tap tap_b tap_bb gate_p gate_n dummy_n line}]
+
+    # The strap: via3 and via4 where both line bars meet their track
+    set line_y [lindex [dict get $::tracks line] 1 0]
+    via3 [tx line] $line_y
+    via4 [tx line] $line_y
+    rect m5 0 [expr {$line_y-$::line_width/2}] $pitch [expr {$line_y+$::line_width/2}]
+
+    # hold capacitor, top plate on hold, bottom plate on the vss track
+    # Tracks keep 1.34 um from the MIM
+    set ym [expr {$y + 4.7}]
+    set xm 5.1
+    place [gencell sky130_fd_pr__cap_mim_m3_1 w $hold_side l $hold_side] $xm $ym 180
+    rect m3 $xvss [expr {$ym-2.865}] [expr {$xm-3.5}] [expr {$ym+2.865}]
+    rect m4 [expr {$xm+2.5}] [expr {$ym-0.6}] [tx hold] [expr {$ym+0.6}]
+    via3 [tx hold] $ym
+    tp hold [tx hold] $ym
+
+    # calibration half
+    set y [switch_half [expr {$ym + 4.7}] {cal cal_b cal_bb cal_p cal_n cal_dummy vcal}]
+
+    # BUS ZONE: vss, cal (drawn in the array), vcal, ramp, icomp, vdd
+    set zone $y
+    bus vss [expr {$y+0.5}] [expr {$y+1.7}]
+    tp cal [tx cal] [expr {$y+2.8}]
+    bus vcal [expr {$y+3.9}] [expr {$y+4.9}]
+    track ramp 12.5
+    bus ramp [expr {$y+5.5}] [expr {$y+6.5}]
+    track vbp 6.3
+    bus vbp [expr {$y+7.1}] [expr {$y+8.1}]
+    bus vdd [expr {$y+8.7}] [expr {$y+9.9}]
+
+    set y [comparator [expr {$y + 10.5}]]
+
+    # top: vdd bus, comp leaves at the edge
+    bus vdd [expr {$y+0.3}] [expr {$y+1.5}]
+    bus vdd_r [expr {$y+0.3}] [expr {$y+1.5}]
+    set cell_height [expr {$y + 2.0}]
+    tp comp [tx comp] [expr {$cell_height - 0.21}]
+    track_draw
+
+    # labels for the cell's own extraction
+    pin tap m3 [tx tap] 0.2
+    pin comp m3 [tx comp] [expr {$cell_height - 0.2}]
+    pin cal m3 [tx cal] [expr {$zone + 2.8}]
+    pin vss m4 0.3 1.1
+    pin vcal m4 0.3 [expr {$zone + 4.4}]
+    pin ramp m4 0.3 [expr {$zone + 6.0}]
+    pin vbp m4 0.3 [expr {$zone + 7.6}]
+    pin vdd m4 0.3 [expr {$zone + 9.3}]
+    pin line m5 0.3 $line_y
+}
+
+# COMPARATOR
+# Bands from the bottom: input pair in its own well on cs, tail and cascode bias source in a
+# vdd well, sinks and cascodes, gain and replica, cascode bias, mirror and output PMOS in a
+# second vdd well, and the two loads.
+proc comparator {y0} {
+    global xc xvss xvdd
+    foreach {name x} {first 1.9 second 2.6 comp 4.2 vbc 4.9 d1 7.0 cs 10.5 vdd_t 12.2 d2 17.0 mirror 17.7 fold 18.4} {
+        track $name $x
+    }
+
+    # INPUT PAIR: ABBA ABBA, sig (hold) pads on top, ramp pads below
+    set ya [expr {$y0 + 3.0}]
+    set a {}
+    set b {}
+    set all {}
+    foreach kind {a b b a a b b a} i {0 1 2 3 4 5 6 7} {
+        set d [mos pfet 4 0.15 1 [expr {$xc + ($i-3.5)*1.1}] $ya [expr {$kind eq "a" ? "top" : "bot"}]]
+        lappend $kind $d
+        lappend all $d
+    }
+    sd [merge $all] {d1 cs cs d2 d2 cs cs d1 d1 cs cs d2 d2 cs cs d1} {d1 {1.2 d1} cs {0 cs} d2 {-1.2 d2}}
+    gate [merge $a] hold
+    gate [merge $b] ramp
+    rect nwell [expr {$xc-4.6}] [expr {$ya-2.7}] [expr {$xc+4.6}] [expr {$ya+3.45}]
+    tap n [expr {$xc-4.2}] [expr {$ya+2.965}] [expr {$xc+4.2}] [expr {$ya+3.135}]
+    via1 [tx cs] [expr {$ya+3.05}]
+    via2 [tx cs] [expr {$ya+3.05}]
+    tp cs [tx cs] [expr {$ya+3.05}]
+
+    # TAIL AND CASCODE BIAS SOURCE
+    set yb [expr {$ya + 7.3}]
+    set tail [mos pfet 4.5 0.5 8 $xc $yb top]
+    sd $tail [alternate vdd cs 8] {cs {-1.1 cs} vdd {1.1 vdd_t}}
+    gate $tail vbp
+    set source [mos pfet 3 0.5 2 7.0 $yb top]
+    sd $source {vdd vbc vdd} {vbc {-0.75 vbc} vdd {1.1 vdd_t}}
+    gate $source vbp
+    set ytap [expr {$yb + 3.2}]
+    rect nwell 5.5 [expr {$yb-2.45}] [expr {$xvdd+0.4}] [expr {$ytap+0.3}]
+    tap n 5.8 [expr {$ytap-0.085}] [expr {$xvdd+0.1}] [expr {$ytap+0.085}]
+    foreach name {vdd_t vdd} {
+        via1 [tx $name] $ytap
+        via2 [tx $name] $ytap
+        tp $name [tx $name] $ytap
+    }
+    tap_on_track n vdd [expr {$yb-2.2}] [expr {$ytap-0.4}]
+
+    # SINKS AND CASCODES
+    set yc [expr {$yb + 6.15}]
+    set ycas [expr {$yc - 1.05}]
+    track vss_n 12.2
+    set sinks [mos nfet 4 4 2 $xc $yc top]
+    sd $sinks {d1 vss d2} {d1 {-1 d1} vss {0 vss_n} d2 {-1 d2}}
+    gate $sinks fold
+    set cascode1 [mos nfet 2 0.5 1 [expr {$xc-6.1}] $ycas bot]
+    set cascode2 [mos nfet 2 0.5 1 [expr {$xc+6.1}] $ycas bot]
+    sd $cascode1 {first d1} {first {0.5 first} d1 {0.05 d1}}
+    sd $cascode2 {d2 fold} {fold {0.5 fold} d2 {0.05 d2}}
+    gate $cascode1 vbc
+    gate $cascode2 vbc
+    set ytap [expr {$yc + 2.9}]
+    tap p [expr {$xvss-0.085}] [expr {$ytap-0.085}] 20.0 [expr {$ytap+0.085}]
+    foreach name {vss vss_n} {
+        via1 [tx $name] $ytap
+        via2 [tx $name] $ytap
+        tp $name [tx $name] $ytap
+    }
+
+    # GAIN AND REPLICA
+    set yd [expr {$yc + 3.6}]
+    set gain [mos nfet 0.6 1 1 [expr {$xc-3}] $yd top]
+    set replica [mos nfet 0.6 1 1 [expr {$xc+3}] $yd top]
+    sd $gain {second vss} {second {0 second} vss {0 vss_n}}
+    sd $replica {vss mirror} {vss {0 vss_n} mirror {0 mirror}}
+    gate $gain first
+    gate $replica fold
+
+    # CASCODE BIAS AND OUTPUT NMOS
+    set ye [expr {$yd + 1.45}]
+    set bias [mos nfet 0.42 12 1 12.5 $ye top]
+    sd $bias {vbc vss} {vbc {0 vbc} vss {0 vss_n}}
+    gate $bias vbc
+    set invn [mos nfet 0.5 0.15 1 3.5 $ye top]
+    sd $invn {vss comp} {vss {0 vss} comp {0 comp}}
+    gate $invn second
+    set ytap [expr {$ye + 1.1}]
+    tap p [expr {$xvss-0.085}] [expr {$ytap-0.085}] 20.0 [expr {$ytap+0.085}]
+    foreach name {vss vss_n} {
+        via1 [tx $name] $ytap
+        via2 [tx $name] $ytap
+        tp $name [tx $name] $ytap
+    }
+    tap_on_track p vss [expr {$yc-2.3}] [expr {$yc+2.4}]
+    tap_on_track p vss [expr {$yc+3.4}] [expr {$ytap-0.5}]
+
+    # MIRROR, LOAD AND OUTPUT PMOS
+    set yf [expr {$ye + 2.8}]
+    set mirror [mos pfet 2 1 2 $xc $yf top]
+    sd $mirror {second vdd mirror} {second {-0.5 second} mirror {-0.5 mirror} vdd {0.5 vdd}}
+    gate $mirror mirror
+    set invp [mos pfet 1 0.15 1 6.0 $yf top]
+    sd $invp {comp vdd} {comp {0 comp} vdd {0 vdd}}
+    gate $invp second
+    set ytap [expr {$yf + 2.0}]
+    rect nwell 5.0 [expr {$ye+1.5}] [expr {$xvdd+0.4}] [expr {$ytap+0.3}]
+    tap n 5.3 [expr {$ytap-0.085}] [expr {$xvdd+0.1}] [expr {$ytap+0.085}]
+    via1 [tx vdd] $ytap
+    via2 [tx vdd] $ytap
+    tp vdd [tx vdd] $ytap
+    tap_on_track n vdd [expr {$ye+1.8}] [expr {$ytap-0.4}]
+
+    # LOADS: two serpentines, vdd ends beside each other in the middle
+    set yr [expr {$ytap + 1.0 + 11.15}]
+    set res [gencell sky130_fd_pr__res_high_po_0p35 l 22.3 nx 10 snake 1 guard 0]
+    place $res [expr {$xc-5.0}] $yr
+    place $res [expr {$xc+5.0}] $yr
+    set y1 [expr {$yr-11.15}]
+    set y2 [expr {$yr-8.99}]
+    foreach x [list [expr {$xc-8.735}] [expr {$xc-1.265}] [expr {$xc+1.265}] [expr {$xc+8.735}]] {
+        res_head $x $y1 $y2
+    }
+    track vdd_r 12.2
+    set yh [expr {$y1+0.6}]
+    foreach {x name} [list [expr {$xc-8.735}] first [expr {$xc+8.735}] fold] {
+        via1 $x $yh
+        to_track $name $x $yh
+    }
+    set yh [expr {$y1+1.4}]
+    via1 [expr {$xc-1.265}] $yh
+    via1 [expr {$xc+1.265}] $yh
+    rect m2 [expr {$xc-1.4}] [expr {$yh-0.13}] [expr {$xc+1.4}] [expr {$yh+0.13}]
+    to_track vdd_r [expr {$xc-1.265}] $yh
+    return [expr {$yr + 11.5}]
+}
