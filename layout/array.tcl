@@ -13,7 +13,13 @@ set hold_side 5.33               ;# MIM of 60 fF
 set pitch 24.0                   ;# cell pitch along the row
 set ncells 16
 set line_width 4.0               ;# met5 input line
-set term_count 10                ;# R_TERM segments, res_high_po 2.85 x 3.13
+set term_count 10                ;# R_TERM segments in parallel
+set term_size {2.85 3.13}        ;# res_high_po w, l of one segment
+set vcal_units 4                 ;# VCAL decoupling, 5 pF
+set vcal_side 24.83
+set icomp_side 15.7              ;# icomp decoupling, 0.5 pF
+set reference {3 0.5 8}          ;# comparator bias reference PMOS: finger w, l, fingers
+set block 62.5                   ;# pin-end block: termination, decoupling, reference
 
 # GRID AND PRIMITIVES
 snap internal
@@ -569,3 +575,164 @@ proc comparator {y0} {
     to_track vdd_r [expr {$xc-1.265}] $yh
     return [expr {$yr + 11.5}]
 }
+
+# TERMINATION
+# R_TERM under the met5 line, centred at x. It draws its own piece of the line and of the
+# bottom vss bus, so that it joins the array when it sits against either end.
+proc termination {x} {
+    global line_y line_width term_count term_size
+    lassign $term_size w l
+    set yr [expr {$line_y - 2.5625}]
+    place [gencell sky130_fd_pr__res_high_po_2p85 w $w l $l nx $term_count guard 0] $x $yr
+    set half [expr {($term_count*3.33 - 0.48)/2}]
+    set yt [expr {$yr + 2.5625}]
+    set yb [expr {$yr - 2.5625}]
+    for {set i 0} {$i < $term_count} {incr i} {
+        set xi [expr {$x - $half + 1.425 + $i*3.33}]
+        foreach layer {via1 via2 via3} {pad $layer $xi $yt 2.4 1.6}
+        pad m2 $xi $yt 2.8 2.0
+        pad m3 $xi $yt 2.8 2.0
+        pad m4 $xi $yt 2.8 2.0
+        pad via4 $xi $yt 2.2 1.2
+        foreach layer {via1 via2} {pad $layer $xi $yb 2.4 1.6}
+        pad m2 $xi $yb 2.8 2.0
+        rect m3 [expr {$xi-1.0}] 0.5 [expr {$xi+1.0}] [expr {$yb+1.0}]
+        pad via3 $xi 1.1 1.6 0.9
+    }
+    rect m2 [expr {$x-$half}] [expr {$yb-1.0}] [expr {$x+$half}] [expr {$yb+1.0}]
+    rect m4 [expr {$x-$half-1.0}] 0.5 [expr {$x+$half+1.0}] 1.7
+    rect m5 [expr {$x-$half-1.0}] [expr {$line_y-$line_width/2}] [expr {$x+$half+1.0}] [expr {$line_y+$line_width/2}]
+}
+
+# MIM centred at (x, y); returns the x of its top plate's centre
+proc mim {side x y} {
+    place [gencell sky130_fd_pr__cap_mim_m3_1 w $side l $side] $x $y
+    return [expr {$x - 0.73}]
+}
+
+# ARRAY
+proc array_top {} {
+    global pitch ncells cell_height zone line_y block cell_tracks
+    global vcal_units vcal_side icomp_side reference
+    cellname create array
+    load array
+    set x0 $block
+    set xe [expr {$x0 + ($ncells+2)*$pitch}]
+    set h $cell_height
+    set z $zone
+
+    # ROW: pin end, dummy0, cell0 ... cell15, dummy1, all in one orientation
+    set names [list xdummy0]
+    for {set k 0} {$k < $ncells} {incr k} {lappend names xcell$k}
+    lappend names xdummy1
+    foreach name $names i [lsearch -all $names *] {
+        set x [expr {$x0 + $i*$pitch}]
+        place sample_cell $x 0
+        identify $name
+        set xtap [expr {$x + [dict get $cell_tracks tap]}]
+        set xcal [expr {$x + [dict get $cell_tracks cal]}]
+        if {[string match xdummy* $name]} {
+            # Dummy switches held open: tap and cal tied to the vss buses they cross
+            via3 $xtap 1.1
+            via3 $xcal [expr {$z+1.1}]
+        } else {
+            set k [string range $name 5 end]
+            via3 $xcal [expr {$z+2.8}]
+            lappend taps tap$k $xtap
+            lappend comps comp$k [expr {$x + [dict get $cell_tracks comp]}]
+        }
+    }
+
+    # BUSES: the cells' own pieces abut; the pin end extends them, cal runs the whole row
+    foreach {y0 y1} [list 0.5 1.7 [expr {$z+0.5}] [expr {$z+1.7}] [expr {$z+3.9}] [expr {$z+4.9}] \
+            [expr {$z+5.5}] [expr {$z+6.5}] [expr {$z+7.1}] [expr {$z+8.1}] [expr {$z+8.7}] [expr {$z+9.9}] \
+            [expr {$h-1.7}] [expr {$h-0.5}]] {
+        rect m4 0 $y0 $x0 $y1
+    }
+    rect m4 0 [expr {$z+2.3}] $xe [expr {$z+3.3}]
+    rect m5 0 [expr {$line_y-2.0}] $x0 [expr {$line_y+2.0}]
+
+    # TERMINATION at the pin end
+    termination [expr {$x0 - 17.5}]
+
+    # VCAL DECOUPLING: bottom plates on the vss rail, top plates on m5 rails down to the vcal bus
+    set xss 1.5
+    rect m3 1.0 0.5 2.0 [expr {$z+23+12.6}]
+    via3 1.5 1.1
+    via3 1.5 [expr {$z+1.1}]
+    set columns [list 16.85 45.05]
+    set rows [list [expr {$z-13}] [expr {$z+23}]]
+    set n 0
+    foreach yc $rows {
+        foreach xcol $columns {
+            if {$n >= $vcal_units} break
+            set xt [mim $vcal_side $xcol $yc]
+            incr n
+            rect m3 1.5 [expr {$yc-3}] [expr {$xcol-12}] [expr {$yc+3}]
+            for {set dy -9} {$dy <= 9} {incr dy 3} {pad via4 $xt [expr {$yc+$dy}] 1.18 1.18}
+        }
+    }
+    rect m3 [expr {16.85+13}] [expr {$z-16}] [expr {45.05-13}] [expr {$z-10}]
+    rect m3 [expr {16.85+13}] [expr {$z+20}] [expr {45.05-13}] [expr {$z+26}]
+    foreach xcol $columns {
+        set xt [expr {$xcol - 0.73}]
+        rect m5 [expr {$xt-1.5}] [expr {$z-24}] [expr {$xt+1.5}] [expr {$z+34}]
+        pad m4 $xt [expr {$z+4.4}] 1.6 1.6
+        pad via4 $xt [expr {$z+4.4}] 1.18 1.18
+    }
+
+    # ICOMP DECOUPLING: top plate on an m5 rail from the icomp bus, bottom plate on the vdd rail
+    set yi [expr {$z+23+21.7}]
+    set xi [expr {45.05+4}]
+    set xt [mim $icomp_side $xi $yi]
+    set xr [expr {$xi+4}]
+    rect m5 [expr {$xr-1}] [expr {$z+6.8}] [expr {$xr+1}] [expr {$yi+5}]
+    pad m4 $xr [expr {$z+7.6}] 1.6 1.6
+    pad via4 $xr [expr {$z+7.6}] 1.18 1.18
+    for {set dy -4.5} {$dy <= 4.5} {set dy [expr {$dy+3}]} {pad via4 $xr [expr {$yi+$dy}] 1.18 1.18}
+    rect m3 60.0 [expr {$z+8.7}] 61.0 [expr {$h-0.5}]
+    via3 60.5 [expr {$z+9.3}]
+    via3 60.5 [expr {$h-1.1}]
+    rect m3 [expr {$xi+8}] [expr {$yi-3}] 60.5 [expr {$yi+3}]
+
+    # COMPARATOR BIAS REFERENCE, under the zone buses
+    lassign $reference wf lr nf
+    track_reset
+    track ref_icomp 21.0
+    track ref_vdd 27.0
+    set yref [expr {$z+4.0}]
+    set ref [mos pfet $wf $lr $nf 24.0 $yref top]
+    sd $ref [alternate ref_vdd ref_icomp $nf] {ref_icomp {-0.7 ref_icomp} ref_vdd {0.7 ref_vdd}}
+    gate $ref ref_icomp
+    rect nwell 19.5 [expr {$yref-2.3}] 28.0 [expr {$yref+3.3}]
+    tap n 19.9 [expr {$yref+2.7}] 27.6 [expr {$yref+2.87}]
+    via1 [tx ref_vdd] [expr {$yref+2.785}]
+    via2 [tx ref_vdd] [expr {$yref+2.785}]
+    tp ref_vdd [tx ref_vdd] [expr {$yref+2.785}]
+    via3 [tx ref_icomp] [expr {$z+7.6}]
+    tp ref_icomp [tx ref_icomp] [expr {$z+7.6}]
+    via3 [tx ref_vdd] [expr {$z+9.3}]
+    tp ref_vdd [tx ref_vdd] [expr {$z+9.3}]
+    track_draw
+
+    # PORTS, in the schematic's order
+    set n 0
+    pin vdd m4 0.4 [expr {$h-1.1}] [incr n]
+    pin vss m4 0.4 1.1 [incr n]
+    pin vin m5 0.4 $line_y [incr n]
+    pin vcal m4 0.4 [expr {$z+4.4}] [incr n]
+    pin ramp m4 0.4 [expr {$z+6.0}] [incr n]
+    pin cal m4 0.4 [expr {$z+2.8}] [incr n]
+    pin icomp m4 0.4 [expr {$z+7.6}] [incr n]
+    foreach {name x} $taps {pin $name m3 $x 0.2 [incr n]}
+    foreach {name x} $comps {pin $name m3 $x [expr {$h-0.2}] [incr n]}
+}
+
+# BUILD
+sample_cell
+set cell_tracks [dict create]
+dict for {name t} $tracks {dict set cell_tracks $name [lindex $t 0]}
+array_top
+file mkdir build/gds
+gds write build/gds/array.gds
+quit -noprompt
