@@ -577,8 +577,8 @@ proc comparator {y0} {
 }
 
 # TERMINATION
-# R_TERM under the met5 line, centred at x. It draws its own piece of the line and of the
-# bottom vss bus, so that it joins the array when it sits against either end.
+# R_TERM under the met5 line, centred at x and 35 um wide. It draws its own piece of the line
+# and of the bottom vss bus, so that it joins the array when it sits against either end.
 proc termination {x} {
     global line_y line_width term_count term_size
     lassign $term_size w l
@@ -600,8 +600,8 @@ proc termination {x} {
         pad via3 $xi 1.1 1.6 0.9
     }
     rect m2 [expr {$x-$half}] [expr {$yb-1.0}] [expr {$x+$half}] [expr {$yb+1.0}]
-    rect m4 [expr {$x-$half-1.0}] 0.5 [expr {$x+$half+1.0}] 1.7
-    rect m5 [expr {$x-$half-1.0}] [expr {$line_y-$line_width/2}] [expr {$x+$half+1.0}] [expr {$line_y+$line_width/2}]
+    rect m4 [expr {$x-17.5}] 0.5 [expr {$x+17.5}] 1.7
+    rect m5 [expr {$x-17.5}] [expr {$line_y-$line_width/2}] [expr {$x+17.5}] [expr {$line_y+$line_width/2}]
 }
 
 # MIM centred at (x, y); returns the x of its top plate's centre
@@ -650,18 +650,19 @@ proc array_top {} {
         rect m4 0 $y0 $x0 $y1
     }
     rect m4 0 [expr {$z+2.3}] $xe [expr {$z+3.3}]
-    rect m5 0 [expr {$line_y-2.0}] $x0 [expr {$line_y+2.0}]
+    set xpin [expr {$x0 - 35.0}]
+    rect m5 $xpin [expr {$line_y-2.0}] $x0 [expr {$line_y+2.0}]
 
     # TERMINATION at the pin end
     termination [expr {$x0 - 17.5}]
 
     # VCAL DECOUPLING: bottom plates on the vss rail, top plates on m5 rails down to the vcal bus
     set xss 1.5
-    rect m3 1.0 0.5 2.0 [expr {$z+23+12.6}]
+    rect m3 1.0 0.5 2.0 [expr {$z+24.5+12.6}]
     via3 1.5 1.1
     via3 1.5 [expr {$z+1.1}]
     set columns [list 16.85 45.05]
-    set rows [list [expr {$z-13}] [expr {$z+23}]]
+    set rows [list [expr {$z-13}] [expr {$z+24.5}]]
     set n 0
     foreach yc $rows {
         foreach xcol $columns {
@@ -673,20 +674,20 @@ proc array_top {} {
         }
     }
     rect m3 [expr {16.85+13}] [expr {$z-16}] [expr {45.05-13}] [expr {$z-10}]
-    rect m3 [expr {16.85+13}] [expr {$z+20}] [expr {45.05-13}] [expr {$z+26}]
+    rect m3 [expr {16.85+13}] [expr {$z+21.5}] [expr {45.05-13}] [expr {$z+27.5}]
     foreach xcol $columns {
         set xt [expr {$xcol - 0.73}]
-        rect m5 [expr {$xt-1.5}] [expr {$z-24}] [expr {$xt+1.5}] [expr {$z+34}]
+        rect m5 [expr {$xt-1.5}] [expr {$z-24}] [expr {$xt+1.5}] [expr {$z+35.5}]
         pad m4 $xt [expr {$z+4.4}] 1.6 1.6
         pad via4 $xt [expr {$z+4.4}] 1.18 1.18
     }
 
     # ICOMP DECOUPLING: top plate on an m5 rail from the icomp bus, bottom plate on the vdd rail
-    set yi [expr {$z+23+21.7}]
+    set yi [expr {$z+24.5+22.5}]
     set xi [expr {45.05+4}]
     set xt [mim $icomp_side $xi $yi]
     set xr [expr {$xi+4}]
-    rect m5 [expr {$xr-1}] [expr {$z+6.8}] [expr {$xr+1}] [expr {$yi+5}]
+    rect m5 [expr {$xr-1.5}] [expr {$z+6.8}] [expr {$xr+1.5}] [expr {$yi+5.5}]
     pad m4 $xr [expr {$z+7.6}] 1.6 1.6
     pad via4 $xr [expr {$z+7.6}] 1.18 1.18
     for {set dy -4.5} {$dy <= 4.5} {set dy [expr {$dy+3}]} {pad via4 $xr [expr {$yi+$dy}] 1.18 1.18}
@@ -719,7 +720,7 @@ proc array_top {} {
     set n 0
     pin vdd m4 0.4 [expr {$h-1.1}] [incr n]
     pin vss m4 0.4 1.1 [incr n]
-    pin vin m5 0.4 $line_y [incr n]
+    pin vin m5 [expr {$xpin+0.4}] $line_y [incr n]
     pin vcal m4 0.4 [expr {$z+4.4}] [incr n]
     pin ramp m4 0.4 [expr {$z+6.0}] [incr n]
     pin cal m4 0.4 [expr {$z+2.8}] [incr n]
