@@ -86,9 +86,9 @@ proc track_free {name y gap} {
 proc track {name x} {dict set ::tracks $name [list $x {}]}
 
 # m2 bar from x1 to the track, with its via2
-proc to_track {name x1 y} {
+proc to_track {name x1 y {h 0.26}} {
     set xt [tx $name]
-    rect m2 [expr {min($x1,$xt)-0.13}] [expr {$y-0.13}] [expr {max($x1,$xt)+0.13}] [expr {$y+0.13}]
+    rect m2 [expr {min($x1,$xt)-0.13}] [expr {$y-$h/2}] [expr {max($x1,$xt)+0.13}] [expr {$y+$h/2}]
     via2 $xt $y
     tp $name $xt $y
 }
@@ -164,11 +164,13 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent [g $x] [g $y]
 }
 
-proc mos {type w l nf x y {exit top}} {
+proc mos {type w l nf x y {exit top} {ends 0}} {
     set device sky130_fd_pr__${type}_01v8
     set alternate [expr {$nf > 1 && $l < 0.26}]
     set extra {}
     if {!$alternate} {set extra [expr {$exit eq "top" ? {botc 0} : {topc 0}}]}
+    # ends: met1 only over the top of even stripes and the bottom of odd ones
+    if {$ends} {lappend extra viadrn -$ends viasrc +$ends}
     # The kit centres the drawn extent, pads included, on the origin; shift so that the
     # diffusion is centred on y.
     set gp [expr {$type eq "pfet" ? 0.32 : 0.275}]
@@ -195,31 +197,41 @@ proc mos {type w l nf x y {exit top}} {
             lappend bot $xg
         }
     }
-    dict create type $type w $w l $l x $x y $y stripes $stripes top $top bot $bot exit $exit \
+    dict create type $type w $w l $l x $x y $y stripes $stripes top $top bot $bot exit $exit ends $ends \
         ytop [expr {$y + $w/2.0 + $gp}] ybot [expr {$y - $w/2.0 - $gp}]
 }
 
 # Source/drain: nets names each stripe in order; bars gives, per net, the bar's y offset
-# from the device centre and the track it goes to ("" joins the stripes only).
+# from the device centre, the track it goes to ("" joins the stripes only) and its height.
+# A bar outside the diffusion is reached by a met2 finger from the end of each stripe, so
+# that it never crosses a stripe of another net.
 proc sd {dev nets bars} {
     set stripes [dict get $dev stripes]
     set y [dict get $dev y]
     set w [dict get $dev w]
     dict for {net bar} $bars {
-        lassign $bar dy name
+        lassign $bar dy name hb
+        if {$hb eq ""} {set hb 0.26}
         set yb [expr {$y + $dy}]
         set xs {}
+        set reach [expr {$w/2 - 0.18}]
+        set yv [expr {$y + max(-$reach, min($reach, $dy))}]
         foreach sx $stripes n $nets {
             if {$n eq $net} {
-                rect m1 [expr {$sx-0.13}] [expr {$y-$w/2}] [expr {$sx+0.13}] [expr {$y+$w/2}]
-                via1 $sx $yb
+                if {[dict get $dev ends]} {
+                    rect m1 [expr {$sx-0.13}] [expr {$yv-0.18}] [expr {$sx+0.13}] [expr {$yv+0.18}]
+                } else {
+                    rect m1 [expr {$sx-0.13}] [expr {$y-$w/2}] [expr {$sx+0.13}] [expr {$y+$w/2}]
+                }
+                via1 $sx $yv
+                rect m2 [expr {$sx-0.13}] $yv [expr {$sx+0.13}] $yb
                 lappend xs $sx
             }
         }
         set xa [tcl::mathfunc::min {*}$xs]
         set xb [tcl::mathfunc::max {*}$xs]
-        rect m2 [expr {$xa-0.13}] [expr {$yb-0.13}] [expr {$xb+0.13}] [expr {$yb+0.13}]
-        if {$name ne ""} {to_track $name $xa $yb}
+        rect m2 [expr {$xa-0.13}] [expr {$yb-$hb/2}] [expr {$xb+0.13}] [expr {$yb+$hb/2}]
+        if {$name ne ""} {to_track $name $xa $yb $hb}
     }
 }
 
@@ -266,7 +278,7 @@ proc tx_at {i} {global xt0; expr {$xt0 + 0.7*$i}}
 proc switch_half {y0 names} {
     global driver switch switch_dummy xn xp xvdd
     lassign $names in b bb p n dummy sig
-    foreach name [list $in $b $bb $p $n $dummy $sig hold] i {0 1 2 3 4 5 6 7} {
+    foreach name [list $in $b $bb $p $n $dummy $sig hold] i {0 1 2 3 4 5 6.5 8} {
         if {![dict exists $::tracks $name]} {track $name [tx_at $i]}
     }
     set y $y0
@@ -296,18 +308,24 @@ proc switch_half {y0 names} {
         gate $dp $a
         set y [expr {$yc + (max($fn,$fp) + 1.3)/2.0}]
     }
+    # The switched signal leaves below the TG and hold above it, so that no bar of one
+    # crosses a stripe of the other: a bar across the stripes gave 4.4 fF from line to hold.
     lassign $switch wn nfn wp nfp
     set fn [expr {double($wn)/$nfn}]
     set fp [expr {double($wp)/$nfp}]
-    set yc [expr {$y + (max($fn,$fp) + 1.3)/2.0}]
-    set ds [expr {min($fn,$fp)/4}]
-    set dn [mos nfet $fn 0.15 $nfn $xn $yc top]
-    set dp [mos pfet $fp 0.15 $nfp $xp $yc bot]
-    sd $dn [alternate hold s $nfn] [list s [list -$ds $sig] hold [list $ds hold]]
-    sd $dp [alternate hold s $nfp] [list s [list -$ds $sig] hold [list $ds hold]]
+    set ds [expr {max($fn/2 + 0.275, $fp/2 + 0.32) + 0.5}]
+    set yc [expr {$y + $ds + 0.35}]
+    set dn [mos nfet $fn 0.15 $nfn $xn $yc top 40]
+    set dp [mos pfet $fp 0.15 $nfp $xp $yc bot 40]
+    sd $dn [alternate hold s $nfn] [list s [list -$ds $sig 0.4] hold [list $ds hold 0.4]]
+    sd $dp [alternate hold s $nfp] [list s [list -$ds $sig 0.4] hold [list $ds hold 0.4]]
+    set ysig [expr {$yc - $ds}]
+    pad m2 [tx $sig] $ysig 1.1 0.8
+    pad via2 [tx $sig] $ysig 0.8 0.7
+    pad m3 [tx $sig] $ysig 1.1 1.1
     gate $dn $n
     gate $dp $p
-    set y [expr {$yc + (max($fn,$fp) + 1.3)/2.0}]
+    set y [expr {$yc + $ds + 0.35}]
     lassign $switch_dummy wn nfn wp nfp
     set fn [expr {double($wn)/$nfn}]
     set fp [expr {double($wp)/$nfp}]
@@ -382,7 +400,7 @@ proc sample_cell {} {
     track_reset
     track vss $xvss
     track vdd $xvdd
-    track hold [tx_at 7]
+    track hold [tx_at 8]
 
     # line half
     bus vss 0.5 1.7
@@ -390,10 +408,15 @@ proc sample_cell {} {
     tp tap [tx tap] 0.21
     set y [switch_half 2.5 {tap tap_b tap_bb gate_p gate_n dummy_n line}]
 
-    # The strap: via3 and via4 where both line bars meet their track
-    set line_y [lindex [dict get $::tracks line] 1 0]
-    via3 [tx line] $line_y
-    via4 [tx line] $line_y
+    # The strap: the line runs over the driver, clear of hold, and a wide track takes it up
+    # to the TG
+    set line_y 8.5
+    set xs [tx line]
+    set ysig [lindex [dict get $::tracks line] 1 0]
+    rect m3 [expr {$xs-0.55}] $line_y [expr {$xs+0.55}] $ysig
+    pad m3 $xs $line_y 1.1 1.1
+    pad via3 $xs $line_y 0.8 0.8
+    via4 $xs $line_y
     rect m5 0 [expr {$line_y-$::line_width/2}] $pitch [expr {$line_y+$::line_width/2}]
 
     # hold capacitor, top plate on hold, bottom plate on the vss track
@@ -402,8 +425,9 @@ proc sample_cell {} {
     set xm 5.1
     place [gencell sky130_fd_pr__cap_mim_m3_1 w $hold_side l $hold_side] $xm $ym 180
     rect m3 $xvss [expr {$ym-2.865}] [expr {$xm-3.5}] [expr {$ym+2.865}]
-    rect m4 [expr {$xm+2.5}] [expr {$ym-0.6}] [tx hold] [expr {$ym+0.6}]
-    via3 [tx hold] $ym
+    rect m4 [expr {$xm+2.5}] [expr {$ym-0.6}] [expr {[tx hold]+0.55}] [expr {$ym+0.6}]
+    pad m3 [tx hold] $ym 1.1 1.1
+    pad via3 [tx hold] $ym 0.8 0.8
     tp hold [tx hold] $ym
 
     # calibration half
@@ -414,7 +438,7 @@ proc sample_cell {} {
     bus vss [expr {$y+0.5}] [expr {$y+1.7}]
     tp cal [tx cal] [expr {$y+2.8}]
     bus vcal [expr {$y+3.9}] [expr {$y+4.9}]
-    track ramp 12.5
+    track ramp 12.9
     bus ramp [expr {$y+5.5}] [expr {$y+6.5}]
     track vbp 6.3
     bus vbp [expr {$y+7.1}] [expr {$y+8.1}]
@@ -439,6 +463,7 @@ proc sample_cell {} {
     pin vbp m4 0.3 [expr {$zone + 7.6}]
     pin vdd m4 0.3 [expr {$zone + 9.3}]
     pin line m5 0.3 $line_y
+    pin hold m3 [tx hold] [expr {$zone + 5.0}]
 }
 
 # COMPARATOR
