@@ -408,15 +408,14 @@ proc sample_cell {} {
     tp tap [tx tap] 0.21
     set y [switch_half 2.5 {tap tap_b tap_bb gate_p gate_n dummy_n line}]
 
-    # The strap: the line runs over the driver, clear of hold, and a wide track takes it up
-    # to the TG
-    set line_y 8.5
-    set xs [tx line]
+    # The strap: via arrays a short, wide track below where both TG line bars meet. The
+    # line passes just below the TG: over it, it added 0.2 fF from line to hold.
     set ysig [lindex [dict get $::tracks line] 1 0]
-    rect m3 [expr {$xs-0.55}] $line_y [expr {$xs+0.55}] $ysig
-    pad m3 $xs $line_y 1.1 1.1
-    pad via3 $xs $line_y 0.8 0.8
-    via4 $xs $line_y
+    set line_y [expr {$ysig - 2.3}]
+    rect m3 [expr {[tx line]-0.55}] $line_y [expr {[tx line]+0.55}] $ysig
+    pad m3 [tx line] $line_y 1.1 1.1
+    pad via3 [tx line] $line_y 0.8 0.8
+    via4 [tx line] $line_y
     rect m5 0 [expr {$line_y-$::line_width/2}] $pitch [expr {$line_y+$::line_width/2}]
 
     # hold capacitor, top plate on hold, bottom plate on the vss track
