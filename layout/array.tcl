@@ -15,6 +15,7 @@ set ncells 16
 set line_width 4.0               ;# met5 input line
 set term_count 10                ;# R_TERM segments in parallel
 set term_size {2.85 3.13}        ;# res_high_po w, l of one segment
+set load_segment 22.3            ;# ten 0.35 um segments that extract as l = 220
 set vcal_units 4                 ;# VCAL decoupling, 5 pF
 set vcal_side 24.83
 set icomp_side 15.7              ;# icomp decoupling, 0.5 pF
@@ -362,10 +363,10 @@ proc merge {devs} {
     return $m
 }
 
-# Label on the given layer at (x, y); as a port when a number is given
+# Label on the given layer at (x, y); a port when its index is given
 proc pin {name layer x y {port {}}} {
     pad $layer $x $y 0.2 0.2
-    pad $layer $x $y 0.01 0.01
+    box values [g $x] [g $y] [g $x] [g $y]
     label $name FreeSans 0.3 0 0 0 c $layer
     if {$port ne ""} {port make $port}
 }
@@ -388,13 +389,20 @@ proc res_head {x y1 y2} {
     rect m1 [expr {$x-0.175}] [expr {$y1+0.04}] [expr {$x+0.175}] [expr {$y2-0.04}]
 }
 
+# Buses between the calibration half and the comparator, from the zone's base. cal is drawn
+# by the array, so that the dummies can tie their cal input to vss instead.
+set zone_rows {vss {0.5 1.7} cal {2.3 3.3} vcal {3.9 4.9} ramp {5.5 6.5} vbp {7.1 8.1} vdd {8.7 9.9}}
+proc zone_y {name} {
+    lassign [dict get $::zone_rows $name] y0 y1
+    expr {$::zone + ($y0+$y1)/2.0}
+}
+
 # SAMPLE CELL
-# From the bottom: vss bus and the tap entry, the line half under the met5 line, the hold MIM,
+# From the bottom: vss bus and the tap entry, the line half with the met5 line, the hold MIM,
 # the calibration half, the bus zone, the comparator, and the vdd bus with the comp exit.
 set xc [expr {$pitch/2.0}]
-set ybus {vss {0.5 1.7}}
 proc sample_cell {} {
-    global xc xvss xvdd hold_side pitch zone line_y cell_height
+    global xc xvss xvdd hold_side pitch zone zone_rows line_y cell_height
     cellname create sample_cell
     load sample_cell
     track_reset
@@ -418,8 +426,7 @@ proc sample_cell {} {
     via4 [tx line] $line_y
     rect m5 0 [expr {$line_y-$::line_width/2}] $pitch [expr {$line_y+$::line_width/2}]
 
-    # hold capacitor, top plate on hold, bottom plate on the vss track
-    # Tracks keep 1.34 um from the MIM
+    # hold capacitor: top plate on hold, bottom plate on the vss track, 1.34 um clear of tracks
     set ym [expr {$y + 4.7}]
     set xm 5.1
     place [gencell sky130_fd_pr__cap_mim_m3_1 w $hold_side l $hold_side] $xm $ym 180
@@ -432,18 +439,19 @@ proc sample_cell {} {
     # calibration half
     set y [switch_half [expr {$ym + 4.7}] {cal cal_b cal_bb cal_p cal_n cal_dummy vcal}]
 
-    # BUS ZONE: vss, cal (drawn in the array), vcal, ramp, icomp, vdd
+    # bus zone
     set zone $y
-    bus vss [expr {$y+0.5}] [expr {$y+1.7}]
-    tp cal [tx cal] [expr {$y+2.8}]
-    bus vcal [expr {$y+3.9}] [expr {$y+4.9}]
     track ramp 12.9
-    bus ramp [expr {$y+5.5}] [expr {$y+6.5}]
     track vbp 6.3
-    bus vbp [expr {$y+7.1}] [expr {$y+8.1}]
-    bus vdd [expr {$y+8.7}] [expr {$y+9.9}]
+    dict for {name rows} $zone_rows {
+        if {$name eq "cal"} {
+            tp cal [tx cal] [zone_y cal]
+        } else {
+            bus $name [expr {$zone + [lindex $rows 0]}] [expr {$zone + [lindex $rows 1]}]
+        }
+    }
 
-    set y [comparator [expr {$y + 10.5}]]
+    set y [comparator [expr {$zone + 10.5}]]
 
     # top: vdd bus, comp leaves at the edge
     bus vdd [expr {$y+0.3}] [expr {$y+1.5}]
@@ -455,12 +463,9 @@ proc sample_cell {} {
     # labels for the cell's own extraction
     pin tap m3 [tx tap] 0.2
     pin comp m3 [tx comp] [expr {$cell_height - 0.2}]
-    pin cal m3 [tx cal] [expr {$zone + 2.8}]
+    pin cal m3 [tx cal] [zone_y cal]
     pin vss m4 0.3 1.1
-    pin vcal m4 0.3 [expr {$zone + 4.4}]
-    pin ramp m4 0.3 [expr {$zone + 6.0}]
-    pin vbp m4 0.3 [expr {$zone + 7.6}]
-    pin vdd m4 0.3 [expr {$zone + 9.3}]
+    foreach name {vcal ramp vbp vdd} {pin $name m4 0.3 [zone_y $name]}
     pin line m5 0.3 $line_y
     pin hold m3 [tx hold] [expr {$zone + 5.0}]
 }
@@ -577,27 +582,32 @@ proc comparator {y0} {
     tap_on_track n vdd [expr {$ye+1.8}] [expr {$ytap-0.4}]
 
     # LOADS: two serpentines, vdd ends beside each other in the middle
-    set yr [expr {$ytap + 1.0 + 11.15}]
-    set res [gencell sky130_fd_pr__res_high_po_0p35 l 22.3 nx 10 snake 1 guard 0]
+    # Both ends of a ten-segment serpentine are at its foot, 0.83 um apart per segment
+    set half [expr {$::load_segment/2}]
+    set yr [expr {$ytap + 1.0 + $half}]
+    set res [gencell sky130_fd_pr__res_high_po_0p35 l $::load_segment nx 10 snake 1 guard 0]
     place $res [expr {$xc-5.0}] $yr
     place $res [expr {$xc+5.0}] $yr
-    set y1 [expr {$yr-11.15}]
-    set y2 [expr {$yr-8.99}]
-    foreach x [list [expr {$xc-8.735}] [expr {$xc-1.265}] [expr {$xc+1.265}] [expr {$xc+8.735}]] {
-        res_head $x $y1 $y2
-    }
+    set y1 [expr {$yr-$half}]
+    set y2 [expr {$y1+2.16}]
+    set end [expr {9*0.83/2}]
+    set xfirst [expr {$xc-5.0-$end}]
+    set xfold [expr {$xc+5.0+$end}]
+    set xv1 [expr {$xc-5.0+$end}]
+    set xv2 [expr {$xc+5.0-$end}]
+    foreach x [list $xfirst $xv1 $xv2 $xfold] {res_head $x $y1 $y2}
     track vdd_r 12.2
     set yh [expr {$y1+0.6}]
-    foreach {x name} [list [expr {$xc-8.735}] first [expr {$xc+8.735}] fold] {
+    foreach {x name} [list $xfirst first $xfold fold] {
         via1 $x $yh
         to_track $name $x $yh
     }
     set yh [expr {$y1+1.4}]
-    via1 [expr {$xc-1.265}] $yh
-    via1 [expr {$xc+1.265}] $yh
-    rect m2 [expr {$xc-1.4}] [expr {$yh-0.13}] [expr {$xc+1.4}] [expr {$yh+0.13}]
-    to_track vdd_r [expr {$xc-1.265}] $yh
-    return [expr {$yr + 11.5}]
+    via1 $xv1 $yh
+    via1 $xv2 $yh
+    rect m2 [expr {$xv1-0.13}] [expr {$yh-0.13}] [expr {$xv2+0.13}] [expr {$yh+0.13}]
+    to_track vdd_r $xv1 $yh
+    return [expr {$yr + $half + 0.35}]
 }
 
 # TERMINATION
@@ -606,13 +616,16 @@ proc comparator {y0} {
 proc termination {x} {
     global line_y line_width term_count term_size
     lassign $term_size w l
-    set yr [expr {$line_y - 2.5625}]
+    # heads 2.16 um long beyond the body, which the kit draws 0.16 um short
+    set head [expr {($l-0.16)/2 + 1.08}]
+    set step [expr {$w + 0.48}]
+    set yr [expr {$line_y - $head}]
     place [gencell sky130_fd_pr__res_high_po_2p85 w $w l $l nx $term_count guard 0] $x $yr
-    set half [expr {($term_count*3.33 - 0.48)/2}]
-    set yt [expr {$yr + 2.5625}]
-    set yb [expr {$yr - 2.5625}]
+    set half [expr {($term_count*$step - 0.48)/2}]
+    set yt [expr {$yr + $head}]
+    set yb [expr {$yr - $head}]
     for {set i 0} {$i < $term_count} {incr i} {
-        set xi [expr {$x - $half + 1.425 + $i*3.33}]
+        set xi [expr {$x - $half + $w/2 + $i*$step}]
         foreach layer {via1 via2 via3} {pad $layer $xi $yt 2.4 1.6}
         pad m2 $xi $yt 2.8 2.0
         pad m3 $xi $yt 2.8 2.0
@@ -636,7 +649,7 @@ proc mim {side x y} {
 
 # ARRAY
 proc array_top {} {
-    global pitch ncells cell_height zone line_y block cell_tracks
+    global pitch ncells cell_height zone zone_rows line_y block cell_tracks
     global vcal_units vcal_side icomp_side reference
     cellname create array
     load array
@@ -658,22 +671,22 @@ proc array_top {} {
         if {[string match xdummy* $name]} {
             # Dummy switches held open: tap and cal tied to the vss buses they cross
             via3 $xtap 1.1
-            via3 $xcal [expr {$z+1.1}]
+            via3 $xcal [zone_y vss]
         } else {
             set k [string range $name 5 end]
-            via3 $xcal [expr {$z+2.8}]
+            via3 $xcal [zone_y cal]
             lappend taps tap$k $xtap
             lappend comps comp$k [expr {$x + [dict get $cell_tracks comp]}]
         }
     }
 
     # BUSES: the cells' own pieces abut; the pin end extends them, cal runs the whole row
-    foreach {y0 y1} [list 0.5 1.7 [expr {$z+0.5}] [expr {$z+1.7}] [expr {$z+3.9}] [expr {$z+4.9}] \
-            [expr {$z+5.5}] [expr {$z+6.5}] [expr {$z+7.1}] [expr {$z+8.1}] [expr {$z+8.7}] [expr {$z+9.9}] \
-            [expr {$h-1.7}] [expr {$h-0.5}]] {
-        rect m4 0 $y0 $x0 $y1
+    rect m4 0 0.5 $x0 1.7
+    rect m4 0 [expr {$h-1.7}] $x0 [expr {$h-0.5}]
+    dict for {name rows} $zone_rows {
+        lassign $rows y0 y1
+        rect m4 0 [expr {$z+$y0}] [expr {$name eq "cal" ? $xe : $x0}] [expr {$z+$y1}]
     }
-    rect m4 0 [expr {$z+2.3}] $xe [expr {$z+3.3}]
     set xpin [expr {$x0 - 35.0}]
     rect m5 $xpin [expr {$line_y-2.0}] $x0 [expr {$line_y+2.0}]
 
@@ -681,10 +694,9 @@ proc array_top {} {
     termination [expr {$x0 - 17.5}]
 
     # VCAL DECOUPLING: bottom plates on the vss rail, top plates on m5 rails down to the vcal bus
-    set xss 1.5
     rect m3 1.0 0.5 2.0 [expr {$z+24.5+12.6}]
     via3 1.5 1.1
-    via3 1.5 [expr {$z+1.1}]
+    via3 1.5 [zone_y vss]
     set columns [list 16.85 45.05]
     set rows [list [expr {$z-13}] [expr {$z+24.5}]]
     set n 0
@@ -702,8 +714,8 @@ proc array_top {} {
     foreach xcol $columns {
         set xt [expr {$xcol - 0.73}]
         rect m5 [expr {$xt-1.5}] [expr {$z-24}] [expr {$xt+1.5}] [expr {$z+35.5}]
-        pad m4 $xt [expr {$z+4.4}] 1.6 1.6
-        pad via4 $xt [expr {$z+4.4}] 1.18 1.18
+        pad m4 $xt [zone_y vcal] 1.6 1.6
+        pad via4 $xt [zone_y vcal] 1.18 1.18
     }
 
     # ICOMP DECOUPLING: top plate on an m5 rail from the icomp bus, bottom plate on the vdd rail
@@ -712,11 +724,11 @@ proc array_top {} {
     set xt [mim $icomp_side $xi $yi]
     set xr [expr {$xi+4}]
     rect m5 [expr {$xr-1.5}] [expr {$z+6.8}] [expr {$xr+1.5}] [expr {$yi+5.5}]
-    pad m4 $xr [expr {$z+7.6}] 1.6 1.6
-    pad via4 $xr [expr {$z+7.6}] 1.18 1.18
+    pad m4 $xr [zone_y vbp] 1.6 1.6
+    pad via4 $xr [zone_y vbp] 1.18 1.18
     for {set dy -4.5} {$dy <= 4.5} {set dy [expr {$dy+3}]} {pad via4 $xr [expr {$yi+$dy}] 1.18 1.18}
     rect m3 60.0 [expr {$z+8.7}] 61.0 [expr {$h-0.5}]
-    via3 60.5 [expr {$z+9.3}]
+    via3 60.5 [zone_y vdd]
     via3 60.5 [expr {$h-1.1}]
     rect m3 [expr {$xi+8}] [expr {$yi-3}] 60.5 [expr {$yi+3}]
 
@@ -734,10 +746,10 @@ proc array_top {} {
     via1 [tx ref_vdd] [expr {$yref+2.785}]
     via2 [tx ref_vdd] [expr {$yref+2.785}]
     tp ref_vdd [tx ref_vdd] [expr {$yref+2.785}]
-    via3 [tx ref_icomp] [expr {$z+7.6}]
-    tp ref_icomp [tx ref_icomp] [expr {$z+7.6}]
-    via3 [tx ref_vdd] [expr {$z+9.3}]
-    tp ref_vdd [tx ref_vdd] [expr {$z+9.3}]
+    via3 [tx ref_icomp] [zone_y vbp]
+    tp ref_icomp [tx ref_icomp] [zone_y vbp]
+    via3 [tx ref_vdd] [zone_y vdd]
+    tp ref_vdd [tx ref_vdd] [zone_y vdd]
     track_draw
 
     # PORTS, in the schematic's order
@@ -745,10 +757,10 @@ proc array_top {} {
     pin vdd m4 0.4 [expr {$h-1.1}] [incr n]
     pin vss m4 0.4 1.1 [incr n]
     pin vin m5 [expr {$xpin+0.4}] $line_y [incr n]
-    pin vcal m4 0.4 [expr {$z+4.4}] [incr n]
-    pin ramp m4 0.4 [expr {$z+6.0}] [incr n]
-    pin cal m4 0.4 [expr {$z+2.8}] [incr n]
-    pin icomp m4 0.4 [expr {$z+7.6}] [incr n]
+    pin vcal m4 0.4 [zone_y vcal] [incr n]
+    pin ramp m4 0.4 [zone_y ramp] [incr n]
+    pin cal m4 0.4 [zone_y cal] [incr n]
+    pin icomp m4 0.4 [zone_y vbp] [incr n]
     foreach {name x} $taps {pin $name m3 $x 0.2 [incr n]}
     foreach {name x} $comps {pin $name m3 $x [expr {$h-0.2}] [incr n]}
 }
