@@ -641,7 +641,7 @@ proc termination {x} {
     rect m5 [expr {$x-17.5}] [expr {$line_y-$line_width/2}] [expr {$x+17.5}] [expr {$line_y+$line_width/2}]
 }
 
-# MIM centred at (x, y); returns the x of its top plate's centre
+# MIM placed at (x, y); returns the x of its top plate's centre
 proc mim {side x y} {
     place [gencell sky130_fd_pr__cap_mim_m3_1 w $side l $side] $x $y
     return [expr {$x - 0.73}]

@@ -11,7 +11,7 @@ def main():
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--cell", default="array")
-    parser.add_argument("--width", type=int, default=1600, help="image width in pixels")
+    parser.add_argument("--width", type=int, default=2000, help="image width in pixels")
     parser.add_argument("--window", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"),
                         help="region in um; the whole cell by default")
     parser.add_argument("--hide", default="", help="comma-separated layer/datatype pairs left out")
