@@ -5,12 +5,12 @@ RTL := rtl/gray_counter.sv rtl/capture.sv rtl/trim_search.sv rtl/sequencer.sv rt
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build layout test test-python test-rtl capture signoff check clean
+.PHONY: all build layout test test-python test-rtl capture crossings signoff check clean
 
 all: build
 
 # LOGIC
-build: build/rtl/channel_logic.vvp build/logic/channel_logic.spice
+build: build/rtl/channel_logic.vvp build/logic/channel_logic.spice build/gds/array.gds
 
 build/rtl/channel_logic.vvp: $(RTL)
 	mkdir -p build/rtl
@@ -47,6 +47,20 @@ capture: build
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 	cat build/signoff/yellow_ramp.sim.channel/spec/channel/tt/command.log
 	$(PYTHON) tools/plot_capture.py build/signoff/yellow_ramp.sim.channel/spec/channel/tt doc/capture_tt.png
+
+# CROSSINGS
+# Each block's shortest bench once at each crossing of the ranges, outside CI; writes doc/crossings.md.
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_passives_low ff_cold_passives_high
+CROSSING_BENCHES := startup delay ramp bandwidth channel
+
+crossings: build
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$$corner >build/crossings/$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) tools/crossings_table.py build/crossings $(CROSSINGS) >build/crossings/crossings.md
+	cp build/crossings/crossings.md doc/crossings.md
 
 # SIGN-OFF
 signoff: build
