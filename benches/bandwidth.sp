@@ -1,19 +1,17 @@
 array bandwidth, aperture and DC gain from a 50 ohm source
-.include ../circuits/comparator.spice
-.include ../circuits/sample_cell.spice
 .include ../circuits/array.spice
 
-.param tcenter=2n ramp_start=0.35 ramp_end=0.35 step_end=0.35 slope_window=250p
-.param tap_fall=1.5n
+.param tap_fall=0.3n tcenter=0.55n slope_window=250p
+.param source_start=0.7 source_end=0.7 source_step=0.7 step_time=1.0n
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 iicomp icomp 0 4u $ bias block sink
 
 * INPUT FROM A 50 OHM SOURCE
-* The open-circuit voltage is twice the pin voltage. In the transient the source ramps
-* from ramp_start to ramp_end across tcenter, then steps to step_end.
-vsource source 0 dc {2*ramp_start} ac 1 pwl(0 {2*ramp_start} {tcenter-slope_window} {2*ramp_start} {tcenter+slope_window} {2*ramp_end} {tcenter+slope_window+50p} {2*step_end} 20n {2*step_end})
+* The source ramps from source_start to source_end across tcenter and then steps to source_step.
+vsource source 0 dc {source_start} ac 1 pwl(0 {source_start} {tcenter-slope_window} {source_start}
++ {tcenter+slope_window} {source_end} {step_time} {source_end} {step_time+50p} {source_step} 20n {source_step})
 rsource source vin 50
 
 * REFERENCE AND RAMP
@@ -36,58 +34,88 @@ xarray vdd 0 vin vcal ramp cal icomp
 + comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14 comp15
 + array
 
+.option noinit
+
 .control
 set num_threads=1
 save vin xarray.xcell0.hold xarray.xcell15.hold xarray.xcell15.gate_n
 
-* DC GAIN, TRACKING
+* PIN AGAINST SOURCE
+* R_TERM follows the resistor's corner, so every pin level is set through the measured division. Values
+* that later analyses use are kept in the const plot, which every plot sees.
 dc vsource 0.2 1.2 1.0
 let near_dc_gain=(v(xarray.xcell0.hold)[1]-v(xarray.xcell0.hold)[0])/(v(vin)[1]-v(vin)[0])
 let far_dc_gain=(v(xarray.xcell15.hold)[1]-v(xarray.xcell15.hold)[0])/(v(vin)[1]-v(vin)[0])
 print near_dc_gain far_dc_gain
+let division=v(vin)[1]-v(vin)[0]
+let pin_at_zero=v(vin)[0]-0.2*division
+set division_value="$&division"
+set pin_at_zero_value="$&pin_at_zero"
+setplot const
+let pin_gain=$division_value
+let pin_offset=$pin_at_zero_value
+
+* FAR CELL AT DC
+let source_top=(0.6-pin_offset)/pin_gain
+alter vsource dc=$&source_top
+op
+let far_dc_error_pct=100*abs(v(xarray.xcell15.hold)/v(xarray.xcell0.hold)-1)
+print far_dc_error_pct
 
 * FAR-CELL BANDWIDTH
-* Gain against half the open-circuit source voltage, -3 dB below its value at 1 MHz.
-ac dec 40 1meg 30g
-let far_db=db(v(xarray.xcell15.hold)/0.5)
-let far_limit=far_db[0]-3
-meas ac far_cell_hz when far_db=$&far_limit fall=1
-let far_cell_mhz=far_cell_hz/1e6
+* Gain -3 dB below its value at 1 MHz at each pin level; the worst level gives the figure.
+setplot const
+let far_cell_mhz=1e6
+foreach level 100 350 600
+  let source_level=($level/1000-pin_offset)/pin_gain
+  alter vsource dc=$&source_level
+  ac dec 40 1meg 30g
+  let far_db=db(v(xarray.xcell15.hold))
+  let far_limit=far_db[0]-3
+  meas ac far_cell_hz when far_db=$&far_limit fall=1
+  set bandwidth_value="$&far_cell_hz"
+  setplot const
+  let bandwidth_mhz=$bandwidth_value/1e6
+  echo far_cell_{$level}mv_mhz = $&bandwidth_mhz
+  if bandwidth_mhz < far_cell_mhz
+    let far_cell_mhz=bandwidth_mhz
+  end
+end
 print far_cell_mhz
 
 * APERTURE
-* Per level: a flat run finds the gate edge of cell 15. The held value of a 0.4 V/ns ramp
-* through the level, against a flat input that steps to the same end value after the
-* window, then gives the sampling instant.
+* Per level at the pin, a flat input that steps to level + 0.1 V after the sample gives the held
+* reference and the gate edge of cell 15. A 0.4 V/ns ramp from level - 0.1 V to level + 0.1 V centred
+* on that edge then gives the sampling instant from the difference of the two held values.
 set instants = ( )
-foreach level 0.1 0.6
-  alterparam ramp_start=$level
-  alterparam ramp_end=$level
-  alterparam step_end=$level
+foreach level 100 600
+  let flat=($level/1000-pin_offset)/pin_gain
+  let lower=($level/1000-0.1-pin_offset)/pin_gain
+  let upper=($level/1000+0.1-pin_offset)/pin_gain
+  set flat_source="$&flat"
+  set lower_source="$&lower"
+  set upper_source="$&upper"
+  alterparam tcenter=0.55n
+  alterparam source_start=$flat_source
+  alterparam source_end=$flat_source
+  alterparam source_step=$upper_source
   reset
-  tran 2p 2.2n
+  tran 2p 1.4n
   meas tran gate_edge when v(xarray.xcell15.gate_n)=0.9 fall=1
+  meas tran held_flat find v(xarray.xcell15.hold) at=1.35n
   let center=gate_edge-20e-12
-  let upper=0.1+$level
-  let lower=0-0.1+$level
-  set center_value="$&center"
-  set upper_value="$&upper"
-  set lower_value="$&lower"
-  alterparam tcenter=$center_value
-  alterparam step_end=$upper_value
-  reset
-  tran 2p 2.6n
-  meas tran held_flat find v(xarray.xcell15.hold) at=2.55n
+  set center_time="$&center"
   set flat_value="$&held_flat"
-  alterparam ramp_start=$lower_value
-  alterparam ramp_end=$upper_value
+  alterparam tcenter=$center_time
+  alterparam source_start=$lower_source
+  alterparam source_end=$upper_source
   reset
-  tran 2p 2.6n
-  meas tran held_ramp find v(xarray.xcell15.hold) at=2.55n
-  let instant=$center_value+(held_ramp-$flat_value)/0.4e9
+  tran 2p 1.4n
+  meas tran held_ramp find v(xarray.xcell15.hold) at=1.35n
+  let instant=$center_time+(held_ramp-$flat_value)/0.4e9
   set instants = ( $instants "$&instant" )
 end
-let aperture_spread_ps=($instants[1]-$instants[2])*1e12
+let aperture_spread_ps=abs($instants[1]-$instants[2])*1e12
 print aperture_spread_ps
 .endc
 .end
