@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from yellow_ramp.readout import (
-    ReadoutError, bus_value, load_wrdata, pedestal_table, read_events, subtract_pedestals)
+    PEDESTAL_EVENTS, ReadoutError, bus_value, load_wrdata, pedestal_table, read_events, subtract_pedestals)
 
 PERIOD = 4e-9
 VDD = 1.8
@@ -53,19 +53,73 @@ def test_cells_out_of_order_fail():
         read_events(time, valid, cell_bits, code_bits, PERIOD, VDD / 2)
 
 
-def test_pedestal_table_and_subtraction():
-    baseline = np.array([130, 126] * 8)
-    table = pedestal_table(baseline)
+def test_pedestal_table_averages_unequal_events_in_either_order():
+    events = [[130, 126] * 8, [126, 134] * 8, [140, 130] * 8]
+    forward = pedestal_table(events, events=3)
+    backward = pedestal_table(events[::-1], events=3)
+    assert np.allclose(forward, [1.0, -1.0] * 8)
+    assert np.allclose(backward, forward)
+
+
+def test_pedestal_table_takes_the_mean_not_the_median():
+    events = [[100] * 16, [100] * 16, [100] * 15 + [130]]
+    table = pedestal_table(events, events=3)
+    assert table[15] == pytest.approx(10 - 10 / 16)
+    assert table[0] == pytest.approx(-10 / 16)
+
+
+def test_pedestal_table_of_the_default_events():
+    pedestals = np.arange(16) - 7.5
+    rng = np.random.default_rng(7)
+    common = rng.normal(128, 5, PEDESTAL_EVENTS)
+    swing = np.where(np.arange(PEDESTAL_EVENTS) % 2 == 0, 3.0, -3.0)
+    events = common[:, None] + pedestals[None, :] + swing[:, None] * np.where(np.arange(16) < 8, 1, -1)
+    assert PEDESTAL_EVENTS == 64
+    table = pedestal_table(events)
+    assert np.allclose(table, pedestals)
+    assert table[0] < 0 < table[15]
+
+
+def test_subtraction_removes_the_table():
+    table = pedestal_table([[130, 126] * 8], events=1)
     assert list(table[:2]) == [2.0, -2.0]
-    corrected = subtract_pedestals(baseline + 10, table)
-    assert np.allclose(corrected, 138.0)
+    assert np.allclose(subtract_pedestals(np.array([140, 136] * 8), table), 138.0)
 
 
-def test_pedestal_table_needs_sixteen_codes():
+@pytest.mark.parametrize("count, events", [(1, PEDESTAL_EVENTS), (3, 2), (2, 3)])
+def test_pedestal_table_with_the_wrong_number_of_events_fails(count, events):
     with pytest.raises(ReadoutError):
-        pedestal_table([128] * 15)
+        pedestal_table([[128] * 16] * count, events=events)
+
+
+@pytest.mark.parametrize("events", [0, -1, 1.0, True, None])
+def test_pedestal_table_with_a_bad_event_count_fails(events):
     with pytest.raises(ReadoutError):
-        subtract_pedestals([128] * 15, np.zeros(16))
+        pedestal_table([[128] * 16], events=events)
+
+
+@pytest.mark.parametrize("baseline", [[[128] * 15], [[128] * 17], [128] * 16, [[[128] * 16]]])
+def test_pedestal_table_with_the_wrong_number_of_cells_fails(baseline):
+    with pytest.raises(ReadoutError):
+        pedestal_table(baseline, events=1)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), "x", None])
+def test_garbled_baseline_fails(bad):
+    events = [[128] * 16, [128] * 15 + [bad]]
+    with pytest.raises(ReadoutError):
+        pedestal_table(events, events=2)
+
+
+def test_ragged_baseline_fails():
+    with pytest.raises(ReadoutError):
+        pedestal_table([[128] * 16, [128] * 15], events=2)
+
+
+@pytest.mark.parametrize("capture", [[128] * 15, [128] * 15 + [float("nan")], [128] * 15 + ["x"]])
+def test_garbled_capture_fails(capture):
+    with pytest.raises(ReadoutError):
+        subtract_pedestals(capture, np.zeros(16))
 
 
 def test_wrdata_is_read(tmp_path):

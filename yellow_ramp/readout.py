@@ -1,6 +1,7 @@
 import numpy as np
 
 CELLS = 16
+PEDESTAL_EVENTS = 64
 
 
 class ReadoutError(ValueError):
@@ -57,16 +58,34 @@ def read_events(time, valid, cell_bits, code_bits, period, threshold):
     return events
 
 
-def pedestal_table(baseline_codes):
-    """Each cell's code minus the mean of the 16, from a capture at the input baseline."""
-    codes = np.asarray(baseline_codes, dtype=float)
-    if codes.shape != (CELLS,) or not np.all(np.isfinite(codes)):
-        raise ReadoutError(f"a pedestal capture needs {CELLS} finite codes")
-    return codes - codes.mean()
+def pedestal_table(baseline_events, events=PEDESTAL_EVENTS):
+    """Each cell's mean code over the baseline events, minus the mean of the 16 cells.
+
+    baseline_events holds one row of 16 codes an event, and exactly `events` rows.
+    """
+    if isinstance(events, bool) or not isinstance(events, (int, np.integer)) or events < 1:
+        raise ReadoutError(f"the number of baseline events must be a positive integer, not {events!r}")
+    codes = finite_codes(baseline_events)
+    if codes.ndim != 2 or codes.shape[1] != CELLS:
+        raise ReadoutError(f"a pedestal capture needs rows of {CELLS} codes, found shape {codes.shape}")
+    if codes.shape[0] != events:
+        raise ReadoutError(f"a pedestal table of {events} events was given {codes.shape[0]}")
+    average = codes.mean(axis=0)
+    return average - average.mean()
 
 
 def subtract_pedestals(codes, table):
-    codes = np.asarray(codes, dtype=float)
-    if codes.shape != np.shape(table):
-        raise ReadoutError("capture and pedestal table differ in length")
+    codes = finite_codes(codes)
+    if codes.shape != (CELLS,) or np.shape(table) != (CELLS,):
+        raise ReadoutError(f"a capture and its pedestal table need {CELLS} values each")
     return codes - table
+
+
+def finite_codes(values):
+    try:
+        codes = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ReadoutError(f"codes are not numbers: {error}") from error
+    if not np.all(np.isfinite(codes)):
+        raise ReadoutError("codes hold a non-finite value")
+    return codes
