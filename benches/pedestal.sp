@@ -16,6 +16,7 @@ array pedestal spread and its comparator and switch parts, one DC level into 16 
 * default, numerical scatter of a few mV from cell to cell looks like mismatch.
 .option reltol=1e-4
 .option noinit
+.options klu
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
