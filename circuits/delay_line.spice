@@ -1,14 +1,26 @@
 .subckt delay_stage in out vdd vss vn vp
 * FIRST INVERTER
-xp1s p1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=4 ad=0.36 as=0.36 pd=3.08 ps=3.08   $ four replica diodes, so the tap load is driven in time
+xp1s_0 p1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08   $ four replica diodes, so the tap load is driven in time
+xp1s_1 p1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xp1s_2 p1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xp1s_3 p1 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xp1 mid in p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1 mid in n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn1s n1 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=4 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ four replica nfets
+xn1s_0 n1 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58   $ four replica nfets
+xn1s_1 n1 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn1s_2 n1 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn1s_3 n1 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 * SECOND INVERTER
-xp2s p2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 m=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xp2s_0 p2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xp2s_1 p2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xp2s_2 p2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
+xp2s_3 p2 vp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=1 ad=0.36 as=0.36 pd=3.08 ps=3.08
 xp2 out mid p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn2 out mid n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn2s n2 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn2s_0 n2 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn2s_1 n2 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn2s_2 n2 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xn2s_3 n2 vn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends
 
 .subckt delay_line vdd vss in vn vp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
