@@ -10,6 +10,7 @@ import numpy as np  # noqa: E402
 
 from yellow_ramp.readout import load_wrdata, pedestal_table, read_events, subtract_pedestals  # noqa: E402
 from yellow_ramp.sinefit import fit_sine  # noqa: E402
+from yellow_ramp.timebase import fixed_pattern  # noqa: E402
 
 VCAL = 0.55
 VRAMP0 = 0.07
@@ -50,6 +51,50 @@ def upper_levels():
                 if not line.lower().startswith(".include"):
                     output.write(line + "\n")
     return path
+
+
+def netlist_subcircuits(path):
+    """Lines of each subcircuit in a netlist, lower case, continuation lines joined."""
+    subcircuits, current = {}, None
+    for line in Path(path).read_text().lower().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            if current:
+                current[-1] += " " + line.strip().lstrip("+")
+            continue
+        if words[0] == ".subckt":
+            current = subcircuits.setdefault(words[1], [])
+            current.append(line)
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current.append(line)
+    return subcircuits
+
+
+def instant_nodes():
+    """The NMOS switch gate of each cell, in the schematic's hierarchy or as a flat net of the drawn array.
+
+    An extracted array names the schematic's net xcell3/gate_n as xcell3_gate_n in its own subcircuit.
+    """
+    subcircuits = netlist_subcircuits(os.environ["SIGNOFF_NETLIST"])
+    if "array" not in subcircuits:
+        sys.exit("no array subcircuit in $SIGNOFF_NETLIST")
+    array = subcircuits["array"]
+    array_nets = {word for line in array[1:] for word in line.split()[1:]}
+    nodes = []
+    for cell in range(16):
+        instance = next((line.split() for line in array[1:] if line.split()[0] == f"xcell{cell}"), None)
+        inner = subcircuits.get([word for word in instance if "=" not in word][-1], []) if instance else []
+        if any("gate_n" in line.split()[1:] for line in inner[1:]):
+            nodes.append(f"xchannel.xarray.xcell{cell}.gate_n")
+        elif f"xcell{cell}_gate_n" in array_nets:
+            nodes.append(f"xchannel.xarray.xcell{cell}_gate_n")
+        else:
+            sys.exit(f"cell {cell}: no switch gate net gate_n, in the cell or flat, in $SIGNOFF_NETLIST")
+    return nodes
 
 
 def header(title):
@@ -165,7 +210,31 @@ def trigger_pwl(vdd):
     return " ".join(points)
 
 
-def channel_deck(vdd, vctrl):
+def edge_measures(event, window_start, nodes):
+    """Control lines that print the first fall of each tap and switch gate after the window start, in ps."""
+    lines = []
+    for kind, kind_nodes in nodes.items():
+        for cell, node in enumerate(kind_nodes):
+            name = f"{kind}_{event}_{cell}"
+            lines += [f"meas tran {name}_fall when v({node})=$&half fall=1 td={window_start:.7e}",
+                      f"let {name}_ps = ({name}_fall - {window_start:.7e}) * 1e12",
+                      f"print {name}_ps"]
+    return "\n".join(lines)
+
+
+def edge_times(output, event, nodes):
+    """Fall times in s of each kind of probe, as printed by edge_measures."""
+    times = {}
+    for kind, kind_nodes in nodes.items():
+        values = [measured(output, f"{kind}_{event}_{cell}_ps") for cell in range(len(kind_nodes))]
+        missing = [cell for cell, value in enumerate(values) if value is None]
+        if missing:
+            sys.exit(f"no {kind} fall in the {event} event for cells {missing}: see channel.log")
+        times[kind] = np.array(values) * 1e-12
+    return times
+
+
+def channel_deck(vdd, vctrl, nodes):
     target_bits = "\n".join(
         f"vtarget{bit} target{bit} 0 {vdd if (TARGET >> bit) & 1 else 0}" for bit in range(8))
     logic_inputs = "clk_d rst_d stopped_d ready_d " + " ".join(f"comp{k}_d" for k in range(16)) + " " + \
@@ -216,8 +285,9 @@ aoutputs [{" ".join(o + "_d" for o in outputs)}] [{" ".join(outputs)}] output_br
 * The logic outputs set the time step where it matters; elsewhere 4 ns steps carry the ramp.
 .options klu
 .control
-save {" ".join(readout)} ramp_ref vin v(xchannel.ramp)
+save {" ".join(readout)} ramp_ref vin v(xchannel.ramp) {" ".join(f"v({n})" for k in nodes.values() for n in k)}
 tran 1n {STOP} 0 4n
+{edge_measures("sine", TRAIN_START, nodes)}
 meas tran pin_baseline find v(vin) at={PEDESTAL_TRIGGER}
 print pin_baseline
 meas tran release_ped find v(xchannel.ramp) when v(ramp_ref)=$&half fall=7
@@ -238,7 +308,8 @@ def main():
     vctrl = find_control(vdd)
     print(f"vctrl_v = {vctrl:.4f}")
 
-    deck, readout = channel_deck(vdd, vctrl)
+    nodes = {"tap": [f"xchannel.tap{cell}" for cell in range(16)], "instant": instant_nodes()}
+    deck, readout = channel_deck(vdd, vctrl, nodes)
     output = run_ngspice(deck, "channel")
     for name in ("ramp_release_first_mv", "ramp_release_second_mv"):
         value = measured(output, name)
@@ -252,6 +323,12 @@ def main():
         sys.exit("the pin baseline was not measured: see channel.log")
     pin_share = pin_baseline / SINE_OFFSET
     print(f"termination_ohm = {50 * pin_share / (2 - pin_share):.2f}")
+
+    # FIXED PATTERN OF THE SAMPLING TIMES
+    edges = edge_times(output, "sine", nodes)
+    for kind in nodes:
+        print(f"{kind}_pattern_ps = {np.sqrt(np.mean(fixed_pattern(edges[kind]) ** 2)) * 1e12:.3f}")
+    print(f"sine event stopped at {(TRAIN_START + edges['tap'][0]) * 1e6:.4f} us")
 
     time, columns = load_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "readout.txt", readout)
     threshold = vdd / 2
