@@ -10,7 +10,7 @@ import numpy as np  # noqa: E402
 
 from yellow_ramp.readout import load_wrdata, pedestal_table, read_events, subtract_pedestals  # noqa: E402
 from yellow_ramp.sinefit import fit_sine  # noqa: E402
-from yellow_ramp.timebase import fixed_pattern  # noqa: E402
+from yellow_ramp.timebase import fixed_pattern, measure_time_offsets  # noqa: E402
 
 VCAL = 0.55
 VRAMP0 = 0.07
@@ -25,17 +25,29 @@ SEARCH_RUNS = 10
 SEARCH_TOLERANCE = 1.5e-12
 SEARCH_STOP = 70e-9           # a line slower than 3.8 ns a step does not finish, and counts as slow
 
-# event times, after the longest calibration expected (bias wait and six conversions)
+# EVENTS
+# After the longest calibration expected (bias wait and six conversions), a pedestal event at the baseline,
+# then the sine event that the rows judge, then the time-base events. Each sine event has a short train of
+# trigger pulses every 40 ns from before the channel can re-arm, so it follows the previous event as closely as
+# the sequencer allows; pulses that come before arming are ignored. Every pulse of a train meets the sine at
+# the same phase, given in periods.
 RESET_RELEASE = 200e-9
 PEDESTAL_TRIGGER = 9.6e-6
-# a pulse every 40 ns from before the channel re-arms, so the sine event follows the first as closely as the
-# sequencer allows, and the pulses that come before arming must be ignored
-TRAIN_START = 10.75e-6
-TRAIN_STOP = 11.4e-6
 TRAIN_PERIOD = 40e-9
-SINE_START = 10.7e-6
-SINE_END = SINE_START + 200 * PERIOD
-STOP = 12.8e-6
+SINE_EVENTS = (                                   # name, first pulse, pulses, phase at each pulse
+    ("sine", 10.75e-6, 3, 0.5),
+    ("timebase_a", 11.95e-6, 4, 0.625),
+    ("timebase_b", 13.15e-6, 4, 0.875),
+)
+TIMEBASE_EVENTS = ("timebase_a", "timebase_b")
+
+# The sine runs only in a burst of whole periods over each train, because a running sine sets the time step
+# everywhere. The burst starts at least two periods before the first pulse and ends five after the last,
+# past the last cell's sampling instant.
+BURST_LEAD = 2
+BURST_TAIL = 5
+READOUT_TIME = 1.15e-6                            # from the last pulse, longest conversion and readout
+STOP = SINE_EVENTS[-1][1] + (SINE_EVENTS[-1][2] - 1) * TRAIN_PERIOD + READOUT_TIME
 
 UPPER_LEVELS = ("channel.spice",)
 CHANNEL_PINS = ("vdd 0 vin vcal vramp0 vctrl trigger arm hold cal ramp_low ramp_ref trim0 trim1 trim2 trim3 trim4 "
@@ -201,8 +213,21 @@ def find_control(vdd):
     sys.exit(f"no step within {SEARCH_TOLERANCE * 1e12} ps of 400 ps after {SEARCH_RUNS} runs")
 
 
+def train(event):
+    _, first, pulses, _ = event
+    return [first + pulse * TRAIN_PERIOD for pulse in range(pulses)]
+
+
+def burst(event):
+    """Start and end of the sine burst of an event, a whole number of periods apart."""
+    pulses, phase = train(event), event[3]
+    start = pulses[0] - (BURST_LEAD + phase) * PERIOD
+    periods = int(np.ceil((pulses[-1] - start) / PERIOD)) + BURST_TAIL
+    return start, start + periods * PERIOD
+
+
 def trigger_pwl(vdd):
-    edges = [PEDESTAL_TRIGGER] + list(np.arange(TRAIN_START, TRAIN_STOP, TRAIN_PERIOD))
+    edges = [PEDESTAL_TRIGGER] + [edge for event in SINE_EVENTS for edge in train(event)]
     points = ["0 0"]
     for edge in edges:
         points += [f"{edge:.7e} 0", f"{edge + 200e-12:.7e} {vdd}", f"{edge + 20e-9:.7e} {vdd}",
@@ -210,28 +235,49 @@ def trigger_pwl(vdd):
     return " ".join(points)
 
 
+def sine_sources():
+    """Series sources that add the sine at the pin's source in each burst and take it off again."""
+    lines, node = [], "vin_open"
+    for index, event in enumerate(SINE_EVENTS):
+        start, end = burst(event)
+        lines += [f"vsignal{index} {node} on{index} sin(0 {2 * SINE_AMPLITUDE} {SINE_FREQUENCY} {start:.7e} 0 0)",
+                  f"vsignal{index}_end on{index} off{index} sin(0 {-2 * SINE_AMPLITUDE} {SINE_FREQUENCY} {end:.7e} 0 0)"]
+        node = f"off{index}"
+    lines.append(f"vbaseline {node} 0 {2 * SINE_OFFSET}")
+    return "\n".join(lines)
+
+
 def edge_measures(event, window_start, nodes):
-    """Control lines that print the first fall of each tap and switch gate after the window start, in ps."""
-    lines = []
+    """Control lines that print, for one event, the first fall of tap 0 and each probe's fall after it.
+
+    A measure keeps only seven digits, 10 ps at 10 us, so each fall is taken against tap 0's.
+    """
+    reference = nodes["tap"][0]
+    lines = [f"meas tran {event}_start when v({reference})=$&half fall=1 td={window_start:.7e}"]
     for kind, kind_nodes in nodes.items():
         for cell, node in enumerate(kind_nodes):
-            name = f"{kind}_{event}_{cell}"
-            lines += [f"meas tran {name}_fall when v({node})=$&half fall=1 td={window_start:.7e}",
-                      f"let {name}_ps = ({name}_fall - {window_start:.7e}) * 1e12",
-                      f"print {name}_ps"]
+            lines.append(f"meas tran {kind}_{event}_{cell} trig v({reference}) val=$&half fall=1 "
+                         f"td={window_start:.7e} targ v({node}) val=$&half fall=1 td={window_start:.7e}")
     return "\n".join(lines)
 
 
 def edge_times(output, event, nodes):
-    """Fall times in s of each kind of probe, as printed by edge_measures."""
+    """Start of an event and the fall times of each kind of probe against tap 0's, in s."""
+    start = measured(output, f"{event}_start")
+    if start is None:
+        sys.exit(f"tap 0 did not fall in the {event} event: see channel.log")
     times = {}
     for kind, kind_nodes in nodes.items():
-        values = [measured(output, f"{kind}_{event}_{cell}_ps") for cell in range(len(kind_nodes))]
+        values = [measured(output, f"{kind}_{event}_{cell}") for cell in range(len(kind_nodes))]
         missing = [cell for cell, value in enumerate(values) if value is None]
         if missing:
             sys.exit(f"no {kind} fall in the {event} event for cells {missing}: see channel.log")
-        times[kind] = np.array(values) * 1e-12
-    return times
+        times[kind] = np.array(values)
+    return start, times
+
+
+def pattern_ps(times):
+    return np.sqrt(np.mean(fixed_pattern(times) ** 2)) * 1e12
 
 
 def channel_deck(vdd, vctrl, nodes):
@@ -249,10 +295,8 @@ vctrl vctrl 0 {vctrl:.5f}
 .csparam half={{vdd/2}}
 
 * INPUT FROM 50 OHM
-* The baseline carries the pedestal capture. The sine runs only around the trigger train, as a whole number
-* of periods, because a running sine sets the time step everywhere.
-vsignal vin_open sine_off sin({2 * SINE_OFFSET} {2 * SINE_AMPLITUDE} {SINE_FREQUENCY} {SINE_START} 0 0)
-vsignal_end sine_off 0 sin(0 {-2 * SINE_AMPLITUDE} {SINE_FREQUENCY} {SINE_END} 0 0)
+* The baseline carries the pedestal capture, and a burst of the sine each sine event.
+{sine_sources()}
 rsignal vin_open vin 50
 
 * CLOCK, RESET, TRIGGER AND TARGET
@@ -287,11 +331,11 @@ aoutputs [{" ".join(o + "_d" for o in outputs)}] [{" ".join(outputs)}] output_br
 .control
 save {" ".join(readout)} ramp_ref vin v(xchannel.ramp) {" ".join(f"v({n})" for k in nodes.values() for n in k)}
 tran 1n {STOP} 0 4n
-{edge_measures("sine", TRAIN_START, nodes)}
+{chr(10).join(edge_measures(event[0], event[1], nodes) for event in SINE_EVENTS)}
 meas tran pin_baseline find v(vin) at={PEDESTAL_TRIGGER}
 print pin_baseline
-meas tran release_ped find v(xchannel.ramp) when v(ramp_ref)=$&half fall=7
-meas tran release_sine find v(xchannel.ramp) when v(ramp_ref)=$&half fall=8
+meas tran release_ped find v(xchannel.ramp) when v(ramp_ref)=$&half fall=1 td={PEDESTAL_TRIGGER:.7e}
+meas tran release_sine find v(xchannel.ramp) when v(ramp_ref)=$&half fall=1 td={SINE_EVENTS[0][1]:.7e}
 let ramp_release_first_mv = 1e3 * abs(release_ped - {VRAMP0})
 let ramp_release_second_mv = 1e3 * abs(release_sine - {VRAMP0})
 print ramp_release_first_mv
@@ -324,11 +368,21 @@ def main():
     pin_share = pin_baseline / SINE_OFFSET
     print(f"termination_ohm = {50 * pin_share / (2 - pin_share):.2f}")
 
-    # FIXED PATTERN OF THE SAMPLING TIMES
-    edges = edge_times(output, "sine", nodes)
-    for kind in nodes:
-        print(f"{kind}_pattern_ps = {np.sqrt(np.mean(fixed_pattern(edges[kind]) ** 2)) * 1e12:.3f}")
-    print(f"sine event stopped at {(TRAIN_START + edges['tap'][0]) * 1e6:.4f} us")
+    # SAMPLING TIMES
+    # Every sine event must have stopped where its burst was running, with a period to spare each side.
+    instants = {}
+    for event in SINE_EVENTS:
+        start, edges = edge_times(output, event[0], nodes)
+        first, last = start + min(edges["instant"].min(), 0.0), start + edges["instant"].max()
+        burst_start, burst_end = burst(event)
+        if first < burst_start + PERIOD or last > burst_end - PERIOD:
+            sys.exit(f"the {event[0]} event sampled from {first * 1e6:.4f} to {last * 1e6:.4f} us, outside its "
+                     f"sine burst from {burst_start * 1e6:.4f} to {burst_end * 1e6:.4f} us")
+        print(f"{event[0]} event stopped at {start * 1e6:.4f} us")
+        instants[event[0]] = edges["instant"]
+        if event[0] == "sine":
+            for kind in nodes:
+                print(f"{kind}_pattern_ps = {pattern_ps(edges[kind]):.3f}")
 
     time, columns = load_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "readout.txt", readout)
     threshold = vdd / 2
@@ -338,15 +392,29 @@ def main():
     print(f"trim = {trim}")
     print(f"cal_done = {int(columns['cal_done'][-1] > threshold)}")
     print(f"cal_fail = {int(columns['cal_fail'][-1] > threshold)}")
-    if len(events) != 2:
-        sys.exit(f"expected a pedestal and a sine readout, found {len(events)} readouts")
-    baseline, sine = events
+    if len(events) != 1 + len(SINE_EVENTS):
+        sys.exit(f"expected a pedestal readout and {len(SINE_EVENTS)} sine readouts, found {len(events)} readouts")
+    baseline, captures = events[0], dict(zip((event[0] for event in SINE_EVENTS), events[1:]))
     print("pedestal codes: " + " ".join(map(str, baseline)))
-    print("sine codes: " + " ".join(map(str, sine)))
+    for name, codes in captures.items():
+        print(f"{name} codes: " + " ".join(map(str, codes)))
 
-    corrected = subtract_pedestals(sine, pedestal_table(baseline))
-    fit = fit_sine(corrected, SINE_FREQUENCY, STEP)
+    # PEDESTALS AND TIME BASE
+    table = pedestal_table(baseline)
+    corrected = {name: subtract_pedestals(codes, table) for name, codes in captures.items()}
+    timebase = measure_time_offsets([corrected[name] for name in TIMEBASE_EVENTS], SINE_FREQUENCY, STEP)
+    gap = np.degrees(np.angle(np.exp(1j * (timebase.phases[1] - timebase.phases[0]))))
+    print(f"timebase_phase_gap_deg = {gap:.1f}")
+    print(f"timebase_pattern_ps = {np.sqrt(np.mean(timebase.offsets ** 2)) * 1e12:.3f}")
+    print(f"timebase_against_instants_ps = "
+          f"{np.sqrt(np.mean((timebase.offsets - fixed_pattern(instants['sine'])) ** 2)) * 1e12:.3f}")
+    print("timebase offsets ps: " + " ".join(f"{offset * 1e12:.1f}" for offset in timebase.offsets))
+
+    # FIT OF THE SINE EVENT
+    plain = fit_sine(corrected["sine"], SINE_FREQUENCY, STEP)
+    fit = fit_sine(corrected["sine"], SINE_FREQUENCY, STEP, time_offsets=timebase.offsets)
     lsb = (VCAL - VRAMP0) / TARGET
+    print(f"residual_without_timebase_lsb = {plain.residual_rms:.4f}")
     print(f"fit_residual_lsb = {fit.residual_rms:.4f}")
     print(f"fit_amplitude_lsb = {fit.amplitude:.3f}")
     print(f"fit_offset_lsb = {fit.offset:.3f}")
@@ -355,11 +423,12 @@ def main():
     print(f"offset_error_lsb = {abs(fit.offset - (pin_baseline - VRAMP0) / lsb):.3f}")
     print(f"step_error_pct = {abs(fit.step / STEP - 1) * 100:.3f}")
 
-    with open(Path(os.environ["SIGNOFF_DIR"]) / "capture.csv", "w") as table:
-        table.write(f"# fit amplitude {fit.amplitude} phase {fit.phase} offset {fit.offset} step {fit.step}\n")
-        table.write("cell,pedestal_code,sine_code,corrected_code\n")
-        for cell, (pedestal, code, value) in enumerate(zip(baseline, sine, corrected)):
-            table.write(f"{cell},{pedestal},{code},{value:.3f}\n")
+    with open(Path(os.environ["SIGNOFF_DIR"]) / "capture.csv", "w") as output_table:
+        output_table.write(f"# fit amplitude {fit.amplitude} phase {fit.phase} offset {fit.offset} step {fit.step}\n")
+        output_table.write("cell,pedestal_code,sine_code,corrected_code,time_offset_ps\n")
+        for cell, (pedestal, code, value, offset) in enumerate(
+                zip(baseline, captures["sine"], corrected["sine"], timebase.offsets)):
+            output_table.write(f"{cell},{pedestal},{code},{value:.3f},{offset * 1e12:.3f}\n")
 
 
 if __name__ == "__main__":

@@ -53,3 +53,28 @@ def test_bad_samples_fail(samples):
 def test_bad_step_fails():
     with pytest.raises(FitError):
         fit_sine(sine_samples(1.0, 0.0, 0.0, 400e-12), FREQUENCY, -400e-12)
+
+
+def late_cells():
+    return 1e-12 * np.array([6.0, -11.0, 9.0, 14.0, -4.0, -8.0, 1.0, 12.0,
+                             -15.0, 7.0, -3.0, 13.0, -6.0, 2.0, -9.0, -8.0])
+
+
+def test_time_offsets_are_applied_with_their_sign():
+    offsets = late_cells()
+    index = np.arange(16)
+    samples = 128.0 + 100.0 * np.sin(2 * np.pi * FREQUENCY * (400e-12 * index + offsets) + 0.3)
+    fit = fit_sine(samples, FREQUENCY, 400e-12, time_offsets=offsets)
+    assert fit.residual_rms < 1e-6
+    assert fit.amplitude == pytest.approx(100.0, abs=1e-6)
+    assert fit.step == pytest.approx(400e-12, rel=1e-8)
+    plain = fit_sine(samples, FREQUENCY, 400e-12)
+    assert plain.residual_rms > 0.8
+    assert fit_sine(samples, FREQUENCY, 400e-12, time_offsets=-offsets).residual_rms > 1.5 * plain.residual_rms
+    assert fit_sine(samples, FREQUENCY, 400e-12, time_offsets=2 * offsets).residual_rms > 0.8 * plain.residual_rms
+
+
+@pytest.mark.parametrize("offsets", [np.zeros(15), [np.nan] + [0.0] * 15])
+def test_bad_time_offsets_fail(offsets):
+    with pytest.raises(FitError):
+        fit_sine(sine_samples(1.0, 0.0, 0.0, 400e-12), FREQUENCY, 400e-12, time_offsets=offsets)

@@ -15,15 +15,18 @@ def main(run_folder, image):
     words = lines[0].split()
     fit = {words[i]: float(words[i + 1]) for i in range(2, len(words) - 1, 2)}
     data = np.loadtxt(lines[2:], delimiter=",", ndmin=2)
-    if data.shape != (16, 4):
-        sys.exit(f"{path}: expected 16 rows of 4 columns")
-    cells, corrected = data[:, 0], data[:, 3]
+    if data.shape != (16, 5):
+        sys.exit(f"{path}: expected 16 rows of 5 columns")
+    cells, corrected, time_offsets = data[:, 0], data[:, 3], data[:, 4] * 1e-12
+
+    # each code at the time that the time-base calibration found for its cell
+    positions = cells + time_offsets / fit["step"]
 
     fine = np.linspace(0, 15, 400)
     curve = fit["offset"] + fit["amplitude"] * np.sin(2 * np.pi * SINE_FREQUENCY * fit["step"] * fine + fit["phase"])
     figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
     axes.plot(fine, curve, color="0.6", label="fitted sine")
-    axes.plot(cells, corrected, "o", color="C0", label="codes, pedestals subtracted")
+    axes.plot(positions, corrected, "o", color="C0", label="codes, pedestals and time base corrected")
     axes.set_xlabel("cell")
     axes.set_ylabel("code")
     axes.set_title("250 MHz sine, schematic, tt", fontsize=10)
