@@ -2,6 +2,7 @@ import os
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -25,29 +26,35 @@ SEARCH_RUNS = 10
 SEARCH_TOLERANCE = 1.5e-12
 SEARCH_STOP = 70e-9           # a line slower than 3.8 ns a step does not finish, and counts as slow
 
+
+class SineEvent(NamedTuple):
+    name: str
+    first_pulse: float
+    pulses: int
+    phase: float           # periods of the sine at each pulse
+
+
 # EVENTS
-# After the longest calibration expected (bias wait and six conversions), a pedestal event at the baseline,
-# then the sine event that the rows judge, then the time-base events. Each sine event has a short train of
-# trigger pulses every 40 ns from before the channel can re-arm, so it follows the previous event as closely as
-# the sequencer allows; pulses that come before arming are ignored. Every pulse of a train meets the sine at
-# the same phase, given in periods.
+# A pedestal event after the longest calibration expected (bias wait and six conversions), then the sine event
+# that the rows judge, then two time-base events 90 degrees apart. A sine event is triggered by a short train,
+# a pulse every 40 ns from before the channel can re-arm, so it follows the one before as closely as the
+# sequencer allows; pulses that come before arming are ignored.
 RESET_RELEASE = 200e-9
 PEDESTAL_TRIGGER = 9.6e-6
 TRAIN_PERIOD = 40e-9
-SINE_EVENTS = (                                   # name, first pulse, pulses, phase at each pulse
-    ("sine", 10.75e-6, 3, 0.5),
-    ("timebase_a", 11.95e-6, 4, 0.625),
-    ("timebase_b", 13.15e-6, 4, 0.875),
+SINE_EVENTS = (
+    SineEvent("sine", 10.75e-6, 3, 0.5),
+    SineEvent("timebase_a", 11.95e-6, 4, 0.625),
+    SineEvent("timebase_b", 13.15e-6, 4, 0.875),
 )
 TIMEBASE_EVENTS = ("timebase_a", "timebase_b")
 
-# The sine runs only in a burst of whole periods over each train, because a running sine sets the time step
-# everywhere. The burst starts at least two periods before the first pulse and ends five after the last,
-# past the last cell's sampling instant.
-BURST_LEAD = 2
-BURST_TAIL = 5
+# The sine runs only in a burst of whole periods around each train, because a running sine sets the time step
+# everywhere.
+BURST_LEAD = 2                                    # periods before the first pulse
+BURST_TAIL = 5                                    # periods after the last pulse, past the last sampling instant
 READOUT_TIME = 1.15e-6                            # from the last pulse, longest conversion and readout
-STOP = SINE_EVENTS[-1][1] + (SINE_EVENTS[-1][2] - 1) * TRAIN_PERIOD + READOUT_TIME
+STOP = SINE_EVENTS[-1].first_pulse + (SINE_EVENTS[-1].pulses - 1) * TRAIN_PERIOD + READOUT_TIME
 
 UPPER_LEVELS = ("channel.spice",)
 CHANNEL_PINS = ("vdd 0 vin vcal vramp0 vctrl trigger arm hold cal ramp_low ramp_ref trim0 trim1 trim2 trim3 trim4 "
@@ -138,8 +145,9 @@ def run_ngspice(deck, name):
 
 
 def measured(output, name):
+    # A measure pads its name to 20 characters, so a longer name meets its '=' with no space between.
     for line in output.splitlines():
-        words = line.split()
+        words = line.replace("=", " = ", 1).split()
         if len(words) >= 3 and words[0] == name and words[1] == "=":
             return float(words[2])
     return None
@@ -214,14 +222,13 @@ def find_control(vdd):
 
 
 def train(event):
-    _, first, pulses, _ = event
-    return [first + pulse * TRAIN_PERIOD for pulse in range(pulses)]
+    return [event.first_pulse + pulse * TRAIN_PERIOD for pulse in range(event.pulses)]
 
 
 def burst(event):
     """Start and end of the sine burst of an event, a whole number of periods apart."""
-    pulses, phase = train(event), event[3]
-    start = pulses[0] - (BURST_LEAD + phase) * PERIOD
+    pulses = train(event)
+    start = pulses[0] - (BURST_LEAD + event.phase) * PERIOD
     periods = int(np.ceil((pulses[-1] - start) / PERIOD)) + BURST_TAIL
     return start, start + periods * PERIOD
 
@@ -240,8 +247,9 @@ def sine_sources():
     lines, node = [], "vin_open"
     for index, event in enumerate(SINE_EVENTS):
         start, end = burst(event)
-        lines += [f"vsignal{index} {node} on{index} sin(0 {2 * SINE_AMPLITUDE} {SINE_FREQUENCY} {start:.7e} 0 0)",
-                  f"vsignal{index}_end on{index} off{index} sin(0 {-2 * SINE_AMPLITUDE} {SINE_FREQUENCY} {end:.7e} 0 0)"]
+        amplitude = 2 * SINE_AMPLITUDE
+        lines += [f"vsignal{index} {node} on{index} sin(0 {amplitude} {SINE_FREQUENCY} {start:.7e} 0 0)",
+                  f"vsignal{index}_end on{index} off{index} sin(0 {-amplitude} {SINE_FREQUENCY} {end:.7e} 0 0)"]
         node = f"off{index}"
     lines.append(f"vbaseline {node} 0 {2 * SINE_OFFSET}")
     return "\n".join(lines)
@@ -331,11 +339,11 @@ aoutputs [{" ".join(o + "_d" for o in outputs)}] [{" ".join(outputs)}] output_br
 .control
 save {" ".join(readout)} ramp_ref vin v(xchannel.ramp) {" ".join(f"v({n})" for k in nodes.values() for n in k)}
 tran 1n {STOP} 0 4n
-{chr(10).join(edge_measures(event[0], event[1], nodes) for event in SINE_EVENTS)}
+{chr(10).join(edge_measures(event.name, event.first_pulse, nodes) for event in SINE_EVENTS)}
 meas tran pin_baseline find v(vin) at={PEDESTAL_TRIGGER}
 print pin_baseline
 meas tran release_ped find v(xchannel.ramp) when v(ramp_ref)=$&half fall=1 td={PEDESTAL_TRIGGER:.7e}
-meas tran release_sine find v(xchannel.ramp) when v(ramp_ref)=$&half fall=1 td={SINE_EVENTS[0][1]:.7e}
+meas tran release_sine find v(xchannel.ramp) when v(ramp_ref)=$&half fall=1 td={SINE_EVENTS[0].first_pulse:.7e}
 let ramp_release_first_mv = 1e3 * abs(release_ped - {VRAMP0})
 let ramp_release_second_mv = 1e3 * abs(release_sine - {VRAMP0})
 print ramp_release_first_mv
@@ -372,15 +380,15 @@ def main():
     # Every sine event must have stopped where its burst was running, with a period to spare each side.
     instants = {}
     for event in SINE_EVENTS:
-        start, edges = edge_times(output, event[0], nodes)
-        first, last = start + min(edges["instant"].min(), 0.0), start + edges["instant"].max()
+        start, edges = edge_times(output, event.name, nodes)
+        first, last = start + edges["instant"].min(), start + edges["instant"].max()
         burst_start, burst_end = burst(event)
         if first < burst_start + PERIOD or last > burst_end - PERIOD:
-            sys.exit(f"the {event[0]} event sampled from {first * 1e6:.4f} to {last * 1e6:.4f} us, outside its "
+            sys.exit(f"the {event.name} event sampled from {first * 1e6:.4f} to {last * 1e6:.4f} us, outside its "
                      f"sine burst from {burst_start * 1e6:.4f} to {burst_end * 1e6:.4f} us")
-        print(f"{event[0]} event stopped at {start * 1e6:.4f} us")
-        instants[event[0]] = edges["instant"]
-        if event[0] == "sine":
+        print(f"{event.name} event stopped at {start * 1e6:.4f} us")
+        instants[event.name] = edges["instant"]
+        if event.name == "sine":
             for kind in nodes:
                 print(f"{kind}_pattern_ps = {pattern_ps(edges[kind]):.3f}")
 
@@ -394,7 +402,7 @@ def main():
     print(f"cal_fail = {int(columns['cal_fail'][-1] > threshold)}")
     if len(events) != 1 + len(SINE_EVENTS):
         sys.exit(f"expected a pedestal readout and {len(SINE_EVENTS)} sine readouts, found {len(events)} readouts")
-    baseline, captures = events[0], dict(zip((event[0] for event in SINE_EVENTS), events[1:]))
+    baseline, captures = events[0], dict(zip((event.name for event in SINE_EVENTS), events[1:]))
     print("pedestal codes: " + " ".join(map(str, baseline)))
     for name, codes in captures.items():
         print(f"{name} codes: " + " ".join(map(str, codes)))
@@ -423,12 +431,12 @@ def main():
     print(f"offset_error_lsb = {abs(fit.offset - (pin_baseline - VRAMP0) / lsb):.3f}")
     print(f"step_error_pct = {abs(fit.step / STEP - 1) * 100:.3f}")
 
-    with open(Path(os.environ["SIGNOFF_DIR"]) / "capture.csv", "w") as output_table:
-        output_table.write(f"# fit amplitude {fit.amplitude} phase {fit.phase} offset {fit.offset} step {fit.step}\n")
-        output_table.write("cell,pedestal_code,sine_code,corrected_code,time_offset_ps\n")
+    with open(Path(os.environ["SIGNOFF_DIR"]) / "capture.csv", "w") as capture:
+        capture.write(f"# fit amplitude {fit.amplitude} phase {fit.phase} offset {fit.offset} step {fit.step}\n")
+        capture.write("cell,pedestal_code,sine_code,corrected_code,time_offset_ps\n")
         for cell, (pedestal, code, value, offset) in enumerate(
                 zip(baseline, captures["sine"], corrected["sine"], timebase.offsets)):
-            output_table.write(f"{cell},{pedestal},{code},{value:.3f},{offset * 1e12:.3f}\n")
+            capture.write(f"{cell},{pedestal},{code},{value:.3f},{offset * 1e12:.3f}\n")
 
 
 if __name__ == "__main__":
