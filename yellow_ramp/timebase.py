@@ -36,10 +36,10 @@ def fixed_pattern(times):
 
 @dataclass
 class TimeBase:
-    offsets: np.ndarray    # s a cell, zero mean and zero linear trend; positive samples late
+    offsets: np.ndarray    # s per cell, zero mean and zero trend, positive for a cell that samples late
     step: float            # s between samples
     amplitude: float       # in the units of the captures
-    phases: np.ndarray     # rad, one an event
+    phases: np.ndarray     # rad per event, at the nominal time of sample 0
     residual_rms: float
 
 
