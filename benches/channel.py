@@ -36,21 +36,22 @@ class SineEvent(NamedTuple):
 
 # EVENTS
 # A pedestal event after the longest calibration expected (bias wait and six conversions), then the sine event
-# that the rows judge, then two time-base events 90 degrees apart. A sine event is triggered by a short train,
-# a pulse every 40 ns from before the channel can re-arm, so it follows the one before as closely as the
-# sequencer allows; pulses that come before arming are ignored.
+# that the rows judge, then two time-base events 90 degrees apart. A sine event re-arms 1.13 to 1.18 us after
+# the one before (tt, three mismatch seeds), and a larger sine at the pin (R_TERM at ss) adds up to 80 ns, so
+# each time-base event has two pulses 40 ns apart from 1.3 us after the one before; a pulse that comes before
+# arming is ignored, and an event that misses its pulses fails the bench.
 RESET_RELEASE = 200e-9
 PEDESTAL_TRIGGER = 9.6e-6
 TRAIN_PERIOD = 40e-9
 SINE_EVENTS = (
-    SineEvent("sine", 10.75e-6, 3, 0.5),
-    SineEvent("timebase_a", 11.95e-6, 4, 0.625),
-    SineEvent("timebase_b", 13.15e-6, 4, 0.875),
+    SineEvent("sine", 10.75e-6, 1, 0.5),
+    SineEvent("timebase_a", 12.05e-6, 2, 0.625),
+    SineEvent("timebase_b", 13.35e-6, 2, 0.875),
 )
 TIMEBASE_EVENTS = ("timebase_a", "timebase_b")
 
 # The sine runs only in a burst of whole periods around each train, because a running sine sets the time step
-# everywhere.
+# everywhere, and a nanosecond of it costs about half a CPU-second.
 BURST_LEAD = 2                                    # periods before the first pulse
 BURST_TAIL = 5                                    # periods after the last pulse, past the last sampling instant
 READOUT_TIME = 1.15e-6                            # from the last pulse, longest conversion and readout
