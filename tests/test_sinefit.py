@@ -71,7 +71,9 @@ def test_time_offsets_are_applied_with_their_sign():
     plain = fit_sine(samples, FREQUENCY, 400e-12)
     assert plain.residual_rms > 0.8
     assert fit_sine(samples, FREQUENCY, 400e-12, time_offsets=-offsets).residual_rms > 1.5 * plain.residual_rms
-    assert fit_sine(samples, FREQUENCY, 400e-12, time_offsets=2 * offsets).residual_rms > 0.8 * plain.residual_rms
+    # twice the offsets leaves the whole pattern in, with the other sign
+    doubled = fit_sine(samples, FREQUENCY, 400e-12, time_offsets=2 * offsets)
+    assert doubled.residual_rms == pytest.approx(plain.residual_rms, rel=0.05)
 
 
 @pytest.mark.parametrize("offsets", [np.zeros(15), [np.nan] + [0.0] * 15])
