@@ -2,6 +2,7 @@ import os
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -10,6 +11,7 @@ import numpy as np  # noqa: E402
 
 from yellow_ramp.readout import load_wrdata, pedestal_table, read_events, subtract_pedestals  # noqa: E402
 from yellow_ramp.sinefit import fit_sine  # noqa: E402
+from yellow_ramp.timebase import fixed_pattern, measure_time_offsets  # noqa: E402
 
 VCAL = 0.55
 VRAMP0 = 0.07
@@ -24,17 +26,36 @@ SEARCH_RUNS = 10
 SEARCH_TOLERANCE = 1.5e-12
 SEARCH_STOP = 70e-9           # a line slower than 3.8 ns a step does not finish, and counts as slow
 
-# event times, after the longest calibration expected (bias wait and six conversions)
+
+class SineEvent(NamedTuple):
+    name: str
+    first_pulse: float
+    pulses: int
+    phase: float           # periods of the sine at each pulse
+
+
+# EVENTS
+# A pedestal event after the longest calibration expected (bias wait and six conversions), then the sine event
+# that the rows judge, then two time-base events 90 degrees apart. A sine event re-arms 1.13 to 1.18 us after
+# the one before (tt, three mismatch seeds), and a larger sine at the pin (R_TERM at ss) adds up to 80 ns, so
+# each time-base event has two pulses 40 ns apart from 1.3 us after the one before; a pulse that comes before
+# arming is ignored, and an event that misses its pulses fails the bench.
 RESET_RELEASE = 200e-9
 PEDESTAL_TRIGGER = 9.6e-6
-# a pulse every 40 ns from before the channel re-arms, so the sine event follows the first as closely as the
-# sequencer allows, and the pulses that come before arming must be ignored
-TRAIN_START = 10.75e-6
-TRAIN_STOP = 11.4e-6
 TRAIN_PERIOD = 40e-9
-SINE_START = 10.7e-6
-SINE_END = SINE_START + 200 * PERIOD
-STOP = 12.8e-6
+SINE_EVENTS = (
+    SineEvent("sine", 10.75e-6, 1, 0.5),
+    SineEvent("timebase_a", 12.05e-6, 2, 0.625),
+    SineEvent("timebase_b", 13.35e-6, 2, 0.875),
+)
+TIMEBASE_EVENTS = ("timebase_a", "timebase_b")
+
+# The sine runs only in a burst of whole periods around each train, because a running sine sets the time step
+# everywhere, and a nanosecond of it costs about half a CPU-second.
+BURST_LEAD = 2                                    # periods before the first pulse
+BURST_TAIL = 5                                    # periods after the last pulse, past the last sampling instant
+READOUT_TIME = 1.15e-6                            # from the last pulse, longest conversion and readout
+STOP = SINE_EVENTS[-1].first_pulse + (SINE_EVENTS[-1].pulses - 1) * TRAIN_PERIOD + READOUT_TIME
 
 UPPER_LEVELS = ("channel.spice",)
 CHANNEL_PINS = ("vdd 0 vin vcal vramp0 vctrl trigger arm hold cal ramp_low ramp_ref trim0 trim1 trim2 trim3 trim4 "
@@ -50,6 +71,50 @@ def upper_levels():
                 if not line.lower().startswith(".include"):
                     output.write(line + "\n")
     return path
+
+
+def netlist_subcircuits(path):
+    """Lines of each subcircuit in a netlist, lower case, continuation lines joined."""
+    subcircuits, current = {}, None
+    for line in Path(path).read_text().lower().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+"):
+            if current:
+                current[-1] += " " + line.strip().lstrip("+")
+            continue
+        if words[0] == ".subckt":
+            current = subcircuits.setdefault(words[1], [])
+            current.append(line)
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current.append(line)
+    return subcircuits
+
+
+def instant_nodes():
+    """The NMOS switch gate of each cell, in the schematic's hierarchy or as a flat net of the drawn array.
+
+    An extracted array names the schematic's net xcell3/gate_n as xcell3_gate_n in its own subcircuit.
+    """
+    subcircuits = netlist_subcircuits(os.environ["SIGNOFF_NETLIST"])
+    if "array" not in subcircuits:
+        sys.exit("no array subcircuit in $SIGNOFF_NETLIST")
+    array = subcircuits["array"]
+    array_nets = {word for line in array[1:] for word in line.split()[1:]}
+    nodes = []
+    for cell in range(16):
+        instance = next((line.split() for line in array[1:] if line.split()[0] == f"xcell{cell}"), None)
+        inner = subcircuits.get([word for word in instance if "=" not in word][-1], []) if instance else []
+        if any("gate_n" in line.split()[1:] for line in inner[1:]):
+            nodes.append(f"xchannel.xarray.xcell{cell}.gate_n")
+        elif f"xcell{cell}_gate_n" in array_nets:
+            nodes.append(f"xchannel.xarray.xcell{cell}_gate_n")
+        else:
+            sys.exit(f"cell {cell}: no switch gate net gate_n, in the cell or flat, in $SIGNOFF_NETLIST")
+    return nodes
 
 
 def header(title):
@@ -81,8 +146,9 @@ def run_ngspice(deck, name):
 
 
 def measured(output, name):
+    # A measure pads its name to 20 characters, so a longer name meets its '=' with no space between.
     for line in output.splitlines():
-        words = line.split()
+        words = line.replace("=", " = ", 1).split()
         if len(words) >= 3 and words[0] == name and words[1] == "=":
             return float(words[2])
     return None
@@ -156,8 +222,20 @@ def find_control(vdd):
     sys.exit(f"no step within {SEARCH_TOLERANCE * 1e12} ps of 400 ps after {SEARCH_RUNS} runs")
 
 
+def train(event):
+    return [event.first_pulse + pulse * TRAIN_PERIOD for pulse in range(event.pulses)]
+
+
+def burst(event):
+    """Start and end of the sine burst of an event, a whole number of periods apart."""
+    pulses = train(event)
+    start = pulses[0] - (BURST_LEAD + event.phase) * PERIOD
+    periods = int(np.ceil((pulses[-1] - start) / PERIOD)) + BURST_TAIL
+    return start, start + periods * PERIOD
+
+
 def trigger_pwl(vdd):
-    edges = [PEDESTAL_TRIGGER] + list(np.arange(TRAIN_START, TRAIN_STOP, TRAIN_PERIOD))
+    edges = [PEDESTAL_TRIGGER] + [edge for event in SINE_EVENTS for edge in train(event)]
     points = ["0 0"]
     for edge in edges:
         points += [f"{edge:.7e} 0", f"{edge + 200e-12:.7e} {vdd}", f"{edge + 20e-9:.7e} {vdd}",
@@ -165,7 +243,53 @@ def trigger_pwl(vdd):
     return " ".join(points)
 
 
-def channel_deck(vdd, vctrl):
+def sine_sources():
+    """Series sources that add the sine at the pin's source in each burst and take it off again."""
+    lines, node = [], "vin_open"
+    for index, event in enumerate(SINE_EVENTS):
+        start, end = burst(event)
+        amplitude = 2 * SINE_AMPLITUDE
+        lines += [f"vsignal{index} {node} on{index} sin(0 {amplitude} {SINE_FREQUENCY} {start:.7e} 0 0)",
+                  f"vsignal{index}_end on{index} off{index} sin(0 {-amplitude} {SINE_FREQUENCY} {end:.7e} 0 0)"]
+        node = f"off{index}"
+    lines.append(f"vbaseline {node} 0 {2 * SINE_OFFSET}")
+    return "\n".join(lines)
+
+
+def edge_measures(event, window_start, nodes):
+    """Control lines that print, for one event, the first fall of tap 0 and each probe's fall after it.
+
+    A measure keeps only seven digits, 10 ps at 10 us, so each fall is taken against tap 0's.
+    """
+    reference = nodes["tap"][0]
+    lines = [f"meas tran {event}_start when v({reference})=$&half fall=1 td={window_start:.7e}"]
+    for kind, kind_nodes in nodes.items():
+        for cell, node in enumerate(kind_nodes):
+            lines.append(f"meas tran {kind}_{event}_{cell} trig v({reference}) val=$&half fall=1 "
+                         f"td={window_start:.7e} targ v({node}) val=$&half fall=1 td={window_start:.7e}")
+    return "\n".join(lines)
+
+
+def edge_times(output, event, nodes):
+    """Start of an event and the fall times of each kind of probe against tap 0's, in s."""
+    start = measured(output, f"{event}_start")
+    if start is None:
+        sys.exit(f"tap 0 did not fall in the {event} event: see channel.log")
+    times = {}
+    for kind, kind_nodes in nodes.items():
+        values = [measured(output, f"{kind}_{event}_{cell}") for cell in range(len(kind_nodes))]
+        missing = [cell for cell, value in enumerate(values) if value is None]
+        if missing:
+            sys.exit(f"no {kind} fall in the {event} event for cells {missing}: see channel.log")
+        times[kind] = np.array(values)
+    return start, times
+
+
+def pattern_ps(times):
+    return np.sqrt(np.mean(fixed_pattern(times) ** 2)) * 1e12
+
+
+def channel_deck(vdd, vctrl, nodes):
     target_bits = "\n".join(
         f"vtarget{bit} target{bit} 0 {vdd if (TARGET >> bit) & 1 else 0}" for bit in range(8))
     logic_inputs = "clk_d rst_d stopped_d ready_d " + " ".join(f"comp{k}_d" for k in range(16)) + " " + \
@@ -180,10 +304,8 @@ vctrl vctrl 0 {vctrl:.5f}
 .csparam half={{vdd/2}}
 
 * INPUT FROM 50 OHM
-* The baseline carries the pedestal capture. The sine runs only around the trigger train, as a whole number
-* of periods, because a running sine sets the time step everywhere.
-vsignal vin_open sine_off sin({2 * SINE_OFFSET} {2 * SINE_AMPLITUDE} {SINE_FREQUENCY} {SINE_START} 0 0)
-vsignal_end sine_off 0 sin(0 {-2 * SINE_AMPLITUDE} {SINE_FREQUENCY} {SINE_END} 0 0)
+* The baseline carries the pedestal capture, and a burst of the sine each sine event.
+{sine_sources()}
 rsignal vin_open vin 50
 
 * CLOCK, RESET, TRIGGER AND TARGET
@@ -216,12 +338,13 @@ aoutputs [{" ".join(o + "_d" for o in outputs)}] [{" ".join(outputs)}] output_br
 * The logic outputs set the time step where it matters; elsewhere 4 ns steps carry the ramp.
 .options klu
 .control
-save {" ".join(readout)} ramp_ref vin v(xchannel.ramp)
+save {" ".join(readout)} ramp_ref vin v(xchannel.ramp) {" ".join(f"v({n})" for k in nodes.values() for n in k)}
 tran 1n {STOP} 0 4n
+{chr(10).join(edge_measures(event.name, event.first_pulse, nodes) for event in SINE_EVENTS)}
 meas tran pin_baseline find v(vin) at={PEDESTAL_TRIGGER}
 print pin_baseline
-meas tran release_ped find v(xchannel.ramp) when v(ramp_ref)=$&half fall=7
-meas tran release_sine find v(xchannel.ramp) when v(ramp_ref)=$&half fall=8
+meas tran release_ped find v(xchannel.ramp) when v(ramp_ref)=$&half fall=1 td={PEDESTAL_TRIGGER:.7e}
+meas tran release_sine find v(xchannel.ramp) when v(ramp_ref)=$&half fall=1 td={SINE_EVENTS[0].first_pulse:.7e}
 let ramp_release_first_mv = 1e3 * abs(release_ped - {VRAMP0})
 let ramp_release_second_mv = 1e3 * abs(release_sine - {VRAMP0})
 print ramp_release_first_mv
@@ -238,7 +361,8 @@ def main():
     vctrl = find_control(vdd)
     print(f"vctrl_v = {vctrl:.4f}")
 
-    deck, readout = channel_deck(vdd, vctrl)
+    nodes = {"tap": [f"xchannel.tap{cell}" for cell in range(16)], "instant": instant_nodes()}
+    deck, readout = channel_deck(vdd, vctrl, nodes)
     output = run_ngspice(deck, "channel")
     for name in ("ramp_release_first_mv", "ramp_release_second_mv"):
         value = measured(output, name)
@@ -253,6 +377,22 @@ def main():
     pin_share = pin_baseline / SINE_OFFSET
     print(f"termination_ohm = {50 * pin_share / (2 - pin_share):.2f}")
 
+    # SAMPLING TIMES
+    # Every sine event must have stopped where its burst was running, with a period to spare each side.
+    instants = {}
+    for event in SINE_EVENTS:
+        start, edges = edge_times(output, event.name, nodes)
+        first, last = start + edges["instant"].min(), start + edges["instant"].max()
+        burst_start, burst_end = burst(event)
+        if first < burst_start + PERIOD or last > burst_end - PERIOD:
+            sys.exit(f"the {event.name} event sampled from {first * 1e6:.4f} to {last * 1e6:.4f} us, outside its "
+                     f"sine burst from {burst_start * 1e6:.4f} to {burst_end * 1e6:.4f} us")
+        print(f"{event.name} event stopped at {start * 1e6:.4f} us")
+        instants[event.name] = edges["instant"]
+        if event.name == "sine":
+            for kind in nodes:
+                print(f"{kind}_pattern_ps = {pattern_ps(edges[kind]):.3f}")
+
     time, columns = load_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "readout.txt", readout)
     threshold = vdd / 2
     events = read_events(time, columns["valid"], [columns[f"cell{b}"] for b in range(4)],
@@ -261,15 +401,29 @@ def main():
     print(f"trim = {trim}")
     print(f"cal_done = {int(columns['cal_done'][-1] > threshold)}")
     print(f"cal_fail = {int(columns['cal_fail'][-1] > threshold)}")
-    if len(events) != 2:
-        sys.exit(f"expected a pedestal and a sine readout, found {len(events)} readouts")
-    baseline, sine = events
+    if len(events) != 1 + len(SINE_EVENTS):
+        sys.exit(f"expected a pedestal readout and {len(SINE_EVENTS)} sine readouts, found {len(events)} readouts")
+    baseline, captures = events[0], dict(zip((event.name for event in SINE_EVENTS), events[1:]))
     print("pedestal codes: " + " ".join(map(str, baseline)))
-    print("sine codes: " + " ".join(map(str, sine)))
+    for name, codes in captures.items():
+        print(f"{name} codes: " + " ".join(map(str, codes)))
 
-    corrected = subtract_pedestals(sine, pedestal_table(baseline))
-    fit = fit_sine(corrected, SINE_FREQUENCY, STEP)
+    # PEDESTALS AND TIME BASE
+    table = pedestal_table(baseline)
+    corrected = {name: subtract_pedestals(codes, table) for name, codes in captures.items()}
+    timebase = measure_time_offsets([corrected[name] for name in TIMEBASE_EVENTS], SINE_FREQUENCY, STEP)
+    gap = np.degrees(np.angle(np.exp(1j * (timebase.phases[1] - timebase.phases[0]))))
+    print(f"timebase_phase_gap_deg = {gap:.1f}")
+    print(f"timebase_pattern_ps = {np.sqrt(np.mean(timebase.offsets ** 2)) * 1e12:.3f}")
+    print(f"timebase_against_instants_ps = "
+          f"{np.sqrt(np.mean((timebase.offsets - fixed_pattern(instants['sine'])) ** 2)) * 1e12:.3f}")
+    print("timebase offsets ps: " + " ".join(f"{offset * 1e12:.1f}" for offset in timebase.offsets))
+
+    # FIT OF THE SINE EVENT
+    plain = fit_sine(corrected["sine"], SINE_FREQUENCY, STEP)
+    fit = fit_sine(corrected["sine"], SINE_FREQUENCY, STEP, time_offsets=timebase.offsets)
     lsb = (VCAL - VRAMP0) / TARGET
+    print(f"residual_without_timebase_lsb = {plain.residual_rms:.4f}")
     print(f"fit_residual_lsb = {fit.residual_rms:.4f}")
     print(f"fit_amplitude_lsb = {fit.amplitude:.3f}")
     print(f"fit_offset_lsb = {fit.offset:.3f}")
@@ -278,11 +432,12 @@ def main():
     print(f"offset_error_lsb = {abs(fit.offset - (pin_baseline - VRAMP0) / lsb):.3f}")
     print(f"step_error_pct = {abs(fit.step / STEP - 1) * 100:.3f}")
 
-    with open(Path(os.environ["SIGNOFF_DIR"]) / "capture.csv", "w") as table:
-        table.write(f"# fit amplitude {fit.amplitude} phase {fit.phase} offset {fit.offset} step {fit.step}\n")
-        table.write("cell,pedestal_code,sine_code,corrected_code\n")
-        for cell, (pedestal, code, value) in enumerate(zip(baseline, sine, corrected)):
-            table.write(f"{cell},{pedestal},{code},{value:.3f}\n")
+    with open(Path(os.environ["SIGNOFF_DIR"]) / "capture.csv", "w") as capture:
+        capture.write(f"# fit amplitude {fit.amplitude} phase {fit.phase} offset {fit.offset} step {fit.step}\n")
+        capture.write("cell,pedestal_code,sine_code,corrected_code,time_offset_ps\n")
+        for cell, (pedestal, code, value, offset) in enumerate(
+                zip(baseline, captures["sine"], corrected["sine"], timebase.offsets)):
+            capture.write(f"{cell},{pedestal},{code},{value:.3f},{offset * 1e12:.3f}\n")
 
 
 if __name__ == "__main__":
