@@ -409,7 +409,8 @@ def main():
         print(f"{name} codes: " + " ".join(map(str, codes)))
 
     # PEDESTALS AND TIME BASE
-    table = pedestal_table(baseline)
+    # The transient is noiseless, so its one baseline event stands for the readout's average of many.
+    table = pedestal_table([baseline], events=1)
     corrected = {name: subtract_pedestals(codes, table) for name, codes in captures.items()}
     timebase = measure_time_offsets([corrected[name] for name in TIMEBASE_EVENTS], SINE_FREQUENCY, STEP)
     gap = np.degrees(np.angle(np.exp(1j * (timebase.phases[1] - timebase.phases[0]))))
