@@ -23,7 +23,7 @@ SINE_OFFSET = 0.35           # at the pin
 SINE_AMPLITUDE = 0.22
 WEAKEST_CONTROL = 0.7
 SEARCH_RUNS = 10
-SEARCH_TOLERANCE = 1.5e-12
+SEARCH_TOLERANCE = 4e-12      # 1 % of the step; the fit takes the step from the capture, and each run costs half a minute
 SEARCH_STOP = 70e-9           # a line slower than 3.8 ns a step does not finish, and counts as slow
 
 

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from logic_power import PowerError, logic_current_ma
-from channel import CHANNEL_PINS, PERIOD, ROOT, SINE_OFFSET, find_control, header, measured, pins_and_supply, run_ngspice
+from channel import CHANNEL_PINS, PERIOD, ROOT, SINE_OFFSET, header, measured, pins_and_supply, run_ngspice
 
 # ANALOG EVENT
 # the logic's sequence as sources: ramp reset, arm, trigger, window, conversion of 256 counts with mid-scale trim
@@ -12,12 +12,20 @@ TRIGGER = 300e-9
 HOLD = TRIGGER + 6 * PERIOD
 RELEASE = TRIGGER + 12 * PERIOD
 CONVERSION_END = RELEASE + 256 * PERIOD
+SINE_START = TRIGGER - 5 * PERIOD
+SINE_END = TRIGGER + 5 * PERIOD
+
+# The line runs for 6.4 ns of the event, so its current hardly depends on the control; 1.0 V is near the
+# 400 ps point at every corner.
+CONTROL = 1.0
 
 
 def analog_deck(vdd, vctrl):
     return header("power of the analog channel over one sampling and conversion event") + pins_and_supply(vdd) + f"""
 vctrl vctrl 0 {vctrl:.5f}
-vin_source vin_open 0 sin({2 * SINE_OFFSET} 0.44 250e6 0 0 0)
+* The sine runs only around the window, because a running sine sets the time step everywhere.
+vin_source vin_open sine_off sin({2 * SINE_OFFSET} 0.44 250e6 {SINE_START} 0 0)
+vin_end sine_off 0 sin(0 -0.44 250e6 {SINE_END} 0 0)
 rin_source vin_open vin 50
 varm arm 0 pwl(0 0 {ARM} 0 {ARM + 100e-12} {vdd} {HOLD} {vdd} {HOLD + 100e-12} 0)
 vhold hold 0 pwl(0 0 {HOLD} 0 {HOLD + 100e-12} {vdd})
@@ -46,9 +54,7 @@ print analog_current_ma
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vctrl = find_control(vdd)
-    print(f"vctrl_v = {vctrl:.4f}")
-    analog = measured(run_ngspice(analog_deck(vdd, vctrl), "analog"), "analog_current_ma")
+    analog = measured(run_ngspice(analog_deck(vdd, CONTROL), "analog"), "analog_current_ma")
     if analog is None:
         sys.exit("analog current was not measured: see analog.log")
     print(f"analog_current_ma = {analog:.4f}")
