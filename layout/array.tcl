@@ -2,13 +2,13 @@
 # Switch drivers by stage: total N width, N fingers, total P width, P fingers (all L = 0.15)
 set driver {
     1 {0.42 1 1 1}
-    2 {3 2 1.5 1}
-    3 {3 2 12 6}
-    4 {20 8 6 4}
-    5 {3 2 6 4}
+    2 {3 1 1.5 1}
+    3 {3 1 12 2}
+    4 {20 4 6 1}
+    5 {3 1 6 1}
 }
-set switch {14 8 4 2}            ;# line and calibration TG: N width, fingers, P width, fingers
-set switch_dummy {5.6 4 2 2}     ;# half-charge dummies beside each TG
+set switch {14 4 4 1}            ;# line and calibration TG: N width, fingers, P width, fingers
+set switch_dummy {5.6 2 2 1}     ;# half-charge dummies beside each TG
 set hold_side 5.33               ;# MIM of 60 fF
 set pitch 24.0                   ;# cell pitch along the row
 set ncells 16
@@ -19,7 +19,9 @@ set load_segment 22.3            ;# ten 0.35 um segments that extract as l = 220
 set vcal_units 4                 ;# VCAL decoupling, 5 pF
 set vcal_side 24.83
 set icomp_side 15.7              ;# icomp decoupling, 0.5 pF
-set reference {3 0.5 8}          ;# comparator bias reference PMOS: finger w, l, fingers
+set reference {6 0.5 4}          ;# comparator bias reference PMOS: finger w, l, fingers
+set pair {8 4}                   ;# comparator input pair: finger w, fingers (ABBA)
+set tail {18 2}                  ;# comparator tail: finger w, fingers
 set block 62.5                   ;# pin-end block: termination, decoupling, reference
 
 # GRID AND PRIMITIVES
@@ -165,19 +167,22 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent [g $x] [g $y]
 }
 
-proc mos {type w l nf x y {exit top} {ends 0}} {
+proc mos {type w l nf x y {exit top} {ends 0} {both 0}} {
     set device sky130_fd_pr__${type}_01v8
     set alternate [expr {$nf > 1 && $l < 0.26}]
     set extra {}
-    if {!$alternate} {set extra [expr {$exit eq "top" ? {botc 0} : {topc 0}}]}
-    # ends: met1 only over the top of even stripes and the bottom of odd ones
-    if {$ends} {lappend extra viadrn -$ends viasrc +$ends}
+    if {!$alternate && !$both} {set extra [expr {$exit eq "top" ? {botc 0} : {topc 0}}]}
+    # ends: met1 only over the top of even stripes and the bottom of odd ones; a negative
+    # value turns this round
+    set e [expr {abs($ends)}]
+    if {$ends > 0} {lappend extra viadrn -$e viasrc +$e}
+    if {$ends < 0} {lappend extra viadrn +$e viasrc -$e}
     # The kit centres the drawn extent, pads included, on the origin; shift so that the
     # diffusion is centred on y.
     set gp [expr {$type eq "pfet" ? 0.32 : 0.275}]
     set reach [expr {$gp + 0.165}]
-    set above [expr {$alternate || $exit eq "top" ? $reach : 0.13}]
-    set below [expr {$alternate || $exit ne "top" ? $reach : 0.13}]
+    set above [expr {$alternate || $both || $exit eq "top" ? $reach : 0.13}]
+    set below [expr {$alternate || $both || $exit ne "top" ? $reach : 0.13}]
     place [gencell $device w $w l $l nf $nf guard 0 {*}$extra] $x [expr {$y + ($above-$below)/2.0}]
     lassign [box values] bx1 by1 bx2 by2
     set inset [expr {$type eq "pfet" ? 0.325 : 0.145}]
@@ -186,11 +191,16 @@ proc mos {type w l nf x y {exit top} {ends 0}} {
     set step [expr {($x2-$x1)/$nf}]
     set stripes {}
     for {set i 0} {$i <= $nf} {incr i} {lappend stripes [expr {$x1 + $i*$step}]}
+    set ytop [expr {$y + $w/2.0 + $gp}]
+    set ybot [expr {$y - $w/2.0 - $gp}]
     set top {}
     set bot {}
     for {set i 0} {$i < $nf} {incr i} {
         set xg [expr {$x1 + ($i+0.5)*$step}]
-        if {$alternate} {
+        if {$both} {
+            lappend top $xg
+            lappend bot $xg
+        } elseif {$alternate} {
             if {$i % 2} {lappend top $xg} else {lappend bot $xg}
         } elseif {$exit eq "top"} {
             lappend top $xg
@@ -198,8 +208,26 @@ proc mos {type w l nf x y {exit top} {ends 0}} {
             lappend bot $xg
         }
     }
+
+    # The kit gives each short finger a pad at one end only, alternately. For a gate contacted
+    # at both ends, a poly and li bar joins each row and every finger gets its missing pad.
+    if {$both && $alternate} {
+        set xa [expr {$x1 + 0.5*$step - 0.165}]
+        set xb [expr {$x2 - 0.5*$step + 0.165}]
+        # The bar reaches in to the fingers' bare ends, which stop 0.13 um off the diffusion.
+        set inner [expr {min($gp - 0.165, 0.13)}]
+        foreach yr [list $ytop $ybot] odd {0 1} sign {1 -1} {
+            rect poly $xa [expr {$yr - $sign*($gp-$inner)}] $xb [expr {$yr + $sign*0.165}]
+            rect li $xa [expr {$yr-0.085}] $xb [expr {$yr+0.085}]
+            for {set i $odd} {$i < $nf} {incr i 2} {
+                set xg [expr {$x1 + ($i+0.5)*$step}]
+                pad pc $xg $yr 0.17 0.17
+                pad mcon $xg $yr 0.17 0.17
+            }
+        }
+    }
     dict create type $type w $w l $l x $x y $y stripes $stripes top $top bot $bot exit $exit ends $ends \
-        ytop [expr {$y + $w/2.0 + $gp}] ybot [expr {$y - $w/2.0 - $gp}]
+        ytop $ytop ybot $ybot
 }
 
 # Source/drain: nets names each stripe in order; bars gives, per net, the bar's y offset
@@ -236,12 +264,13 @@ proc sd {dev nets bars} {
     }
 }
 
-# Gate: met1 bars over the pad rows, a spine on the track side when the pads alternate,
-# and an exit from the device's exit row to the track.
-proc gate {dev name} {
+# Gate: met1 bars over the pad rows, a spine on the track side (or the given side) when
+# there are two rows, and an exit from the device's exit row to the track.
+proc gate {dev name {side ""}} {
     set xt [tx $name]
     set stripes [dict get $dev stripes]
-    if {$xt >= [dict get $dev x]} {
+    if {$side eq ""} {set side [expr {$xt >= [dict get $dev x] ? "right" : "left"}]}
+    if {$side eq "right"} {
         set xs [expr {[lindex $stripes end] + 0.45}]
     } else {
         set xs [expr {[lindex $stripes 0] - 0.45}]
@@ -269,6 +298,8 @@ set xvss 1.0                     ;# vss track over the p-tap strip
 set xn 3.6                       ;# NMOS column
 set xt0 6.6                      ;# first of the middle tracks, 0.7 apart
 set xp 15.0                      ;# PMOS column
+set xn_switch 7.2                ;# TG and dummies, beside the hold track
+set xp_switch 13.8
 set xvdd 20.4                    ;# vdd track over the n-tap strip
 
 proc tx_at {i} {global xt0; expr {$xt0 + 0.7*$i}}
@@ -277,7 +308,7 @@ proc tx_at {i} {global xt0; expr {$xt0 + 0.7*$i}}
 # A driver chain of five inverters from its input, then the TG and its dummies. names gives
 # the input, the four inner nodes and the switched signal, in that order.
 proc switch_half {y0 names} {
-    global driver switch switch_dummy xn xp xvdd
+    global driver switch switch_dummy xn xp xvdd xn_switch xp_switch
     lassign $names in b bb p n dummy sig
     foreach name [list $in $b $bb $p $n $dummy $sig hold] i {0 1 2 3 4 5 6.5 8} {
         if {![dict exists $::tracks $name]} {track $name [tx_at $i]}
@@ -293,8 +324,8 @@ proc switch_half {y0 names} {
         set yc [expr {$y + (max($fn,$fp) + 1.3)/2.0}]
         # Both outputs meet their track at one height
         set dz [expr {$nfn == 1 && $nfp == 1 ? 0 : min($fn,$fp)/4}]
-        set dn [mos nfet $fn 0.15 $nfn $xn $yc top]
-        set dp [mos pfet $fp 0.15 $nfp $xp $yc bot]
+        set dn [mos nfet $fn 0.15 $nfn $xn $yc top 0 1]
+        set dp [mos pfet $fp 0.15 $nfp $xp $yc bot 0 1]
         if {$nfn == 1} {
             sd $dn {vss z} [list vss [list $dz vss] z [list $dz $z]]
         } else {
@@ -311,28 +342,31 @@ proc switch_half {y0 names} {
     }
     # The switched signal leaves below the TG and hold above it, so that no bar of one
     # crosses a stripe of the other: a bar across the stripes gave 4.4 fF from line to hold.
+    # The TG and its dummies sit next to the hold track, and hold takes the NMOS's inner
+    # stripes, to keep the hold node's wiring short.
     lassign $switch wn nfn wp nfp
     set fn [expr {double($wn)/$nfn}]
     set fp [expr {double($wp)/$nfp}]
     set ds [expr {max($fn/2 + 0.275, $fp/2 + 0.32) + 0.5}]
     set yc [expr {$y + $ds + 0.35}]
-    set dn [mos nfet $fn 0.15 $nfn $xn $yc top 40]
-    set dp [mos pfet $fp 0.15 $nfp $xp $yc bot 40]
-    sd $dn [alternate hold s $nfn] [list s [list -$ds $sig 0.4] hold [list $ds hold 0.4]]
+    set dn [mos nfet $fn 0.15 $nfn $xn_switch $yc top -40 1]
+    set dp [mos pfet $fp 0.15 $nfp $xp_switch $yc bot 40 1]
+    sd $dn [alternate s hold $nfn] [list s [list -$ds $sig 0.4] hold [list $ds hold 0.4]]
     sd $dp [alternate hold s $nfp] [list s [list -$ds $sig 0.4] hold [list $ds hold 0.4]]
     set ysig [expr {$yc - $ds}]
     pad m2 [tx $sig] $ysig 1.1 0.8
     pad via2 [tx $sig] $ysig 0.8 0.7
     pad m3 [tx $sig] $ysig 1.1 1.1
-    gate $dn $n
+    # The NMOS's spine stays left, clear of the PMOS's gate exit below it
+    gate $dn $n left
     gate $dp $p
     set y [expr {$yc + $ds + 0.35}]
     lassign $switch_dummy wn nfn wp nfp
     set fn [expr {double($wn)/$nfn}]
     set fp [expr {double($wp)/$nfp}]
     set yc [expr {$y + (max($fn,$fp) + 1.3)/2.0}]
-    set dn [mos nfet $fn 0.15 $nfn $xn $yc top]
-    set dp [mos pfet $fp 0.15 $nfp $xp $yc bot]
+    set dn [mos nfet $fn 0.15 $nfn $xn_switch $yc top 0 1]
+    set dp [mos pfet $fp 0.15 $nfp $xp_switch $yc bot 0 1]
     sd $dn [lrepeat [expr {$nfn+1}] hold] {hold {0 hold}}
     sd $dp [lrepeat [expr {$nfp+1}] hold] {hold {0 hold}}
     gate $dn $dummy
@@ -439,13 +473,20 @@ proc sample_cell {} {
     # calibration half
     set y [switch_half [expr {$ym + 4.7}] {cal cal_b cal_bb cal_p cal_n cal_dummy vcal}]
 
+    # The cal input climbs to the zone at the cell's edge, so that no track passes over the TG
+    set yj [tcl::mathfunc::min {*}[lindex [dict get $::tracks cal] 1]]
+    track cal_zone 1.7
+    rect m2 [expr {[tx cal_zone]-0.13}] [expr {$yj-0.13}] [expr {[tx cal]+0.13}] [expr {$yj+0.13}]
+    via2 [tx cal_zone] $yj
+    tp cal_zone [tx cal_zone] $yj
+
     # bus zone
     set zone $y
     track ramp 12.9
     track vbp 6.3
     dict for {name rows} $zone_rows {
         if {$name eq "cal"} {
-            tp cal [tx cal] [zone_y cal]
+            tp cal_zone [tx cal_zone] [zone_y cal]
         } else {
             bus $name [expr {$zone + [lindex $rows 0]}] [expr {$zone + [lindex $rows 1]}]
         }
@@ -463,7 +504,7 @@ proc sample_cell {} {
     # labels for the cell's own extraction
     pin tap m3 [tx tap] 0.2
     pin comp m3 [tx comp] [expr {$cell_height - 0.2}]
-    pin cal m3 [tx cal] [zone_y cal]
+    pin cal m3 [tx cal_zone] [zone_y cal]
     pin vss m4 0.3 1.1
     foreach name {vcal ramp vbp vdd} {pin $name m4 0.3 [zone_y $name]}
     pin line m5 0.3 $line_y
@@ -480,45 +521,55 @@ proc comparator {y0} {
         track $name $x
     }
 
-    # INPUT PAIR: ABBA ABBA, sig (hold) pads on top, ramp pads below
-    set ya [expr {$y0 + 3.0}]
+    # INPUT PAIR: ABBA, sig (hold) pads below, next to the zone, ramp pads on top
+    lassign $::pair wf nf
+    set hp [expr {$wf/2.0}]
+    set ya [expr {$y0 + $hp + 1.0}]
     set a {}
     set b {}
     set all {}
-    foreach kind {a b b a a b b a} i {0 1 2 3 4 5 6 7} {
-        set d [mos pfet 4 0.15 1 [expr {$xc + ($i-3.5)*1.1}] $ya [expr {$kind eq "a" ? "top" : "bot"}]]
+    set kinds [lrange {a b b a a b b a} 0 [expr {$nf-1}]]
+    foreach kind $kinds i [lsearch -all $kinds *] {
+        set d [mos pfet $wf 0.15 1 [expr {$xc + ($i-($nf-1)/2.0)*1.1}] $ya [expr {$kind eq "a" ? "bot" : "top"}]]
         lappend $kind $d
         lappend all $d
     }
-    sd [merge $all] {d1 cs cs d2 d2 cs cs d1 d1 cs cs d2 d2 cs cs d1} {d1 {1.2 d1} cs {0 cs} d2 {-1.2 d2}}
+    set nets {}
+    foreach kind $kinds i [lsearch -all $kinds *] {
+        set drain [expr {$kind eq "a" ? "d1" : "d2"}]
+        lappend nets {*}[expr {$i % 2 ? [list cs $drain] : [list $drain cs]}]
+    }
+    sd [merge $all] $nets {d1 {1.2 d1} cs {0 cs} d2 {-1.2 d2}}
     gate [merge $a] hold
     gate [merge $b] ramp
-    rect nwell [expr {$xc-4.6}] [expr {$ya-2.7}] [expr {$xc+4.6}] [expr {$ya+3.45}]
-    tap n [expr {$xc-4.2}] [expr {$ya+2.965}] [expr {$xc+4.2}] [expr {$ya+3.135}]
-    via1 [tx cs] [expr {$ya+3.05}]
-    via2 [tx cs] [expr {$ya+3.05}]
-    tp cs [tx cs] [expr {$ya+3.05}]
+    rect nwell [expr {$xc-4.6}] [expr {$ya-$hp-0.7}] [expr {$xc+4.6}] [expr {$ya+$hp+1.45}]
+    tap n [expr {$xc-4.2}] [expr {$ya+$hp+0.965}] [expr {$xc+4.2}] [expr {$ya+$hp+1.135}]
+    via1 [tx cs] [expr {$ya+$hp+1.05}]
+    via2 [tx cs] [expr {$ya+$hp+1.05}]
+    tp cs [tx cs] [expr {$ya+$hp+1.05}]
 
     # TAIL AND CASCODE BIAS SOURCE
-    set yb [expr {$ya + 7.3}]
-    set tail [mos pfet 4.5 0.5 8 $xc $yb top]
-    sd $tail [alternate vdd cs 8] {cs {-1.1 cs} vdd {1.1 vdd_t}}
+    lassign $::tail wf nf
+    set ht [expr {$wf/2.0}]
+    set yb [expr {$ya + $hp + 3.05 + $ht}]
+    set tail [mos pfet $wf 0.5 $nf $xc $yb top]
+    sd $tail [alternate vdd cs $nf] {cs {-1.1 cs} vdd {1.1 vdd_t}}
     gate $tail vbp
-    set source [mos pfet 3 0.5 2 7.0 $yb top]
-    sd $source {vdd vbc vdd} {vbc {-0.75 vbc} vdd {1.1 vdd_t}}
+    set source [mos pfet 6 0.5 1 7.0 $yb top]
+    sd $source {vdd vbc} {vbc {-0.75 vbc} vdd {1.1 vdd_t}}
     gate $source vbp
-    set ytap [expr {$yb + 3.2}]
-    rect nwell 5.5 [expr {$yb-2.45}] [expr {$xvdd+0.4}] [expr {$ytap+0.3}]
+    set ytap [expr {$yb + $ht + 0.95}]
+    rect nwell 5.5 [expr {$yb-$ht-0.2}] [expr {$xvdd+0.4}] [expr {$ytap+0.3}]
     tap n 5.8 [expr {$ytap-0.085}] [expr {$xvdd+0.1}] [expr {$ytap+0.085}]
     foreach name {vdd_t vdd} {
         via1 [tx $name] $ytap
         via2 [tx $name] $ytap
         tp $name [tx $name] $ytap
     }
-    tap_on_track n vdd [expr {$yb-2.2}] [expr {$ytap-0.4}]
+    tap_on_track n vdd [expr {$yb-$ht+0.05}] [expr {$ytap-0.4}]
 
     # SINKS AND CASCODES
-    set yc [expr {$yb + 6.15}]
+    set yc [expr {$yb + $ht + 3.9}]
     set ycas [expr {$yc - 1.05}]
     track vss_n 12.2
     set sinks [mos nfet 4 4 2 $xc $yc top]
@@ -667,7 +718,7 @@ proc array_top {} {
         place sample_cell $x 0
         identify $name
         set xtap [expr {$x + [dict get $cell_tracks tap]}]
-        set xcal [expr {$x + [dict get $cell_tracks cal]}]
+        set xcal [expr {$x + [dict get $cell_tracks cal_zone]}]
         if {[string match xdummy* $name]} {
             # Dummy switches held open: tap and cal tied to the vss buses they cross
             via3 $xtap 1.1
@@ -741,11 +792,12 @@ proc array_top {} {
     set ref [mos pfet $wf $lr $nf 24.0 $yref top]
     sd $ref [alternate ref_vdd ref_icomp $nf] {ref_icomp {-0.7 ref_icomp} ref_vdd {0.7 ref_vdd}}
     gate $ref ref_icomp
-    rect nwell 19.5 [expr {$yref-2.3}] 28.0 [expr {$yref+3.3}]
-    tap n 19.9 [expr {$yref+2.7}] 27.6 [expr {$yref+2.87}]
-    via1 [tx ref_vdd] [expr {$yref+2.785}]
-    via2 [tx ref_vdd] [expr {$yref+2.785}]
-    tp ref_vdd [tx ref_vdd] [expr {$yref+2.785}]
+    set yt [expr {$yref + $wf/2.0 + 1.285}]
+    rect nwell 19.5 [expr {$yref-$wf/2.0-0.8}] 28.0 [expr {$yref+$wf/2.0+1.8}]
+    tap n 19.9 [expr {$yt-0.085}] 27.6 [expr {$yt+0.085}]
+    via1 [tx ref_vdd] $yt
+    via2 [tx ref_vdd] $yt
+    tp ref_vdd [tx ref_vdd] $yt
     via3 [tx ref_icomp] [zone_y vbp]
     tp ref_icomp [tx ref_icomp] [zone_y vbp]
     via3 [tx ref_vdd] [zone_y vdd]
