@@ -307,10 +307,10 @@ proc tx_at {i} {global xt0; expr {$xt0 + 0.7*$i}}
 # SWITCH HALF
 # A driver chain of five inverters from its input, then the TG and its dummies. names gives
 # the input, the four inner nodes and the switched signal, in that order.
-proc switch_half {y0 names} {
+proc switch_half {y0 names {hold hold}} {
     global driver switch switch_dummy xn xp xvdd xn_switch xp_switch
     lassign $names in b bb p n dummy sig
-    foreach name [list $in $b $bb $p $n $dummy $sig hold] i {0 1 2 3 4 5 6.5 8} {
+    foreach name [list $in $b $bb $p $n $dummy $sig $hold] i {0 1 2 3 4 5 6.5 8} {
         if {![dict exists $::tracks $name]} {track $name [tx_at $i]}
     }
     set y $y0
@@ -324,8 +324,8 @@ proc switch_half {y0 names} {
         set yc [expr {$y + (max($fn,$fp) + 1.3)/2.0}]
         # Both outputs meet their track at one height
         set dz [expr {$nfn == 1 && $nfp == 1 ? 0 : min($fn,$fp)/4}]
-        set dn [mos nfet $fn 0.15 $nfn $xn $yc top 0 1]
-        set dp [mos pfet $fp 0.15 $nfp $xp $yc bot 0 1]
+        set dn [mos nfet $fn 0.15 $nfn $xn $yc top 0 [wide $fn]]
+        set dp [mos pfet $fp 0.15 $nfp $xp $yc bot 0 [wide $fp]]
         if {$nfn == 1} {
             sd $dn {vss z} [list vss [list $dz vss] z [list $dz $z]]
         } else {
@@ -349,10 +349,10 @@ proc switch_half {y0 names} {
     set fp [expr {double($wp)/$nfp}]
     set ds [expr {max($fn/2 + 0.275, $fp/2 + 0.32) + 0.5}]
     set yc [expr {$y + $ds + 0.35}]
-    set dn [mos nfet $fn 0.15 $nfn $xn_switch $yc top -40 1]
-    set dp [mos pfet $fp 0.15 $nfp $xp_switch $yc bot 40 1]
-    sd $dn [alternate s hold $nfn] [list s [list -$ds $sig 0.4] hold [list $ds hold 0.4]]
-    sd $dp [alternate hold s $nfp] [list s [list -$ds $sig 0.4] hold [list $ds hold 0.4]]
+    set dn [mos nfet $fn 0.15 $nfn $xn_switch $yc top -40 [wide $fn]]
+    set dp [mos pfet $fp 0.15 $nfp $xp_switch $yc bot 40 [wide $fp]]
+    sd $dn [alternate s hold $nfn] [list s [list -$ds $sig 0.4] hold [list $ds $hold 0.4]]
+    sd $dp [alternate hold s $nfp] [list s [list -$ds $sig 0.4] hold [list $ds $hold 0.4]]
     set ysig [expr {$yc - $ds}]
     pad m2 [tx $sig] $ysig 1.1 0.8
     pad via2 [tx $sig] $ysig 0.8 0.7
@@ -365,10 +365,10 @@ proc switch_half {y0 names} {
     set fn [expr {double($wn)/$nfn}]
     set fp [expr {double($wp)/$nfp}]
     set yc [expr {$y + (max($fn,$fp) + 1.3)/2.0}]
-    set dn [mos nfet $fn 0.15 $nfn $xn_switch $yc top 0 1]
-    set dp [mos pfet $fp 0.15 $nfp $xp_switch $yc bot 0 1]
-    sd $dn [lrepeat [expr {$nfn+1}] hold] {hold {0 hold}}
-    sd $dp [lrepeat [expr {$nfp+1}] hold] {hold {0 hold}}
+    set dn [mos nfet $fn 0.15 $nfn $xn_switch $yc top 0 [wide $fn]]
+    set dp [mos pfet $fp 0.15 $nfp $xp_switch $yc bot 0 [wide $fp]]
+    sd $dn [lrepeat [expr {$nfn+1}] hold] [list hold [list 0 $hold]]
+    sd $dp [lrepeat [expr {$nfp+1}] hold] [list hold [list 0 $hold]]
     gate $dn $dummy
     gate $dp $n
     set y [expr {$yc + (max($fn,$fp) + 1.3)/2.0}]
@@ -377,6 +377,10 @@ proc switch_half {y0 names} {
     tap_on_track n vdd [expr {$y0+0.3}] [expr {$y-0.3}]
     return $y
 }
+
+# Fingers of 3 um or more get their gate contacted at both ends. On narrower ones the poly
+# is short, and a second pad row would only add wiring to the slow early stages.
+proc wide {finger} {expr {$finger >= 3.0}}
 
 # Stripe nets a b a b ... for nf fingers
 proc alternate {a b nf} {
@@ -471,7 +475,13 @@ proc sample_cell {} {
     tp hold [tx hold] $ym
 
     # calibration half
-    set y [switch_half [expr {$ym + 4.7}] {cal cal_b cal_bb cal_p cal_n cal_dummy vcal}]
+    set y [switch_half [expr {$ym + 4.7}] {cal cal_b cal_bb cal_p cal_n cal_dummy vcal} hold_upper]
+
+    # Past the calibration driver, hold rises from the MIM on met4: on met3 it crossed the
+    # driver's bars and gave the calibration switch more feedthrough than the line switch.
+    set yu [tcl::mathfunc::min {*}[lindex [dict get $::tracks hold_upper] 1]]
+    rect m4 [expr {[tx hold]-0.2}] $ym [expr {[tx hold]+0.2}] $yu
+    via3 [tx hold_upper] $yu
 
     # The cal input climbs to the zone at the cell's edge, so that no track passes over the TG
     set yj [tcl::mathfunc::min {*}[lindex [dict get $::tracks cal] 1]]
@@ -508,7 +518,7 @@ proc sample_cell {} {
     pin vss m4 0.3 1.1
     foreach name {vcal ramp vbp vdd} {pin $name m4 0.3 [zone_y $name]}
     pin line m5 0.3 $line_y
-    pin hold m3 [tx hold] [expr {$zone + 5.0}]
+    pin hold m3 [tx hold_upper] [expr {$zone + 5.0}]
 }
 
 # COMPARATOR
@@ -540,7 +550,7 @@ proc comparator {y0} {
         lappend nets {*}[expr {$i % 2 ? [list cs $drain] : [list $drain cs]}]
     }
     sd [merge $all] $nets {d1 {1.2 d1} cs {0 cs} d2 {-1.2 d2}}
-    gate [merge $a] hold
+    gate [merge $a] hold_upper
     gate [merge $b] ramp
     rect nwell [expr {$xc-4.6}] [expr {$ya-$hp-0.7}] [expr {$xc+4.6}] [expr {$ya+$hp+1.45}]
     tap n [expr {$xc-4.2}] [expr {$ya+$hp+0.965}] [expr {$xc+4.2}] [expr {$ya+$hp+1.135}]
