@@ -477,8 +477,9 @@ proc sample_cell {} {
     # calibration half
     set y [switch_half [expr {$ym + 4.7}] {cal cal_b cal_bb cal_p cal_n cal_dummy vcal} hold_upper]
 
-    # Past the calibration driver, hold rises from the MIM on met4: on met3 it crossed the
-    # driver's bars and gave the calibration switch more feedthrough than the line switch.
+    # Past the calibration driver, hold rises from the MIM on met4. On met3 it crossed the
+    # driver's bars, which coupled the calibration gates to hold by 0.2 to 0.4 fF more than
+    # the line switch's gates.
     set yu [tcl::mathfunc::min {*}[lindex [dict get $::tracks hold_upper] 1]]
     rect m4 [expr {[tx hold]-0.2}] $ym [expr {[tx hold]+0.2}] $yu
     via3 [tx hold_upper] $yu
