@@ -63,8 +63,19 @@ crossings: build
 	cp build/crossings/crossings.md doc/crossings.md
 
 # SIGN-OFF
+# Three configurations at the same time: the array alone, extracted with resistance; the channel's capture
+# under mismatch, whose long runs must start at once; and the channel. Each log is printed whole at the end.
+ARRAY_CONFIG := signoff/array.toml
+MISMATCH_CONFIG := signoff/channel_mismatch.toml
+
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build/logs
+	$(SIGNOFF) run $(ARRAY_CONFIG) >build/logs/signoff_array.log 2>&1 & array=$$!; \
+	$(SIGNOFF) run $(MISMATCH_CONFIG) >build/logs/signoff_mismatch.log 2>&1 & mismatch=$$!; \
+	$(SIGNOFF) run $(CONFIG) >build/logs/signoff_channel.log 2>&1; channel=$$?; \
+	wait $$array; array=$$?; wait $$mismatch; mismatch=$$?; \
+	cat build/logs/signoff_array.log build/logs/signoff_mismatch.log build/logs/signoff_channel.log; \
+	test $$array -eq 0 -a $$mismatch -eq 0 -a $$channel -eq 0
 
 check: build test signoff
 

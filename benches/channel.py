@@ -22,6 +22,7 @@ SINE_FREQUENCY = 250e6
 SINE_OFFSET = 0.35           # at the pin
 SINE_AMPLITUDE = 0.22
 WEAKEST_CONTROL = 0.7
+FIRST_BRACKET = (0.98, 1.58)  # 400 ps needed 1.00 to 1.55 V over the corners (channel bench, extracted array)
 SEARCH_RUNS = 10
 SEARCH_TOLERANCE = 4e-12      # 1 % of the step; the fit takes the step from the capture, and each run costs half a minute
 SEARCH_STOP = 70e-9           # a line slower than 3.8 ns a step does not finish, and counts as slow
@@ -31,31 +32,44 @@ class SineEvent(NamedTuple):
     name: str
     first_pulse: float
     pulses: int
+    frequency: float
     phase: float           # periods of the sine at each pulse
 
 
 # EVENTS
-# A pedestal event after the longest calibration expected (bias wait and six conversions), then the sine event
+# A pedestal event after the longest calibration (bias wait and six conversions: about 8.6 us if each one
+# ran its full 256 counts; CAL_DONE rose at 7.4 to 7.8 us at tt on three seeds), then the sine event
 # that the rows judge, then two time-base events 90 degrees apart. A sine event re-arms 1.13 to 1.18 us after
 # the one before (tt, three mismatch seeds), and a larger sine at the pin (R_TERM at ss) adds up to 80 ns, so
 # each time-base event has two pulses 40 ns apart from 1.3 us after the one before; a pulse that comes before
 # arming is ignored, and an event that misses its pulses fails the bench.
+# The time-base events use a 500 MHz sine: twice the slope of the 250 MHz one halves the time error that a
+# code error of the same size gives each cell's offset.
 RESET_RELEASE = 200e-9
-PEDESTAL_TRIGGER = 9.6e-6
+PEDESTAL_TRIGGER = 8.9e-6
 TRAIN_PERIOD = 40e-9
+TIMEBASE_FREQUENCY = 500e6
 SINE_EVENTS = (
-    SineEvent("sine", 10.75e-6, 1, 0.5),
-    SineEvent("timebase_a", 12.05e-6, 2, 0.625),
-    SineEvent("timebase_b", 13.35e-6, 2, 0.875),
+    SineEvent("sine", 10.05e-6, 1, SINE_FREQUENCY, 0.5),
+    SineEvent("timebase_a", 11.35e-6, 2, TIMEBASE_FREQUENCY, 0.625),
+    SineEvent("timebase_b", 12.65e-6, 2, TIMEBASE_FREQUENCY, 0.875),
 )
 TIMEBASE_EVENTS = ("timebase_a", "timebase_b")
 
 # The sine runs only in a burst of whole periods around each train, because a running sine sets the time step
 # everywhere, and a nanosecond of it costs about half a CPU-second.
-BURST_LEAD = 2                                    # periods before the first pulse
-BURST_TAIL = 5                                    # periods after the last pulse, past the last sampling instant
+BURST_LEAD = 8e-9                                 # before the first pulse
+BURST_TAIL = 20e-9                                # after the last pulse, past the last sampling instant
 READOUT_TIME = 1.15e-6                            # from the last pulse, longest conversion and readout
-STOP = SINE_EVENTS[-1].first_pulse + (SINE_EVENTS[-1].pulses - 1) * TRAIN_PERIOD + READOUT_TIME
+
+# Without mismatch the netlist has no fixed pattern for the time base to find (the sampling instants scatter
+# by 0.6 ps rms at tt), so the time-base events run only in the mismatch samples, where the row on three
+# seeds judges the calibration with its own error; a nominal corner's readout takes every offset as zero.
+# Measured at tt as well, the time base moved the typical residual from 0.61 to 0.72 LSB (2.1 ps rms off the
+# probed instants), and the two events cost about 3 CPU-minutes a run.
+MISMATCH = bool(os.environ.get("SIGNOFF_SEED"))
+EVENTS = SINE_EVENTS if MISMATCH else SINE_EVENTS[:1]
+STOP = EVENTS[-1].first_pulse + (EVENTS[-1].pulses - 1) * TRAIN_PERIOD + READOUT_TIME
 
 UPPER_LEVELS = ("channel.spice",)
 CHANNEL_PINS = ("vdd 0 vin vcal vramp0 vctrl trigger arm hold cal ramp_low ramp_ref trim0 trim1 trim2 trim3 trim4 "
@@ -193,18 +207,28 @@ def find_control(vdd):
     """VCTRL for a 400 ps step on the channel's own line.
 
     False position (Illinois) on the step rate, which is close to linear in VCTRL; a line too slow to
-    finish counts as a rate of zero.
+    finish counts as a rate of zero. The first bracket is the range that the corners and seeds have
+    needed; an end that does not hold 400 ps moves out to the end of the control range.
     """
     def error(step):
         return (0.0 if step is None else 1 / step) - 1 / STEP
 
-    low, high = WEAKEST_CONTROL, vdd
-    step_low, step_high = delay_step(vdd, low, 0), delay_step(vdd, high, 1)
+    runs = iter(range(SEARCH_RUNS))
+    low, high = FIRST_BRACKET
+    step_low, step_high = delay_step(vdd, low, next(runs)), delay_step(vdd, high, next(runs))
+    if step_low is not None and step_low < STEP:
+        high, step_high = low, step_low
+        low = WEAKEST_CONTROL
+        step_low = delay_step(vdd, low, next(runs))
+    elif step_high is None or step_high > STEP:
+        low, step_low = high, step_high
+        high = vdd
+        step_high = delay_step(vdd, high, next(runs))
     if step_high is None or step_high > STEP or (step_low is not None and step_low < STEP):
         sys.exit(f"400 ps is out of the control range: {step_low} at {low} V, {step_high} at {high} V")
     error_low, error_high = error(step_low), error(step_high)
     kept = None
-    for run in range(2, SEARCH_RUNS):
+    for run in runs:
         middle = high - error_high * (high - low) / (error_high - error_low)
         step = delay_step(vdd, middle, run)
         if step is not None and abs(step - STEP) < SEARCH_TOLERANCE:
@@ -228,14 +252,14 @@ def train(event):
 
 def burst(event):
     """Start and end of the sine burst of an event, a whole number of periods apart."""
-    pulses = train(event)
-    start = pulses[0] - (BURST_LEAD + event.phase) * PERIOD
-    periods = int(np.ceil((pulses[-1] - start) / PERIOD)) + BURST_TAIL
-    return start, start + periods * PERIOD
+    pulses, period = train(event), 1 / event.frequency
+    start = pulses[0] - (np.ceil(BURST_LEAD / period) + event.phase) * period
+    periods = np.ceil((pulses[-1] + BURST_TAIL - start) / period)
+    return start, start + periods * period
 
 
 def trigger_pwl(vdd):
-    edges = [PEDESTAL_TRIGGER] + [edge for event in SINE_EVENTS for edge in train(event)]
+    edges = [PEDESTAL_TRIGGER] + [edge for event in EVENTS for edge in train(event)]
     points = ["0 0"]
     for edge in edges:
         points += [f"{edge:.7e} 0", f"{edge + 200e-12:.7e} {vdd}", f"{edge + 20e-9:.7e} {vdd}",
@@ -246,11 +270,11 @@ def trigger_pwl(vdd):
 def sine_sources():
     """Series sources that add the sine at the pin's source in each burst and take it off again."""
     lines, node = [], "vin_open"
-    for index, event in enumerate(SINE_EVENTS):
+    for index, event in enumerate(EVENTS):
         start, end = burst(event)
         amplitude = 2 * SINE_AMPLITUDE
-        lines += [f"vsignal{index} {node} on{index} sin(0 {amplitude} {SINE_FREQUENCY} {start:.7e} 0 0)",
-                  f"vsignal{index}_end on{index} off{index} sin(0 {-amplitude} {SINE_FREQUENCY} {end:.7e} 0 0)"]
+        lines += [f"vsignal{index} {node} on{index} sin(0 {amplitude} {event.frequency} {start:.7e} 0 0)",
+                  f"vsignal{index}_end on{index} off{index} sin(0 {-amplitude} {event.frequency} {end:.7e} 0 0)"]
         node = f"off{index}"
     lines.append(f"vbaseline {node} 0 {2 * SINE_OFFSET}")
     return "\n".join(lines)
@@ -335,16 +359,18 @@ aoutputs [{" ".join(o + "_d" for o in outputs)}] [{" ".join(outputs)}] output_br
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 {chr(10).join(f"c{o} {o} 0 10f" for o in outputs)}
 
-* The logic outputs set the time step where it matters; elsewhere 4 ns steps carry the ramp.
-.options klu
+* The logic outputs set the time step where it matters; elsewhere 4 ns steps carry the ramp. Trapezoidal
+* integration left a numerical scatter in the charge held on each Cs: at tt without mismatch the fit residual
+* was 0.82 LSB with trapezoidal steps and 0.61 LSB with Gear's.
+.options klu method=gear
 .control
 save {" ".join(readout)} ramp_ref vin v(xchannel.ramp) {" ".join(f"v({n})" for k in nodes.values() for n in k)}
 tran 1n {STOP} 0 4n
-{chr(10).join(edge_measures(event.name, event.first_pulse, nodes) for event in SINE_EVENTS)}
+{chr(10).join(edge_measures(event.name, event.first_pulse, nodes) for event in EVENTS)}
 meas tran pin_baseline find v(vin) at={PEDESTAL_TRIGGER}
 print pin_baseline
 meas tran release_ped find v(xchannel.ramp) when v(ramp_ref)=$&half fall=1 td={PEDESTAL_TRIGGER:.7e}
-meas tran release_sine find v(xchannel.ramp) when v(ramp_ref)=$&half fall=1 td={SINE_EVENTS[0].first_pulse:.7e}
+meas tran release_sine find v(xchannel.ramp) when v(ramp_ref)=$&half fall=1 td={EVENTS[0].first_pulse:.7e}
 let ramp_release_first_mv = 1e3 * abs(release_ped - {VRAMP0})
 let ramp_release_second_mv = 1e3 * abs(release_sine - {VRAMP0})
 print ramp_release_first_mv
@@ -380,11 +406,11 @@ def main():
     # SAMPLING TIMES
     # Every sine event must have stopped where its burst was running, with a period to spare each side.
     instants = {}
-    for event in SINE_EVENTS:
+    for event in EVENTS:
         start, edges = edge_times(output, event.name, nodes)
         first, last = start + edges["instant"].min(), start + edges["instant"].max()
         burst_start, burst_end = burst(event)
-        if first < burst_start + PERIOD or last > burst_end - PERIOD:
+        if first < burst_start + 1 / event.frequency or last > burst_end - 1 / event.frequency:
             sys.exit(f"the {event.name} event sampled from {first * 1e6:.4f} to {last * 1e6:.4f} us, outside its "
                      f"sine burst from {burst_start * 1e6:.4f} to {burst_end * 1e6:.4f} us")
         print(f"{event.name} event stopped at {start * 1e6:.4f} us")
@@ -401,9 +427,9 @@ def main():
     print(f"trim = {trim}")
     print(f"cal_done = {int(columns['cal_done'][-1] > threshold)}")
     print(f"cal_fail = {int(columns['cal_fail'][-1] > threshold)}")
-    if len(events) != 1 + len(SINE_EVENTS):
-        sys.exit(f"expected a pedestal readout and {len(SINE_EVENTS)} sine readouts, found {len(events)} readouts")
-    baseline, captures = events[0], dict(zip((event.name for event in SINE_EVENTS), events[1:]))
+    if len(events) != 1 + len(EVENTS):
+        sys.exit(f"expected a pedestal readout and {len(EVENTS)} sine readouts, found {len(events)} readouts")
+    baseline, captures = events[0], dict(zip((event.name for event in EVENTS), events[1:]))
     print("pedestal codes: " + " ".join(map(str, baseline)))
     for name, codes in captures.items():
         print(f"{name} codes: " + " ".join(map(str, codes)))
@@ -412,17 +438,22 @@ def main():
     # The transient is noiseless, so its one baseline event stands for the readout's average of many.
     table = pedestal_table([baseline], events=1)
     corrected = {name: subtract_pedestals(codes, table) for name, codes in captures.items()}
-    timebase = measure_time_offsets([corrected[name] for name in TIMEBASE_EVENTS], SINE_FREQUENCY, STEP)
-    gap = np.degrees(np.angle(np.exp(1j * (timebase.phases[1] - timebase.phases[0]))))
-    print(f"timebase_phase_gap_deg = {gap:.1f}")
-    print(f"timebase_pattern_ps = {np.sqrt(np.mean(timebase.offsets ** 2)) * 1e12:.3f}")
-    print(f"timebase_against_instants_ps = "
-          f"{np.sqrt(np.mean((timebase.offsets - fixed_pattern(instants['sine'])) ** 2)) * 1e12:.3f}")
-    print("timebase offsets ps: " + " ".join(f"{offset * 1e12:.1f}" for offset in timebase.offsets))
+    offsets = np.zeros(16)
+    if MISMATCH:
+        timebase = measure_time_offsets([corrected[name] for name in TIMEBASE_EVENTS], TIMEBASE_FREQUENCY, STEP)
+        offsets = timebase.offsets
+        gap = np.degrees(np.angle(np.exp(1j * (timebase.phases[1] - timebase.phases[0]))))
+        print(f"timebase_phase_gap_deg = {gap:.1f}")
+        print(f"timebase_pattern_ps = {np.sqrt(np.mean(offsets ** 2)) * 1e12:.3f}")
+        print(f"timebase_against_instants_ps = "
+              f"{np.sqrt(np.mean((offsets - fixed_pattern(instants['sine'])) ** 2)) * 1e12:.3f}")
+        print("timebase offsets ps: " + " ".join(f"{offset * 1e12:.1f}" for offset in offsets))
+    else:
+        print("time base: not measured without mismatch; every offset is zero")
 
     # FIT OF THE SINE EVENT
     plain = fit_sine(corrected["sine"], SINE_FREQUENCY, STEP)
-    fit = fit_sine(corrected["sine"], SINE_FREQUENCY, STEP, time_offsets=timebase.offsets)
+    fit = fit_sine(corrected["sine"], SINE_FREQUENCY, STEP, time_offsets=offsets)
     lsb = (VCAL - VRAMP0) / TARGET
     print(f"residual_without_timebase_lsb = {plain.residual_rms:.4f}")
     print(f"fit_residual_lsb = {fit.residual_rms:.4f}")
@@ -437,7 +468,7 @@ def main():
         capture.write(f"# fit amplitude {fit.amplitude} phase {fit.phase} offset {fit.offset} step {fit.step}\n")
         capture.write("cell,pedestal_code,sine_code,corrected_code,time_offset_ps\n")
         for cell, (pedestal, code, value, offset) in enumerate(
-                zip(baseline, captures["sine"], corrected["sine"], timebase.offsets)):
+                zip(baseline, captures["sine"], corrected["sine"], offsets)):
             capture.write(f"{cell},{pedestal},{code},{value:.3f},{offset * 1e12:.3f}\n")
 
 

@@ -3,8 +3,10 @@ array pedestal spread and its comparator and switch parts, one DC level into 16 
 
 * The ramp crosses the trip points twice, at 0.55 V/us through a window around the level. In the
 * first sweep every cell tracks, so each trip against the level is its comparator's offset alone.
-* The cells then sample one after the other, and the second sweep gives the pedestals.
-.param level=0.35 window_low=0.06 window_high=0.05 slope=0.55e6
+* The cells then sample one after the other, and the second sweep gives the pedestals. The window runs
+* from 30 mV below the level to 50 mV above: the trips lay 4 mV below to 30 mV above it in two seeds at
+* tt and 1.62 V (sigma about 6.6 mV), and a trip outside the window fails the run.
+.param level=0.35 window_low=0.03 window_high=0.05 slope=0.55e6
 .param track_sweep=20n sweep_time={(window_low+window_high)/slope}
 .param sample_start={track_sweep+sweep_time+160n} ramp_start={sample_start+6.8n}
 .param sample_sweep={ramp_start+20n} stop_time={sample_sweep+sweep_time}

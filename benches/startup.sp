@@ -14,7 +14,9 @@ rstart_fast vramp0_fast 0 1k
 rctrl_fast vctrl_fast 0 1k
 
 * SLOW SUPPLY
-vsupply_slow supply_slow 0 pwl(0 0 100u {vdd})
+* 20 us, fifty times the settle after the fast ramp. A 100 us rise gave the same settle figures and took
+* 143 s at tt against 40 s.
+vsupply_slow supply_slow 0 pwl(0 0 20u {vdd})
 rsupply_slow supply_slow vdd_slow 1
 xbias_slow vdd_slow 0 vctrl_slow vn_slow vp_slow icomp_slow vbp_slow vbc_slow bias
 vcomp_slow comp_slow icomp_slow 0   $ meter
@@ -25,7 +27,7 @@ rstart_slow vramp0_slow 0 1k
 rctrl_slow vctrl_slow 0 1k
 
 .options method=gear
-.tran 10n 104u
+.tran 10n 24u
 .save i(vcomp_fast) i(vcomp_slow) v(vdd_fast) v(vdd_slow) v(vbp_fast) v(vbp_slow)
 
 .control
@@ -33,25 +35,25 @@ set num_threads=1
 run
 
 * REFERENCE CURRENT
-meas tran final_fast find i(vcomp_fast) at=103u
-meas tran final_slow find i(vcomp_slow) at=103u
+meas tran final_fast find i(vcomp_fast) at=23u
+meas tran final_slow find i(vcomp_slow) at=23u
 let deviation_fast = abs(i(vcomp_fast) / final_fast - 1)
 let deviation_slow = abs(i(vcomp_slow) / final_slow - 1)
 meas tran t_fast when deviation_fast=0.01 cross=last
 meas tran t_slow when deviation_slow=0.01 cross=last
 let settle_fast_us = max(t_fast - 10n, 0) * 1e6
-let settle_slow_us = max(t_slow - 100u, 0) * 1e6
+let settle_slow_us = max(t_slow - 20u, 0) * 1e6
 let settle_us = max(settle_fast_us, settle_slow_us)
 
 * RAMP GATE LINE
 * Within 1 mV, which is about 1% of the unit current.
-meas tran gate_fast find v(vbp_fast) at=103u
-meas tran gate_slow find v(vbp_slow) at=103u
+meas tran gate_fast find v(vbp_fast) at=23u
+meas tran gate_slow find v(vbp_slow) at=23u
 let gate_error_fast = abs(v(vbp_fast) - gate_fast)
 let gate_error_slow = abs(v(vbp_slow) - gate_slow)
 meas tran t_gate_fast when gate_error_fast=1m cross=last
 meas tran t_gate_slow when gate_error_slow=1m cross=last
-let ramp_gate_settle_us = max(max(t_gate_fast - 10n, 0), max(t_gate_slow - 100u, 0)) * 1e6
+let ramp_gate_settle_us = max(max(t_gate_fast - 10n, 0), max(t_gate_slow - 20u, 0)) * 1e6
 
 * A DEAD OR STUCK BIAS PRINTS NO FIGURE
 let icomp_fast_ua = final_fast * 1e6

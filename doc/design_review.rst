@@ -30,8 +30,7 @@ does not yet.
      - The readout subtracts each cell's pedestal, taken from a baseline capture that the channel
        bench makes before the sine.
      - Project row ``sine_capture_mismatch``: the channel bench on three mismatch seeds at tt against
-       the 1 LSB limit. It is still missed (0.83 to 1.28 LSB): with the pedestals removed, the delay
-       line's fixed-pattern time error of about 10 ps rms remains, and stands in the pending list.
+       the 1 LSB limit, met with the time-base calibration of V1 below (0.53 to 0.78 LSB).
    * - F3
      - serious
      - A sample below the ramp start has its comparator high at release; an edge-clocked register
@@ -133,3 +132,96 @@ does not yet.
      - The sine covers 0.13 to 0.57 V, and project rows hold the fitted values to the applied ones.
      - Project rows ``sine_amplitude`` (5%), ``sine_offset`` (8 LSB), ``sine_step`` (5%) and
        ``calibration_done`` at every corner.
+
+Review of the first whole channel, and of the plan's change
+-----------------------------------------------------------
+
+V1 to V7 were found by a review of the first whole channel, and W3 and W4 by the review of the plan's
+change that brought the drawn array and the two-point calibration. W1, W2 and W5 belong to the
+two-point calibration, which is not built yet; they stand with it in the pending list. Figures are
+from the whole sign-off run of 2026-12-21 that the README records unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - serious
+     - Every copy made with m shares one mismatch draw in ngspice, so the delay line, the ramp and the
+       bias carried about twice their true mismatch; and the capture under mismatch missed 1 LSB.
+     - Every matched device is a separate instance (delay line 340, ramp 282, bias 69 transistors).
+       The channel bench prints the fixed pattern of the tap times and of the sampling instants
+       apart; the readout measures each cell's sampling-time offset from two events of a 500 MHz
+       sine 90 degrees apart and the fitter uses them.
+     - Project row ``sine_capture_mismatch`` (channel bench, three seeds at tt): met, 0.53 to 0.78 LSB
+       (1.03 to 1.75 LSB without the correction); the taps scatter by 11.0 to 20.6 ps rms and the
+       sampling instants by 11.9 to 21.2 ps, and the measured offsets lie within 2.9 to 3.5 ps of the
+       probed instants. The bench
+       prints ``tap_pattern_ps``, ``instant_pattern_ps``, ``timebase_pattern_ps`` and
+       ``timebase_against_instants_ps``; tests of the time base in ``tests/test_timebase.py``.
+   * - V2
+     - serious
+     - One-point calibration turns common offsets into a slope error of up to 3.8%.
+     - Two-point calibration.
+     - Not built yet: ``two_point_calibration`` and the model rows stand in the pending list. The
+       channel bench's ``sine_amplitude`` row sees the slope error now: the fitted amplitude is up to
+       4.85% low (ff_cold) against that row's 5%.
+   * - V3
+     - moderate
+     - The far-cell bandwidth was taken at one input level.
+     - The worst of 0.1, 0.35 and 0.6 V at the pin.
+     - Bench bandwidth prints ``far_cell_100mv_mhz``, ``far_cell_350mv_mhz``, ``far_cell_600mv_mhz``
+       and the worst, ``far_cell_mhz``: worst 1224 MHz at ss_hot with the array extracted with
+       capacitance only, and 1168 MHz at ss_hot with resistance, in the array's configuration.
+   * - V4
+     - moderate
+     - The ramp's noise term was typed in, and the noise after subtraction held only for an averaged
+       pedestal table.
+     - The noise bench simulates the ramp's current and reset noise with the bias and ramp blocks;
+       the readout's pedestal table averages 64 events by default, and the bench adds that table's
+       own noise and prints ``pedestal_events``.
+     - Bench noise: 0.80 to 0.87 mV rms over the corners, of which the ramp's term is 0.24 mV at tt.
+       Tests of ``pedestal_table`` in ``tests/test_readout.py``.
+   * - V5
+     - moderate
+     - The logic's supply current comes from an estimator written in the project.
+     - OpenSTA's report_power on the routed netlist.
+     - Not built yet; it belongs to the flow, in the pending list.
+   * - V6
+     - minor
+     - R_TERM spans 42.6 to 58.0 ohm over the corners.
+     - None yet: ``termination_trim`` stands in the pending list.
+     - The channel bench prints ``termination_ohm``: 42.6 to 58.0 ohm over the corners.
+   * - V7
+     - minor
+     - The pedestal bench printed only the total spread.
+     - The bench prints ``comparator_sigma_mv`` and ``switch_sigma_mv``. The comparator part
+       dominates; one attempt at the 4 mV stretch (a wider signal-side pair) is recorded in the
+       design notes and was not kept.
+     - Bench pedestal, 40 seeds at tt and 1.62 V: comparator part 5.03 mV and switch part 0.78 mV of a
+       5.65 mV spread (means over the seeds).
+   * - W3
+     - serious
+     - With capacitance-only extraction, R_TERM drawn at the far end passes every check.
+     - The array's own configuration extracts with resistance and holds the far cell's DC level at
+       0.6 V to the near cell's within 0.18 % (half an LSB), at tt, ss_hot and ff_cold.
+     - Row ``far_cell_dc_gain`` of the array's configuration: at most 8e-8 % at the three corners. Its
+       planted fault moves R_TERM to the far end in ``layout/array.tcl`` and fails that row with 3.5
+       to 4.4 %.
+   * - W4
+     - serious
+     - The sign-off's CPU time and wall time grow past the budget.
+     - The pedestal runs sweep only a window around the trips; the channel bench's control search
+       starts from a narrow bracket, its pedestal event follows the longest calibration closely, and
+       its time-base events run only in the mismatch samples; the slow supply ramp of the start-up
+       bench lasts 20 us. signoff takes a configuration's runs in the order of its rows, so the
+       capture under mismatch has a configuration of its own, and the configurations run at the same
+       time.
+     - The whole sign-off, array and channel configurations: 45.7 minutes of wall time and 224
+       CPU-minutes, over the budget, with the mismatch runs still in the channel's configuration; it
+       stands in the pending list as ``run_time``, and the README records it.

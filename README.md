@@ -28,21 +28,26 @@ the logic is synthesisable SystemVerilog; the readout and sine fitter are Python
 
 ## Results
 
-All figures below come from one whole `signoff run signoff/yellow_ramp.toml` on 2026-12-20 on
-this machine, each from the named bench of that configuration at the named corner, on the schematic
-(no block is drawn yet). The run ended **SIGNOFF OPEN**: every row that failed stands in
-`signoff/pending`. It took 23.5 minutes of wall time on 8 cores (132 CPU-minutes).
+All figures below come from one whole sign-off on 2026-12-21 on this machine (`make signoff`, the
+array's configuration and the channel's at the same time; the capture under mismatch was then still a
+row of the channel's configuration, and now has its own, `signoff/channel_mismatch.toml`, with the same
+bench and seeds). Each figure is from the named bench at the named corner. **View**: *extracted* is the
+array drawn in Magic and extracted (capacitance only in the channel's configuration, with resistance in
+the array's), with the bias, delay line and ramp as schematics; *schematic* is a bench with no drawn
+block. signoff labels a bench that holds any schematic block "on the schematic". The channel's
+configuration ended **SIGNOFF OPEN** (every row that failed stands in `signoff/pending`), and the array's
+**SIGNOFF PASS**.
 
 | Row | Figure | Limit | Worst | At | Bench | View |
 |---|---|---|---|---|---|---|
-| sine_capture_typical | fit residual of the 250 MHz capture | at most 1 LSB rms | 0.59 LSB | tt | channel | schematic |
-| sine_capture | fit residual of the 250 MHz capture | at most 2 LSB rms | 0.93 LSB | ss_cold | channel | schematic |
-| supply_current | analog channel plus logic | at most 1.95 mA | 0.83 mA (0.45 analog, 0.38 logic) | tt | power | schematic; logic gate-level with per-cell transistor energies |
-| far_cell_bandwidth | far cell from 50 ohm | at least 500 MHz | 1668 MHz | ss_hot | bandwidth | schematic (the row asks for extracted) |
-| noise | input-referred noise | at most 1.2 mV rms | 0.98 mV | ff_hot | noise | schematic |
-| pedestal_spread | share of pedestals within 30 mV of the mean | at least 0.99 | 1.0 (40 runs) | tt, 1.62 V | pedestal | schematic (the row asks for extracted) |
-| delay_reach_fast | step at the strongest control | at most 400 ps | 342 ps | ss_hot | delay | schematic |
-| delay_reach_slow | step at the weakest control | at least 400 ps | 2045 ps | ff_hot | delay | schematic |
+| sine_capture_typical | fit residual of the 250 MHz capture | at most 1 LSB rms | 0.54 LSB | tt | channel | extracted |
+| sine_capture | fit residual of the 250 MHz capture | at most 2 LSB rms | 1.05 LSB | ss_hot | channel | extracted |
+| supply_current | analog channel plus logic | at most 1.95 mA | 0.81 mA (0.43 analog, 0.38 logic) | tt | power | extracted; logic gate-level with per-cell transistor energies |
+| far_cell_bandwidth | far cell from 50 ohm, worst of 0.1, 0.35, 0.6 V | at least 500 MHz | 1224 MHz | ss_hot | bandwidth | extracted, capacitance only |
+| noise | input-referred noise, 64-event pedestal table | at most 1.2 mV rms | 0.87 mV | ss_hot | noise | extracted array, schematic bias and ramp |
+| pedestal_spread | share of pedestals within 30 mV of the mean | at least 0.99 | 1.0 (40 seeds) | tt, 1.62 V | pedestal | extracted |
+| delay_reach_fast | step at the strongest control | at most 400 ps | 389 ps | ss_hot | delay | schematic |
+| delay_reach_slow | step at the weakest control | at least 400 ps | 2527 ps | ff_hot | delay | schematic |
 | trim_span_low | slowest trimmed slope against the target | at most 100 % | 92.6 % | ff_cold | ramp | schematic |
 | trim_span_high | fastest trimmed slope against the target | at least 100 % | 110.7 % | ss_hot | ramp | schematic |
 | bias_startup | reference settled after the supply ramp | at most 1 us | 0.53 us | ss_cold | startup | schematic |
@@ -50,34 +55,51 @@ this machine, each from the named bench of that configuration at the named corne
 | model_agreement | model against transistors | at most 2 LSB | not built | | agreement | model |
 | logic_bench, flow_* | logic bench and flow | 0 failures, slack at least 0, 0 violations | not built | | logic, flow | |
 
-Rows of the project's own configuration, from the same run:
+Rows of the project's own configurations, from the same run:
 
 | Row | Figure | Limit | Worst | At | Bench | View |
 |---|---|---|---|---|---|---|
-| sine_amplitude | fitted amplitude against the sine at the pin | at most 5 % | 3.5 % | ff_cold | channel | schematic |
-| sine_offset | fitted offset against the pin baseline | at most 8 LSB | 1.2 LSB | ss_hot | channel | schematic |
-| sine_step | fitted step against 400 ps | at most 5 % | 0.45 % | ff_hot | channel | schematic |
-| calibration_done | CAL_DONE after start-up | 1 | 1 at every corner | all | channel | schematic |
-| ramp_release | ramp at release against VRAMP0, second event | at most 0.5 mV | 0.0004 mV | ff_cold | channel | schematic |
-| sine_capture_mismatch | fit residual, three mismatch seeds | at most 1 LSB rms | **1.28 LSB, missed** (0.83 to 1.28) | tt | channel | schematic |
+| sine_amplitude | fitted amplitude against the sine at the pin | at most 5 % | 4.85 % | ff_cold | channel | extracted |
+| sine_offset | fitted offset against the pin baseline | at most 8 LSB | 5.4 LSB | ff_hot | channel | extracted |
+| sine_step | fitted step against 400 ps | at most 5 % | 1.3 % | ff_cold | channel | extracted |
+| calibration_done | CAL_DONE after start-up | 1 | 1 at every corner | all | channel | extracted |
+| ramp_release | ramp at release against VRAMP0, second event | at most 0.5 mV | 0.0002 mV | ff_hot | channel | extracted |
+| sine_capture_mismatch | fit residual, three mismatch seeds, with the time-base calibration | at most 1 LSB rms | 0.78 LSB (0.53 to 0.78) | tt | channel | extracted |
+| far_cell_bandwidth (array) | far cell from 50 ohm, worst of three levels | at least 500 MHz | 1168 MHz | ss_hot | bandwidth | extracted with resistance |
+| far_cell_dc_gain (array) | far cell's held level at 0.6 V against the near cell's | at most 0.18 % | 8e-8 % | ss_hot | bandwidth | extracted with resistance |
 
-Stretch rows: far-cell bandwidth 1668 MHz against 800 MHz, met; pedestal sigma 5.8 mV against 4 mV,
-missed (pedestal bench, tt at 1.62 V, 40 runs, schematic).
+The array's configuration also found zero DRC errors (Magic and KLayout decks), an LVS match (Netgen),
+and its planted fault (R_TERM drawn at the far end of the line) caught by `far_cell_dc_gain`.
 
-Other figures from the same run: aperture spread from 0.1 to 0.6 V 10.9 ps at tt and 7.6 to 20.8 ps
-over the corners (bandwidth); near and far DC gain 1.0000 (bandwidth); trim code 14 at tt and 4 to 27
-over the corners, VCTRL for a 400 ps step 0.948 to 1.210 V, and the input termination 42.6 to 58.0 ohm
-over the corners (channel).
+Stretch rows: far-cell bandwidth 1224 MHz against 800 MHz, met; pedestal sigma 5.65 mV against 4 mV,
+missed (pedestal bench, tt at 1.62 V, mean of 40 seeds: comparator part 5.03 mV, switch part 0.78 mV).
+
+Other figures from the same run: under mismatch the taps scatter by 11.0 to 20.6 ps rms and the
+sampling instants by 11.9 to 21.2 ps rms (three seeds, tt), and the time base found them to within 2.9
+to 3.5 ps; without the correction the residual was 1.03 to 1.75 LSB. Without mismatch the instants
+scatter by 0.5 to 0.7 ps. Trim code 15 at tt and 4 to 27 over the corners; VCTRL for a 400 ps step 1.00
+to 1.55 V; input termination 42.6 to 58.0 ohm over the corners (channel).
+
+**Run time.** The run took 45.7 minutes of wall time on 8 cores and 224 CPU-minutes (user plus
+system) for both configurations, over the budget of 30 minutes and 200 CPU-minutes. The channel bench
+alone took about 162 of them (eight runs), the pedestal bench 37 (40 runs) and the array's configuration
+about 23 (both summed from the runs' times); the three mismatch runs started only after every other run of the channel's configuration,
+which is why the capture under mismatch now has a configuration of its own. The budget stands in
+`signoff/pending` as `run_time`, and the design notes record what was tried.
 
 The typical capture, pedestals subtracted, with its fitted sine (`make capture`, channel bench, tt,
-schematic):
+extracted array):
 
 ![250 MHz capture at tt](doc/capture_tt.png)
 
+The drawn array (`layout/array.tcl`, 494.5 by 169.7 um, 16 cells between two end dummies, R_TERM at
+the pin end):
+
+![array layout](doc/array_layout.png)
+
 What is not met or not built yet is in `signoff/pending`: the model and its rows, the logic bench and
-flow, the array layout and extraction, the layout, logic and model faults, the sine capture under
-mismatch (a fixed-pattern time error of the delay line), the two-point calibration and the
-termination's spread.
+flow, the logic and model faults, the two-point calibration, the termination's spread, the capture
+below the ramp start, the logic on transistors, and the run time.
 
 ## Pins
 
@@ -106,25 +128,34 @@ Two commands, from the project's root:
 | Command | What it does |
 |---|---|
 | `make capture` | the main job: the whole channel at tt on transistors, with the logic in Icarus, through start-up calibration, a pedestal capture and a 250 MHz sine; prints the 16 codes and the fit, and writes `doc/capture_tt.png` |
-| `make check` | builds the logic, runs the Python and RTL tests, and runs the whole sign-off; this is what CI runs |
+| `make check` | builds the logic and the array's layout, runs the Python and RTL tests, and runs the whole sign-off of the three configurations; this is what CI runs |
+| `make layout` | draws the array in Magic from `layout/array.tcl` into `build/gds/array.gds` (a few seconds) |
+| `make crossings` | runs each block's shortest bench once at four crossings of the ranges, outside CI, and writes `doc/crossings.md` |
 
 `signoff` is a tool that the project needs (it is installed on the build machines, and `signoff help`
 describes it). It judges every row of the specification's table over the corners. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-stands in `signoff/pending`, which CI prints.
+stands in `signoff/pending`, which CI prints. There are three configurations, run at the same time:
+`signoff/array.toml` judges the drawn array alone (DRC, LVS, extraction with resistance, its two rows
+and its layout fault); `signoff/yellow_ramp.toml` judges the channel, with the array extracted with
+capacitance only; and `signoff/channel_mismatch.toml` holds the capture under mismatch, whose long runs
+would otherwise start last. All three must end PASS or OPEN.
 
-Other tools: ngspice 45 with d_cosim and Icarus Verilog 13, Yosys with read_slang, Python 3.11 with
-numpy, scipy, pytest and matplotlib. `.ci/run` installs the Python packages and checks the rest.
+Other tools: ngspice 45 with d_cosim and Icarus Verilog 13, Yosys with read_slang, Magic and Netgen
+with the kit's setup, Python 3.11 with numpy, scipy, pytest and matplotlib; the layout picture is drawn
+by KLayout's Python module (`$PYTHON_EXE tools/plot_layout.py build/gds/array.gds doc/array_layout.png`).
+`.ci/run` installs the Python packages and checks the rest.
 
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
 | circuits/ | one block a file: bias, delay_line, ramp, comparator, sample_cell, array, channel |
+| layout/ | `array.tcl`, the Magic script that draws the array from the kit's generated devices |
 | rtl/ | gray_counter, capture, trim_search, sequencer, channel_logic |
 | benches/ | ngspice decks and command benches, one for each row |
 | yellow_ramp/ | readout and sine fitter (product code) |
-| flow/, tools/ | synthesis script and the netlist-to-SPICE generator |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
+| flow/, tools/ | synthesis script; the netlist-to-SPICE generator, the crossings table and the plot scripts |
+| signoff/ | the three configurations and their shared channel part, the copy of the locked limits, and the pending list |
 | tests/ | pytest and the RTL testbench; tests/faults holds planted faults |
-| doc/ | design review table, design notes, plots |
+| doc/ | design review table, design notes, crossings table, plots |

@@ -54,6 +54,12 @@ runs of the named bench.
 - **Pair size against ramp load.** A pair of W = 26 um (3.9 um2) changed the ramp load by 9.2 fF when
   firing, over the 6 fF that the ramp capacitor allows. W = 16 um gives 5.6 fF at tt, at the cost of
   the pedestal sigma stretch (5.6 mV against 4 mV).
+- **Pedestal sigma stretch.** With its parts printed apart, the pedestal spread was 5.54 mV, of which
+  5.17 mV from the comparators and 0.64 mV from the switches (pedestal bench, tt at 1.62 V, eight seeds,
+  schematic). One attempt at the 4 mV stretch: the signal-side device of each pair at W = 48 um (scratch
+  deck) gave 4.70 mV, with the mean pedestal moved to -38 mV. The ramp-side device alone then leaves
+  3.78 mV, so 4 mV needs both devices about three times wider, and so about three times the ramp load
+  when firing (5.6 fF now, 6 fF allowed). Not kept; the stretch row gates nothing and stays missed.
 - **Cascode sinks in triode at ff.** The cascode bias device is now L = 12 um.
 - **Operating point at the trip point.** The .noise operating point stalled with the test comparator
   exactly at its trip; the noise bench sets its input 3 mV below.
@@ -72,6 +78,24 @@ runs of the named bench.
   12 mV lower than the line at tt. The array carries 5 pF of MIM on vcal.
 - **Half-width NMOS dummies.** They over-cancelled: +12 mV held at 0.1 V and an +18 mV code offset at
   the ramp start (tt), a 4 to 6% slope error after calibration. The NMOS dummy is 0.4 of the switch.
+
+## Array layout
+
+- **Line coupling into the held node.** In the first drawing each hold node sat 4.7 fF from the input
+  line (extraction, capacitance only), which carries the sine on after the sample. The TG's line and
+  hold sides now leave on opposite sides, and hold passes the calibration driver on met4: 1.7, then
+  1.5 fF, the same in every cell.
+- **Gencell names.** The kit's device generator names its cells from a short hash, and two different
+  devices got the same name, so one replaced the other. The script names each device cell itself.
+- **Off-grid pads.** A device placed at a point off the manufacturing grid left its stacked vias
+  off-centre and DRC failed. Every device is centred on the nearest grid point.
+- **Fingers and extraction.** The first array drew narrow fingers: 2291 extracted devices, which slowed
+  every long bench. Fewer, wider fingers, with the gate contacted at both ends where the finger is 3 um
+  or wider, leave 65 devices a cell (1189 in all), and the hold wiring fell from 30.5 to 23.6 fF; the
+  pedestal level moved by +6.8 mV, the same in every cell.
+- **R_TERM at the pin, seen only with resistance.** With capacitance-only extraction the pin, the line and
+  every switch are one node, so R_TERM drawn at the far end passed; the array's own configuration
+  extracts with resistance, and that slip is its planted fault (far cell 3.5 to 4.4 % low at 0.6 V).
 
 ## Logic
 
@@ -127,23 +151,55 @@ runs of the named bench.
 
 ## Mismatch of the sine capture
 
-The project row `sine_capture_mismatch` (three seeds at tt, at most 1 LSB) is still missed. Attempts:
+The project row `sine_capture_mismatch` holds the typical capture to 1 LSB on three fixed mismatch seeds
+at tt. Attempts, in order:
 
 1. The readout subtracts each cell's pedestal from a baseline capture: 1.35 to 1.85 LSB (first whole
    sign-off run).
 2. The equal tap loads and the better VCTRL search above: 0.83 to 1.28 LSB (channel bench, tt, three
    seeds, schematic).
-3. A probe of the sampling instants with the same three seeds at tt (the delay bench's circuit, the
-   fall of each cell's NMOS switch gate) shows where the rest comes from: after a straight-line fit
-   the taps scatter by 8 to 10 ps rms and the sampling instants by 10 to 13 ps rms, which at the
-   sine's slope is about 1 LSB. Starving devices of four times the area at the same W/L (w=1 l=2,
-   and the replica alike) did not help: the wider devices have a lower threshold, so the 400 ps step
-   moves to VCTRL 0.85 V, where they sit nearer weak inversion, and the scatter grew to 15 to 18 ps.
-   Longer devices at a higher overdrive would cut it, but then the step at the strongest control
-   misses 400 ps at ss_hot. The change was not kept.
-
-What remains is a fixed-pattern time error, which a waveform sampler usually removes by a per-cell
-time-base calibration in the readout; it stands in the pending list.
+3. A probe of the sampling instants (the fall of each cell's NMOS switch gate) with the same seeds: after a
+   straight-line fit the taps scatter by 8 to 10 ps rms and the instants by 10 to 13 ps rms, about 1 LSB
+   at the sine's slope. Starving devices of four times the area at the same W/L moved the 400 ps step to
+   VCTRL 0.85 V, nearer weak inversion, and the scatter grew to 15 to 18 ps. Not kept.
+4. **Matched devices as separate instances.** Every copy made with m shared one mismatch draw, so the delay
+   line, the ramp and the bias carried about twice their true mismatch. They are now separate instances
+   (delay line 136 to 340 transistors, ramp 62 to 282, bias 17 to 69); at tt without mismatch the ramp,
+   delay and startup figures moved only in their last digits. The same three seeds now draw different
+   values: 1.02 to 1.99 LSB, with the taps at 10.5 to 20.6 ps rms and the instants at 9.6 to 21.4 ps
+   (channel bench, tt, schematic). The row was still missed.
+5. **Where the tap scatter comes from.** With the mismatch of one device group at a time switched off
+   through the kit model's `mult` parameter (search deck, seeds 1 to 3), the taps scatter by 2.8 to 5.7 ps
+   without the stages' switching devices (l = 0.15) and by 9.2 to 19.9 ps without the starving devices.
+   The switching devices dominate. Twice their W and L doubles the step (420 ps at the strongest control
+   at tt), and four times their W leaves about 440 ps at ss_hot, so either misses `delay_reach_fast`
+   unless the starving current grows. Not done.
+6. **A larger first stage in the cell's switch driver** (`xtap1n` 0.42 to 1.68 um, `xtap1p` 1 to 4 um,
+   seed 1): the driver's own scatter halves (5.4 to 2.6 ps), but the heavier tap load moves VCTRL from
+   1.00 to 1.11 V and the taps get worse (20.5 to 24.5 ps), so the instants go from 21.4 to 24.4 ps. Not
+   kept.
+7. **Time-base calibration in the readout.** Two more events of the same sine, triggered 90 degrees apart
+   in phase, give each cell's sampling-time offset by a joint fit (per-event phase and offset, one
+   amplitude, offsets with zero mean and zero slope so that the step stays a figure of the fit); the
+   sine event that the rows judge is a third, separate event. On the schematic the three seeds gave
+   0.61, 0.69 and 0.81 LSB (1.95, 0.99 and 2.05 without the correction), and the measured offsets lay
+   within 4.7 to 5.1 ps of the probed instants. Four events (pairs 180 degrees apart) reached 2 ps and
+   0.51 to 0.69 LSB, at 4.5 CPU-minutes more a run, and were left out. At tt without mismatch the
+   two-event correction costs a little (0.55 to 0.70 LSB), because its own error is then larger than the
+   offsets it removes.
+8. **Time base on the drawn array.** With the array extracted (capacitance only) the same bench gave
+   0.79 to 0.85 LSB on the three seeds, met, but 1.19 LSB at tt without mismatch, which misses
+   `sine_capture_typical`: the instants there scatter by 1 ps, yet the two events measured 6.9 ps of
+   offsets. Even with the probed instants as offsets the fit left 0.79 LSB at tt; a common polynomial of
+   the level removed almost none of it, and a per-cell constant no more than chance, so the codes
+   carried a scatter of their own. It was numerical: with `method=gear` the same deck gave 0.61 LSB
+   (and the pedestal codes at tt, 128 and 129 alternating before, all 129); with reltol=1e-4 it ran
+   over twice as long, and with trtol back at 7 (`set xtrtol=7`) the pedestals scattered by 8 codes.
+   The channel deck now integrates with Gear's method, and the time-base events use a 500 MHz sine,
+   whose twice steeper slope halves the time error that a code error gives each offset: the offsets
+   then lay within 2.1 ps of the probed instants at tt and 2.7 to 3.8 ps on two seeds (channel bench,
+   extracted array). In the whole sign-off of 2026-12-21 the three seeds gave 0.53 to 0.78 LSB, met
+   (1.03 to 1.75 LSB without the correction).
 
 ## Power
 
@@ -156,3 +212,32 @@ time-base calibration in the readout; it stands in the pending list.
 - **Delays for the activity.** From the tt Liberty tables the unbuffered netlist has a 6.6 ns path
   against the 4 ns clock, so the gate-level run scales every delay by 0.55 to keep the activity of a
   working design. Timing closure belongs to the flow.
+
+## Run time
+
+- **A whole run over the budget.** The first whole run with the drawn array took 34 minutes of wall time
+  for the specification's benches alone (CI), over the 30 minutes for both configurations. The channel
+  bench took 16.5 CPU-minutes a run (3 in the control search, 13 in the transient), eight runs in all,
+  and Gear's method (see the mismatch notes) costs about a third more than trapezoidal steps. What was
+  kept: the control search starts from the bracket that the corners have needed (4 runs instead of 6);
+  the pedestal event follows the longest calibration at 8.9 us instead of 9.6 us; the time-base events
+  run only in the mismatch samples; the start-up bench's slow supply ramp lasts 20 us instead of 100 us
+  (40 s instead of 143 s at tt); the configurations run at the same time.
+- **Mismatch runs at the end.** The next whole run (array and channel configurations at once) took 45.7
+  minutes and 224 CPU-minutes. signoff takes a configuration's runs in the order of its rows, the locked
+  table's first, so the three mismatch runs of the channel bench, a project row, started only after every
+  other run had ended, 18 minutes in, and ran another 25 minutes on three cores. The capture under
+  mismatch now has a configuration of its own, which starts with the others. Those three runs also took
+  23.5 minutes each for their transient, against 17.7 minutes for the same deck (events 0.7 us later) in
+  an earlier run of three; the cause was not found. The budget is still missed and stands in the pending
+  list.
+- **What did not help.** In the profile of the channel's first 4.5 us (2501 time points, 8413
+  iterations) 73% of the time went to device evaluation, about one time point for each clock edge. A
+  maximum step of 8 ns instead of 4 ns saved 2.5% under Gear. `set xtrtol=2` saved 17%, but the probed
+  sampling instants then scattered by 3.1 ps rms at tt instead of 0.6 ps. Leaving the readout bus
+  digital (dumped as a value-change file instead of bridged to analog nodes) cut the time points by 6.5%
+  and the time by nothing measurable. With a looser abstol (1e-10) and vntol (1e-5) the deck was still
+  running after 20 minutes, against 17 at the defaults. A method switch from trapezoidal to Gear at the
+  end of calibration (stop, option, resume) did not resume the transient. In the pedestal deck,
+  reltol=2e-4 saved 14% but the switch part of the spread rose from 0.93 to 1.22 mV for the same seed,
+  and Gear at reltol=1e-4 ran 30% longer.
