@@ -30,7 +30,7 @@ does not yet.
      - The readout subtracts each cell's pedestal, taken from a baseline capture that the channel
        bench makes before the sine.
      - Project row ``sine_capture_mismatch``: the channel bench on three mismatch seeds at tt against
-       the 1 LSB limit, met with the time-base calibration of V1 below (0.53 to 0.78 LSB).
+       the 1 LSB limit, met with the time-base calibration of V1 below (0.69 to 0.80 LSB).
    * - F3
      - serious
      - A sample below the ramp start has its comparator high at release; an edge-clocked register
@@ -158,19 +158,19 @@ from the whole sign-off run of 2026-12-21 that the README records unless the ent
        The channel bench prints the fixed pattern of the tap times and of the sampling instants
        apart; the readout measures each cell's sampling-time offset from two events of a 500 MHz
        sine 90 degrees apart and the fitter uses them.
-     - Project row ``sine_capture_mismatch`` (channel bench, three seeds at tt): met, 0.53 to 0.78 LSB
-       (1.03 to 1.75 LSB without the correction); the taps scatter by 11.0 to 20.6 ps rms and the
-       sampling instants by 11.9 to 21.2 ps, and the measured offsets lie within 2.9 to 3.5 ps of the
-       probed instants. The bench
-       prints ``tap_pattern_ps``, ``instant_pattern_ps``, ``timebase_pattern_ps`` and
-       ``timebase_against_instants_ps``; tests of the time base in ``tests/test_timebase.py``.
+     - Project row ``sine_capture_mismatch`` (channel bench, three seeds at tt): met, 0.69 to 0.80 LSB
+       (1.18 to 1.99 LSB without the correction); the taps scatter by 11.0 to 20.5 ps rms and the
+       sampling instants by 12.0 to 21.0 ps, and the measured offsets lie within 2.4 to 3.0 ps of the
+       probed instants. The bench prints ``tap_pattern_ps``, ``instant_pattern_ps``,
+       ``timebase_pattern_ps`` and ``timebase_against_instants_ps``; tests of the time base in
+       ``tests/test_timebase.py``.
    * - V2
      - serious
      - One-point calibration turns common offsets into a slope error of up to 3.8%.
      - Two-point calibration.
      - Not built yet: ``two_point_calibration`` and the model rows stand in the pending list. The
        channel bench's ``sine_amplitude`` row sees the slope error now: the fitted amplitude is up to
-       4.85% low (ff_cold) against that row's 5%.
+       4.62% low (ff_cold) against that row's 5%.
    * - V3
      - moderate
      - The far-cell bandwidth was taken at one input level.
@@ -222,6 +222,7 @@ from the whole sign-off run of 2026-12-21 that the README records unless the ent
        bench lasts 20 us. signoff takes a configuration's runs in the order of its rows, so the
        capture under mismatch has a configuration of its own, and the configurations run at the same
        time.
-     - The whole sign-off, array and channel configurations: 45.7 minutes of wall time and 224
-       CPU-minutes, over the budget, with the mismatch runs still in the channel's configuration; it
-       stands in the pending list as ``run_time``, and the README records it.
+     - ``.ci/run`` on a clean clone, the three configurations at once: 36.3 minutes of wall time and 239
+       CPU-minutes, over the budget (an earlier run with the mismatch runs still in the channel's
+       configuration: 45.7 minutes and 224 CPU-minutes); it stands in the pending list as
+       ``run_time``, and the README records it.

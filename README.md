@@ -28,20 +28,18 @@ the logic is synthesisable SystemVerilog; the readout and sine fitter are Python
 
 ## Results
 
-All figures below come from one whole sign-off on 2026-12-21 on this machine (`make signoff`, the
-array's configuration and the channel's at the same time; the capture under mismatch was then still a
-row of the channel's configuration, and now has its own, `signoff/channel_mismatch.toml`, with the same
-bench and seeds). Each figure is from the named bench at the named corner. **View**: *extracted* is the
-array drawn in Magic and extracted (capacitance only in the channel's configuration, with resistance in
-the array's), with the bias, delay line and ramp as schematics; *schematic* is a bench with no drawn
-block. signoff labels a bench that holds any schematic block "on the schematic". The channel's
-configuration ended **SIGNOFF OPEN** (every row that failed stands in `signoff/pending`), and the array's
-**SIGNOFF PASS**.
+All figures below come from one run of `.ci/run` on a clean clone on 2026-12-21 on this machine (the
+three configurations at once, ten simulation runs at a time). Each figure is from the named bench at the
+named corner. **View**: *extracted* is the array drawn in Magic and extracted (capacitance only in the
+channel's configurations, with resistance in the array's), with the bias, delay line and ramp as
+schematics; *schematic* is a bench with no drawn block. signoff labels a bench that holds any schematic
+block "on the schematic". The channel's configuration ended **SIGNOFF OPEN** (every row that failed
+stands in `signoff/pending`), the array's and the mismatch configuration **SIGNOFF PASS**.
 
 | Row | Figure | Limit | Worst | At | Bench | View |
 |---|---|---|---|---|---|---|
-| sine_capture_typical | fit residual of the 250 MHz capture | at most 1 LSB rms | 0.54 LSB | tt | channel | extracted |
-| sine_capture | fit residual of the 250 MHz capture | at most 2 LSB rms | 1.05 LSB | ss_hot | channel | extracted |
+| sine_capture_typical | fit residual of the 250 MHz capture | at most 1 LSB rms | 0.52 LSB | tt | channel | extracted |
+| sine_capture | fit residual of the 250 MHz capture | at most 2 LSB rms | 1.07 LSB | ss_hot | channel | extracted |
 | supply_current | analog channel plus logic | at most 1.95 mA | 0.81 mA (0.43 analog, 0.38 logic) | tt | power | extracted; logic gate-level with per-cell transistor energies |
 | far_cell_bandwidth | far cell from 50 ohm, worst of 0.1, 0.35, 0.6 V | at least 500 MHz | 1224 MHz | ss_hot | bandwidth | extracted, capacitance only |
 | noise | input-referred noise, 64-event pedestal table | at most 1.2 mV rms | 0.87 mV | ss_hot | noise | extracted array, schematic bias and ramp |
@@ -55,16 +53,16 @@ configuration ended **SIGNOFF OPEN** (every row that failed stands in `signoff/p
 | model_agreement | model against transistors | at most 2 LSB | not built | | agreement | model |
 | logic_bench, flow_* | logic bench and flow | 0 failures, slack at least 0, 0 violations | not built | | logic, flow | |
 
-Rows of the project's own configurations, from the same run:
+Rows of the project's own configurations, from the same run (the capture under mismatch from `signoff/channel_mismatch.toml`):
 
 | Row | Figure | Limit | Worst | At | Bench | View |
 |---|---|---|---|---|---|---|
-| sine_amplitude | fitted amplitude against the sine at the pin | at most 5 % | 4.85 % | ff_cold | channel | extracted |
+| sine_amplitude | fitted amplitude against the sine at the pin | at most 5 % | 4.62 % | ff_cold | channel | extracted |
 | sine_offset | fitted offset against the pin baseline | at most 8 LSB | 5.4 LSB | ff_hot | channel | extracted |
-| sine_step | fitted step against 400 ps | at most 5 % | 1.3 % | ff_cold | channel | extracted |
+| sine_step | fitted step against 400 ps | at most 5 % | 0.91 % | ss_hot | channel | extracted |
 | calibration_done | CAL_DONE after start-up | 1 | 1 at every corner | all | channel | extracted |
-| ramp_release | ramp at release against VRAMP0, second event | at most 0.5 mV | 0.0002 mV | ff_hot | channel | extracted |
-| sine_capture_mismatch | fit residual, three mismatch seeds, with the time-base calibration | at most 1 LSB rms | 0.78 LSB (0.53 to 0.78) | tt | channel | extracted |
+| ramp_release | ramp at release against VRAMP0, second event | at most 0.5 mV | 0.0002 mV | ff_cold | channel | extracted |
+| sine_capture_mismatch | fit residual, three mismatch seeds, with the time-base calibration | at most 1 LSB rms | 0.80 LSB (0.69 to 0.80) | tt | channel | extracted |
 | far_cell_bandwidth (array) | far cell from 50 ohm, worst of three levels | at least 500 MHz | 1168 MHz | ss_hot | bandwidth | extracted with resistance |
 | far_cell_dc_gain (array) | far cell's held level at 0.6 V against the near cell's | at most 0.18 % | 8e-8 % | ss_hot | bandwidth | extracted with resistance |
 
@@ -74,17 +72,19 @@ and its planted fault (R_TERM drawn at the far end of the line) caught by `far_c
 Stretch rows: far-cell bandwidth 1224 MHz against 800 MHz, met; pedestal sigma 5.65 mV against 4 mV,
 missed (pedestal bench, tt at 1.62 V, mean of 40 seeds: comparator part 5.03 mV, switch part 0.78 mV).
 
-Other figures from the same run: under mismatch the taps scatter by 11.0 to 20.6 ps rms and the
-sampling instants by 11.9 to 21.2 ps rms (three seeds, tt), and the time base found them to within 2.9
-to 3.5 ps; without the correction the residual was 1.03 to 1.75 LSB. Without mismatch the instants
-scatter by 0.5 to 0.7 ps. Trim code 15 at tt and 4 to 27 over the corners; VCTRL for a 400 ps step 1.00
-to 1.55 V; input termination 42.6 to 58.0 ohm over the corners (channel).
+Other figures from the same run: under mismatch the taps scatter by 11.0 to 20.5 ps rms and the
+sampling instants by 12.0 to 21.0 ps rms (three seeds, tt), and the time base found them to within 2.4
+to 3.0 ps; without the correction the residual was 1.18 to 1.99 LSB. Without mismatch the instants
+scatter by 0.55 to 0.74 ps. Trim code 15 at tt and 4 to 27 over the corners; VCTRL for a 400 ps step 1.00
+to 1.54 V; input termination 42.6 to 58.0 ohm over the corners (channel).
 
-**Run time.** The run took 45.7 minutes of wall time on 8 cores and 224 CPU-minutes (user plus
-system) for both configurations, over the budget of 30 minutes and 200 CPU-minutes. The channel bench
-alone took about 162 of them (eight runs), the pedestal bench 37 (40 runs) and the array's configuration
-about 23 (both summed from the runs' times); the three mismatch runs started only after every other run of the channel's configuration,
-which is why the capture under mismatch now has a configuration of its own. The budget stands in
+**Run time.** The whole of `.ci/run` (install, build, tests and the three configurations) took 36.3
+minutes of wall time on 8 cores and 239 CPU-minutes (user plus system), over the budget of 30 minutes
+and 200 CPU-minutes for the sign-off. An earlier whole sign-off the same day, with the capture under
+mismatch still a row of the channel's configuration and eight runs each for two configurations, took
+45.7 minutes and 224 CPU-minutes: the channel bench about 162 of them (eight runs), the pedestal bench
+37 (40 runs) and the array's configuration about 23 (summed from the runs' times), and the three
+mismatch runs started only after every other run of the channel's configuration. The budget stands in
 `signoff/pending` as `run_time`, and the design notes record what was tried.
 
 The typical capture, pedestals subtracted, with its fitted sine (`make capture`, channel bench, tt,

@@ -198,8 +198,9 @@ at tt. Attempts, in order:
    The channel deck now integrates with Gear's method, and the time-base events use a 500 MHz sine,
    whose twice steeper slope halves the time error that a code error gives each offset: the offsets
    then lay within 2.1 ps of the probed instants at tt and 2.7 to 3.8 ps on two seeds (channel bench,
-   extracted array). In the whole sign-off of 2026-12-21 the three seeds gave 0.53 to 0.78 LSB, met
-   (1.03 to 1.75 LSB without the correction).
+   extracted array). In a whole sign-off of 2026-12-21 the three seeds gave 0.53 to 0.78 LSB, met
+   (1.03 to 1.75 LSB without the correction), and in `.ci/run` on a clean clone the same day, with the
+   control search's new bracket, 0.69 to 0.80 LSB (1.18 to 1.99).
 
 ## Power
 
@@ -229,8 +230,10 @@ at tt. Attempts, in order:
   other run had ended, 18 minutes in, and ran another 25 minutes on three cores. The capture under
   mismatch now has a configuration of its own, which starts with the others. Those three runs also took
   23.5 minutes each for their transient, against 17.7 minutes for the same deck (events 0.7 us later) in
-  an earlier run of three; the cause was not found. The budget is still missed and stands in the pending
-  list.
+  an earlier run of three; the cause was not found. With three configurations at once and eight runs each,
+  ngspice runs (1.5 GB each) were killed for want of memory, so the three share ten runs at a time.
+  `.ci/run` on a clean clone then took 36.3 minutes and 239 CPU-minutes in all. The budget is still
+  missed and stands in the pending list.
 - **What did not help.** In the profile of the channel's first 4.5 us (2501 time points, 8413
   iterations) 73% of the time went to device evaluation, about one time point for each clock edge. A
   maximum step of 8 ns instead of 4 ns saved 2.5% under Gear. `set xtrtol=2` saved 17%, but the probed
