@@ -11,8 +11,9 @@ def spec_rows(config):
     """Row name to (about, bench), through the configuration's includes."""
     data = tomllib.loads(config.read_text())
     rows = {}
-    if "include" in data:
-        rows.update(spec_rows(Path(data["include"])))
+    included = data.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        rows.update(spec_rows(Path(path)))
     for spec in data.get("spec", []):
         rows[spec["name"]] = (spec.get("about", spec["name"]), spec["figure"].split(".")[0])
     return rows

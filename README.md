@@ -87,8 +87,13 @@ mismatch still a row of the channel's configuration and eight runs each for two 
 mismatch runs started only after every other run of the channel's configuration. The budget stands in
 `signoff/pending` as `run_time`, and the design notes record what was tried.
 
-The typical capture, pedestals subtracted, with its fitted sine (`make capture`, channel bench, tt,
-extracted array):
+At the four crossings of the ranges (`make crossings`, outside CI, table in `doc/crossings.md`, run on
+2026-12-21) every row was met except the project row `sine_amplitude` at ff, 1.98 V, 0 C with resistors
+and capacitors high: 5.24 % against 5 %, the slope error of the one-point calibration. It stands in
+`signoff/pending`.
+
+The typical capture, pedestals subtracted, with its fitted sine (`make capture` on 2026-12-21, channel
+bench, tt, extracted array; 0.52 LSB rms):
 
 ![250 MHz capture at tt](doc/capture_tt.png)
 
