@@ -9,7 +9,7 @@ import numpy as np  # noqa: E402
 SINE_FREQUENCY = 250e6
 
 
-def main(run_folder, image):
+def main(run_folder, image, view="array extracted"):
     path = Path(run_folder) / "capture.csv"
     lines = path.read_text().splitlines()
     words = lines[0].split()
@@ -26,10 +26,11 @@ def main(run_folder, image):
     curve = fit["offset"] + fit["amplitude"] * np.sin(2 * np.pi * SINE_FREQUENCY * fit["step"] * fine + fit["phase"])
     figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
     axes.plot(fine, curve, color="0.6", label="fitted sine")
-    axes.plot(positions, corrected, "o", color="C0", label="codes, pedestals and time base corrected")
+    corrections = "pedestals and time base corrected" if np.any(time_offsets) else "pedestals subtracted"
+    axes.plot(positions, corrected, "o", color="C0", label=f"codes, {corrections}")
     axes.set_xlabel("cell")
     axes.set_ylabel("code")
-    axes.set_title("250 MHz sine, schematic, tt", fontsize=10)
+    axes.set_title(f"250 MHz sine, tt, {view}", fontsize=10)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(image)
@@ -37,6 +38,6 @@ def main(run_folder, image):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_capture.py RUN_FOLDER IMAGE")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_capture.py RUN_FOLDER IMAGE [VIEW]")
+    main(*sys.argv[1:])
