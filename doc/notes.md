@@ -149,6 +149,15 @@ runs of the named bench.
   baseline at the pedestal trigger and holds the fit to the sine at the pin; it prints the
   termination that this implies. The spread of the termination itself stands in the pending list.
 
+- **Control bracket too narrow with the drawn array.** The search's first bracket, 0.92 to 1.24 V, came
+  from the schematic runs (0.95 to 1.21 V). With the array extracted, 400 ps needed 1.42 V at ss_cold and
+  1.55 V at ss_hot, so the search first had to move its upper end to VDD and took five runs there. The
+  bracket is now 0.98 to 1.58 V (1.00 to 1.55 V needed over the corners, whole sign-off of 2026-12-21).
+- **Amplitude at one crossing.** At ff, 1.98 V, 0 C with resistors and capacitors high, the fitted amplitude
+  was 5.24 % low against the project row's 5 % (crossings run of 2026-12-21, extracted array). The cause is
+  the one-point calibration's slope error (review finding V2); the fix is the two-point calibration, not
+  built yet, and the case stands in the pending list.
+
 ## Mismatch of the sine capture
 
 The project row `sine_capture_mismatch` holds the typical capture to 1 LSB on three fixed mismatch seeds
