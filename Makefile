@@ -10,11 +10,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 all: build
 
 # LOGIC
-build: build/rtl/channel_logic.vvp build/logic/channel_logic.spice build/gds/array.gds
+build: build/rtl/channel_cosim.vvp build/logic/channel_logic.spice build/gds/array.gds
 
-build/rtl/channel_logic.vvp: $(RTL)
+build/rtl/channel_cosim.vvp: $(RTL) benches/channel_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -o $@ $(RTL) benches/channel_cosim.sv
 
 build/logic/channel_logic.v: $(RTL) flow/synth.ys
 	mkdir -p build/logic

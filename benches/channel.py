@@ -14,8 +14,8 @@ from yellow_ramp.sinefit import fit_sine  # noqa: E402
 from yellow_ramp.timebase import fixed_pattern, measure_time_offsets  # noqa: E402
 
 VCAL = 0.55
-VRAMP0 = 0.07
-TARGET = 218
+VRAMP0 = 0.085
+SPAN = 2997                   # 16 x the code difference of VCAL and VCAL/4, 16 x 187.3
 STEP = 400e-12
 PERIOD = 4e-9
 SINE_FREQUENCY = 250e6
@@ -46,13 +46,13 @@ class SineEvent(NamedTuple):
 # The time-base events use a 500 MHz sine: twice the slope of the 250 MHz one halves the time error that a
 # code error of the same size gives each cell's offset.
 RESET_RELEASE = 200e-9
-PEDESTAL_TRIGGER = 8.9e-6
+PEDESTAL_TRIGGER = 11.2e-6
 TRAIN_PERIOD = 40e-9
 TIMEBASE_FREQUENCY = 500e6
 SINE_EVENTS = (
-    SineEvent("sine", 10.05e-6, 1, SINE_FREQUENCY, 0.5),
-    SineEvent("timebase_a", 11.35e-6, 2, TIMEBASE_FREQUENCY, 0.625),
-    SineEvent("timebase_b", 12.65e-6, 2, TIMEBASE_FREQUENCY, 0.875),
+    SineEvent("sine", 12.35e-6, 1, SINE_FREQUENCY, 0.5),
+    SineEvent("timebase_a", 13.65e-6, 2, TIMEBASE_FREQUENCY, 0.625),
+    SineEvent("timebase_b", 14.95e-6, 2, TIMEBASE_FREQUENCY, 0.875),
 )
 TIMEBASE_EVENTS = ("timebase_a", "timebase_b")
 
@@ -73,7 +73,7 @@ STOP = EVENTS[-1].first_pulse + (EVENTS[-1].pulses - 1) * TRAIN_PERIOD + READOUT
 
 UPPER_LEVELS = ("channel.spice",)
 CHANNEL_PINS = ("vdd 0 vin vcal vramp0 vctrl trigger arm hold cal ramp_low ramp_ref trim0 trim1 trim2 trim3 trim4 "
-                "stopped line_ready " + " ".join(f"comp{k}" for k in range(16)))
+                "ref_on ref_low stopped line_ready " + " ".join(f"comp{k}" for k in range(16)))
 
 
 def upper_levels():
@@ -142,7 +142,8 @@ def header(title):
 def pins_and_supply(supply):
     return f"""
 vdd vdd 0 {supply}
-vcal vcal 0 {VCAL}
+vcal vcal_pin 0 {VCAL}
+rcal vcal_pin vcal 5
 vramp0 vramp0_pin 0 {VRAMP0}
 rramp0 vramp0_pin vramp0 5
 """
@@ -185,6 +186,8 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vref_on ref_on 0 0
+vref_low ref_low 0 0
 vtrigger_source trigger_open 0 pulse(0 {vdd} 3n 100p 100p 100n 400n)
 rtrigger trigger_open trigger 50
 xchannel {CHANNEL_PINS} channel
@@ -314,12 +317,13 @@ def pattern_ps(times):
 
 
 def channel_deck(vdd, vctrl, nodes):
-    target_bits = "\n".join(
-        f"vtarget{bit} target{bit} 0 {vdd if (TARGET >> bit) & 1 else 0}" for bit in range(8))
+    span_bits = "\n".join(
+        f"vspan{bit} span{bit} 0 {vdd if (SPAN >> bit) & 1 else 0}" for bit in range(12))
     logic_inputs = "clk_d rst_d stopped_d ready_d " + " ".join(f"comp{k}_d" for k in range(16)) + " " + \
-        " ".join(f"target{bit}_d" for bit in range(8))
+        " ".join(f"span{bit}_d" for bit in range(12))
     outputs = ["arm", "hold", "cal", "ramp_low", "ramp_ref"] + [f"trim{bit}" for bit in range(5)] + \
-        [f"code{bit}" for bit in range(8)] + [f"cell{bit}" for bit in range(4)] + ["valid", "cal_done", "cal_fail"]
+        [f"code{bit}" for bit in range(8)] + [f"cell{bit}" for bit in range(4)] + \
+        ["valid", "cal_done", "cal_fail", "ref_on", "ref_low"]
     readout = ["valid"] + [f"cell{bit}" for bit in range(4)] + [f"code{bit}" for bit in range(8)] + \
         [f"trim{bit}" for bit in range(5)] + ["cal_done", "cal_fail"]
     return header("channel: calibration, pedestal capture and a 250 MHz sine") + \
@@ -332,7 +336,7 @@ vctrl vctrl 0 {vctrl:.5f}
 {sine_sources()}
 rsignal vin_open vin 50
 
-* CLOCK, RESET, TRIGGER AND TARGET
+* CLOCK, RESET, TRIGGER AND SPAN
 * CLK reaches only the logic, so it is a digital source; its delay stands for the clock tree and the
 * registers' clock-to-output time. Every logic output reaches the analog with 100 ps edges.
 vclock_control clock_control 0 0
@@ -343,18 +347,18 @@ vreset rst_open 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-9} {vdd})
 rreset rst_open rst_n 50
 vtrigger_source trigger_open 0 pwl({trigger_pwl(vdd)})
 rtrigger trigger_open trigger 50
-{target_bits}
+{span_bits}
 
 xchannel {CHANNEL_PINS} channel
 
 * LOGIC
-ainputs [rst_n stopped line_ready {" ".join(f"comp{k}" for k in range(16))} {" ".join(f"target{b}" for b in range(8))}]
-+ [rst_d stopped_d ready_d {" ".join(f"comp{k}_d" for k in range(16))} {" ".join(f"target{b}_d" for b in range(8))}]
+ainputs [rst_n stopped line_ready {" ".join(f"comp{k}" for k in range(16))} {" ".join(f"span{b}" for b in range(12))}]
++ [rst_d stopped_d ready_d {" ".join(f"comp{k}_d" for k in range(16))} {" ".join(f"span{b}_d" for b in range(12))}]
 + input_bridge
 .model input_bridge adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=50p fall_delay=50p
 * d_cosim fills a Verilog vector from its most significant bit, so both lists run from the top bit down.
 alogic [{" ".join(reversed(logic_inputs.split()))}] [{" ".join(o + "_d" for o in reversed(outputs))}] channel_logic
-.model channel_logic d_cosim simulation="ivlng" sim_args=["{ROOT / 'build' / 'rtl' / 'channel_logic.vvp'}"]
+.model channel_logic d_cosim simulation="ivlng" sim_args=["{ROOT / 'build' / 'rtl' / 'channel_cosim.vvp'}"]
 aoutputs [{" ".join(o + "_d" for o in outputs)}] [{" ".join(outputs)}] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 {chr(10).join(f"c{o} {o} 0 10f" for o in outputs)}
@@ -362,7 +366,7 @@ aoutputs [{" ".join(o + "_d" for o in outputs)}] [{" ".join(outputs)}] output_br
 * The logic outputs set the time step where it matters; elsewhere 4 ns steps carry the ramp. Trapezoidal
 * integration left a numerical scatter in the charge held on each Cs: at tt without mismatch the fit residual
 * was 0.82 LSB with trapezoidal steps and 0.61 LSB with Gear's.
-.options klu method=gear
+.options klu method=gear bypass=1
 .control
 save {" ".join(readout)} ramp_ref vin v(xchannel.ramp) {" ".join(f"v({n})" for k in nodes.values() for n in k)}
 tran 1n {STOP} 0 4n
@@ -454,7 +458,7 @@ def main():
     # FIT OF THE SINE EVENT
     plain = fit_sine(corrected["sine"], SINE_FREQUENCY, STEP)
     fit = fit_sine(corrected["sine"], SINE_FREQUENCY, STEP, time_offsets=offsets)
-    lsb = (VCAL - VRAMP0) / TARGET
+    lsb = 0.75 * VCAL / (SPAN / 16)
     print(f"residual_without_timebase_lsb = {plain.residual_rms:.4f}")
     print(f"fit_residual_lsb = {fit.residual_rms:.4f}")
     print(f"fit_amplitude_lsb = {fit.amplitude:.3f}")

@@ -1,9 +1,11 @@
 .include bias.spice
 .include delay_line.spice
 .include ramp.spice
+.include reference.spice
 .include array.spice
 
 .subckt channel vdd vss vin vcal vramp0 vctrl trigger arm hold cal ramp_low ramp_ref trim0 trim1 trim2 trim3 trim4
++ ref_on ref_low
 + stopped line_ready comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13
 + comp14 comp15
 * BLOCKS
@@ -11,7 +13,8 @@ xbias vdd vss vctrl vn vp icomp vbp_ramp vbc_ramp bias
 xramp vdd vss vbp_ramp vbc_ramp trim0_b trim1_b trim2_b trim3_b trim4_b ramp_low_b ramp_ref_b vramp0 ramp ramp
 xline vdd vss line_in vn vp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 line_end
 + delay_line
-xarray vdd vss vin vcal ramp cal_b icomp tap_in0 tap_in1 tap_in2 tap_in3 tap_in4 tap_in5 tap_in6 tap_in7 tap_in8
+xreference vdd vss vcal ref_on_b ref_low_b cal_bus reference
+xarray vdd vss vin cal_bus ramp cal_b icomp tap_in0 tap_in1 tap_in2 tap_in3 tap_in4 tap_in5 tap_in6 tap_in7 tap_in8
 + tap_in9 tap_in10 tap_in11 tap_in12 tap_in13 tap_in14 tap_in15 comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14 comp15
 + array
 
@@ -35,6 +38,8 @@ xbtrim1 trim1 vss vss vdd vdd trim1_b sky130_fd_sc_hd__buf_2
 xbtrim2 trim2 vss vss vdd vdd trim2_b sky130_fd_sc_hd__buf_2
 xbtrim3 trim3 vss vss vdd vdd trim3_b sky130_fd_sc_hd__buf_2
 xbtrim4 trim4 vss vss vdd vdd trim4_b sky130_fd_sc_hd__buf_2
+xbrefon ref_on vss vss vdd vdd ref_on_b sky130_fd_sc_hd__buf_2
+xbreflow ref_low vss vss vdd vdd ref_low_b sky130_fd_sc_hd__buf_2
 
 * WIRE LOADS
 * control wires about 150 um of met2 from the logic edge to the blocks
@@ -47,6 +52,8 @@ ctrim1 trim1_b vss 20f
 ctrim2 trim2_b vss 20f
 ctrim3 trim3_b vss 20f
 ctrim4 trim4_b vss 20f
+crefon ref_on_b vss 20f
+creflow ref_low_b vss 20f
 cline line_in vss 5f
 cstopped stopped vss 10f
 
