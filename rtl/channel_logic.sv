@@ -1,16 +1,27 @@
-// Channel logic top, with one input vector and one output vector for co-simulation.
+// Channel logic top: sequencer, counter, cell registers, trim search and readout.
 `timescale 1ns/1ps
 
 module channel_logic (
-  input  logic [27:0] in_bits,
-  output logic [24:0] out_bits
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        stopped,      // armed latch
+  input  logic        line_ready,   // last tap
+  input  logic [15:0] comp,
+  input  logic [11:0] span,
+  output logic        arm,
+  output logic        hold,
+  output logic        cal,
+  output logic        ramp_low,
+  output logic        ramp_ref,
+  output logic        ref_on,
+  output logic        ref_low,
+  output logic [4:0]  trim,
+  output logic [7:0]  code,
+  output logic [3:0]  cell_index,   // "cell" is a reserved word
+  output logic        valid,
+  output logic        cal_done,
+  output logic        cal_fail
 );
-  logic         clk;
-  logic         rst_n;
-  logic         stopped;
-  logic         line_ready;
-  logic [15:0]  comp;
-  logic [7:0]   target;
   logic [1:0]   reset_chain;
   logic         reset_n;
   logic [7:0]   gray;
@@ -18,11 +29,6 @@ module channel_logic (
   logic [127:0] codes;
   logic [15:0]  synced;
   logic [15:0]  prefired;
-  logic         arm;
-  logic         hold;
-  logic         cal;
-  logic         ramp_low;
-  logic         ramp_ref;
   logic         preset;
   logic         count_enable;
   logic         start;
@@ -37,22 +43,8 @@ module channel_logic (
   logic         sample_valid;
   logic [7:0]   sample_code;
   logic         measured;
-  logic [7:0]   code;
-  logic [3:0]   cell_index;
-  logic         valid;
-  logic [4:0]   trim;
   logic         search_busy;
   logic         search_more;
-  logic         cal_done;
-  logic         cal_fail;
-
-  // INPUT MAP
-  assign clk        = in_bits[0];
-  assign rst_n      = in_bits[1];
-  assign stopped    = in_bits[2];
-  assign line_ready = in_bits[3];
-  assign comp       = in_bits[19:4];
-  assign target     = in_bits[27:20];
 
   // RESET SYNCHRONISER
   // Asserted at once, released on the second clock edge after RST_N rises.
@@ -128,6 +120,8 @@ module channel_logic (
     .arm            (arm),
     .hold           (hold),
     .cal            (cal),
+    .ref_on         (ref_on),
+    .ref_low        (ref_low),
     .ramp_low       (ramp_low),
     .ramp_ref       (ramp_ref),
     .preset         (preset),
@@ -147,11 +141,14 @@ module channel_logic (
   );
 
   // TRIM SEARCH
+  // The bus is switched at each finish, so during the readout it already holds the next level and the
+  // conversion being read is of VCAL/4 when ref_low is low.
   trim_search search (
     .clk          (search_clk),
     .rst_n        (reset_n),
-    .target       (target),
+    .span         (span),
     .restart      (search_restart),
+    .quarter      (!ref_low),
     .sample_valid (sample_valid),
     .sample_code  (sample_code),
     .measured     (measured),
@@ -161,9 +158,6 @@ module channel_logic (
     .cal_done     (cal_done),
     .cal_fail     (cal_fail)
   );
-
-  // OUTPUT MAP
-  assign out_bits = {cal_fail, cal_done, valid, cell_index, code, trim, ramp_ref, ramp_low, cal, hold, arm};
 endmodule
 
 // Clock gate: the kit's integrated cell in synthesis, a latch and a gate in simulation.

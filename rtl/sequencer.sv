@@ -17,6 +17,8 @@ module sequencer (
   output logic         arm,
   output logic         hold,
   output logic         cal,
+  output logic         ref_on,        // VCAL/4 divider
+  output logic         ref_low,       // VCAL/4 on the calibration bus
   output logic         ramp_low,
   output logic         ramp_ref,
   output logic         preset,        // capture registers held at 255
@@ -40,7 +42,7 @@ module sequencer (
   typedef enum logic [1:0] {LOW, GAP, REF, RUN} ramp_phase_t;
 
   localparam int BIAS_CYCLES   = 256;
-  localparam int SETTLE_CYCLES = 16;
+  localparam int SETTLE_CYCLES = 32;
   localparam int LOW_CYCLES    = 8;
   localparam int REF_CYCLES    = 32;
   localparam int READY_CYCLES  = 4;
@@ -81,6 +83,21 @@ module sequencer (
   // The comparator synchronisers need a few cycles of history before release, which SETTLE and WINDOW give.
   assign sync_enable    = (state == SETTLE) || (state == WINDOW) || (state == CLOSE) || (state == PREPARE)
                           || (state == CONVERT);
+
+  // CALIBRATION BUS
+  // The level for the next conversion is set at the finish of the previous one, so the bus settles through
+  // the readout and then with the cells. Trials alternate VCAL and VCAL/4, starting on VCAL.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ref_on  <= 1'b0;
+      ref_low <= 1'b0;
+    end else if (search_restart) begin
+      ref_on  <= 1'b1;
+      ref_low <= 1'b0;
+    end else if (finish && ref_on)
+      ref_low <= !ref_low;
+    else if (state == DECIDE && !search_busy && !search_more)
+      ref_on <= 1'b0;
 
   // RAMP RESET
   // Low for 8 cycles, one cycle with both switches open, then tied to VRAMP0 until release.
@@ -137,7 +154,7 @@ module sequencer (
           end else
             timer <= timer + 8'd1;
 
-        // Cells settle on VCAL with the line held low.
+        // Cells track the calibration bus with the line held low.
         SETTLE:
           if (timer == 8'(SETTLE_CYCLES - 1)) begin
             state <= PREPARE;
