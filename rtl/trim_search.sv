@@ -22,8 +22,7 @@ module trim_search (
 
   phase_t             phase;
   logic [2:0]         step;               // bit trials done
-  logic               pair_trial;         // the trial measures the missing member of the final pair
-  logic               upper;              // that member is R + 1, not TRIM 0
+  logic               zero_trial;         // TRIM 0, when no bit was kept
   logic [4:0]         result;             // R, the kept bits
   logic [7:0]         code;
   logic               code_valid;
@@ -63,8 +62,7 @@ module trim_search (
     if (!rst_n) begin
       phase           <= IDLE;
       step            <= '0;
-      pair_trial      <= 1'b0;
-      upper           <= 1'b0;
+      zero_trial      <= 1'b0;
       result          <= '0;
       sum             <= '0;
       extreme         <= 1'b0;
@@ -86,7 +84,7 @@ module trim_search (
     end else if (restart) begin
       phase      <= IDLE;
       step       <= '0;
-      pair_trial <= 1'b0;
+      zero_trial <= 1'b0;
       result     <= '0;
       sum        <= '0;
       extreme    <= 1'b0;
@@ -113,18 +111,14 @@ module trim_search (
             extreme <= extreme | (code == 8'd0) | (code == 8'd255);
           end
 
+        // The latest kept trial is R. The latest cleared one is R + 1, because every bit below it was kept,
+        // so only TRIM 0 can be missing from the final pair, when no bit was kept.
         TRIAL:
-          if (pair_trial) begin
-            phase <= PAIR;
-            if (upper) begin
-              high_difference <= difference;
-              high_extreme    <= trial_extreme;
-            end else begin
-              low_difference <= difference;
-              low_extreme    <= trial_extreme;
-            end
+          if (zero_trial) begin
+            phase          <= PAIR;
+            low_difference <= difference;
+            low_extreme    <= trial_extreme;
           end else begin
-            // The latest kept trial is R and the latest cleared one R + 1, if no later bit was kept.
             if (keep) begin
               low_difference <= difference;
               low_extreme    <= trial_extreme;
@@ -139,21 +133,14 @@ module trim_search (
               trim  <= kept | (bit_mask >> 1);
               phase <= IDLE;
               busy  <= 1'b0;
-            end else if (keep && kept == 5'd31) begin
+            end else if (kept == 5'd31) begin
               phase    <= IDLE;
               busy     <= 1'b0;
               more     <= 1'b0;
               cal_fail <= 1'b1;
-            end else if (keep) begin
-              trim       <= kept + 5'd1;
-              pair_trial <= 1'b1;
-              upper      <= 1'b1;
-              phase      <= IDLE;
-              busy       <= 1'b0;
             end else if (kept == 5'd0) begin
               trim       <= 5'd0;
-              pair_trial <= 1'b1;
-              upper      <= 1'b0;
+              zero_trial <= 1'b1;
               phase      <= IDLE;
               busy       <= 1'b0;
             end else

@@ -1,0 +1,112 @@
+// Sample cell: tracks the line or the calibration bus through one pole, and holds with its gain and pedestal.
+`timescale 1ns/1ps
+
+module sampler #(
+  parameter int INDEX = 0
+) (
+  input  logic         track_line,   // tap high
+  input  logic         track_bus,    // calibration gate closed
+  input  logic [319:0] vin,
+  input  logic [63:0]  bus,
+  output logic [63:0]  level         // on the capacitor
+);
+  import analog_model::*;
+
+  localparam real PI = 3.14159265358979;
+
+  real  gain;
+  real  pedestal;
+  real  pedestal_slope;
+  real  pedestal_curvature;
+  real  tau;
+  real  node = 0.0;            // capacitor, followed through the pole while tracking
+  real  node_time = 0.0;
+  real  source [5];            // what the switches connect, as the pin's five terms
+  real  source_time = 0.0;
+  logic [319:0] vin_seen = '0;
+  real  vin_terms [5];
+  real  vin_time = 0.0;        // the pin's terms are taken from here
+  logic [63:0] bus_seen = '0;
+  real  bus_level = 0.0;
+  logic tracking = 1'b0;
+  real  last_change = 0.0;
+  logic settled = 1'b0;        // toggles to publish the settled level
+
+  initial begin
+    gain               = parameter_value($sformatf("sampler_gain_%0d", INDEX));
+    pedestal           = parameter_value($sformatf("sampler_pedestal_v_%0d", INDEX));
+    pedestal_slope     = parameter_value("sampler_pedestal_slope");
+    pedestal_curvature = parameter_value("sampler_pedestal_curvature");
+    tau                = 1.0 / (2.0 * PI * parameter_value("sampler_pole_hz"));
+    for (int i = 0; i < 5; i++) begin
+      source[i]    = 0.0;
+      vin_terms[i] = 0.0;
+    end
+    level = $realtobits(0.0);
+  end
+
+  // Steady response of the pole to the source: the ramp lags by its slope times tau, the sine is attenuated
+  // and delayed.
+  function real steady(input real time_s);
+    real elapsed;
+    real omega;
+    elapsed = time_s - source_time;
+    omega   = 2.0 * PI * source[pin_frequency];
+    return source[pin_level] + source[pin_slope] * (elapsed - tau)
+           + source[pin_amplitude] / $sqrt(1.0 + (omega * tau) ** 2)
+             * $sin(omega * elapsed + source[pin_phase] - $atan(omega * tau));
+  endfunction
+
+  function real tracked(input real time_s);
+    return steady(time_s) + (node - steady(node_time)) * $exp(-(time_s - node_time) / tau);
+  endfunction
+
+  function real held(input real tracked_level);
+    real from_middle;
+    from_middle = tracked_level - 0.35;
+    return gain * tracked_level + pedestal + pedestal_slope * from_middle
+           + pedestal_curvature * from_middle * from_middle;
+  endfunction
+
+  // TRACK AND HOLD
+  always @(track_line or track_bus or vin or bus or settled) begin
+    real time_s;
+    time_s = $realtime * 1e-9;
+    if (tracking)
+      node = tracked(time_s);
+    node_time = time_s;
+
+    if (vin !== vin_seen) begin
+      vin_seen = vin;
+      vin_time = time_s;
+      for (int i = 0; i < 5; i++)
+        vin_terms[i] = pin_term(vin, i);
+    end
+    if (bus !== bus_seen) begin
+      bus_seen  = bus;
+      bus_level = $bitstoreal(bus);
+    end
+    for (int i = 0; i < 5; i++)
+      source[i] = track_bus ? 0.0 : vin_terms[i];
+    if (track_bus)
+      source[pin_level] = bus_level;
+    source_time = track_bus ? time_s : vin_time;
+
+    if (tracking && !(track_line || track_bus))
+      node = held(node);
+    tracking    = track_line || track_bus;
+    level       = $realtobits(node);
+    last_change = time_s;
+  end
+
+  // While tracking, the level is published once more ten time constants after the last change of the source.
+  // One timer at a time is kept, because Icarus keeps a cancelled wait in its queue until it expires.
+  always begin
+    @(track_line or track_bus or vin or bus);
+    #0;
+    while ((last_change + 10.0 * tau) * 1e9 - $realtime > 0.001)
+      #((last_change + 10.0 * tau) * 1e9 - $realtime);
+    if (tracking)
+      settled = !settled;
+  end
+endmodule
