@@ -23,6 +23,8 @@ module comparator (
   real  ramp_slope = 0.0;
   real  ramp_bend = 0.0;
   real  wait_s;
+  real  output_time;
+  real  last_output = 0.0;     // ns
   logic tripped = 1'b0;
 
   initial begin
@@ -92,8 +94,13 @@ module comparator (
   end
 
   // OUTPUT AND RAMP LOAD
+  // The delay follows the level, so a change is never let out ahead of an earlier one.
   always @(tripped) begin
-    load = $realtobits(tripped ? ramp_load : 0.0);
-    comp <= #(through_levels(cell_level, delay[0], delay[1], delay[2]) * 1e9) tripped;
+    load        = $realtobits(tripped ? ramp_load : 0.0);
+    output_time = through_levels(cell_level, delay[0], delay[1], delay[2]) * 1e9 + $realtime;
+    if (output_time < last_output)
+      output_time = last_output;
+    last_output = output_time;
+    comp <= #(output_time - $realtime) tripped;
   end
 endmodule
