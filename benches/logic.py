@@ -94,7 +94,7 @@ def run(directory):
 
 def main():
     if os.environ.get("SIGNOFF_DIR"):
-        directory = Path(os.environ["SIGNOFF_DIR"])
+        directory = Path(os.environ["SIGNOFF_DIR"]).resolve()
         directory.mkdir(parents=True, exist_ok=True)
         text, seconds = run(directory)
     else:

@@ -107,12 +107,14 @@ module model_tb;
     int    stimulus;
     int    codes;
     int    span_value;
+    int    event_trim_offset;
     int    number;
     int    events;
     int    fields;
     int    cut;
 
-    span_value = 2997;
+    span_value        = 2997;
+    event_trim_offset = 0;
     number     = 0;
     events     = 0;
     if (!$value$plusargs("parameters=%s", parameters))
@@ -121,7 +123,7 @@ module model_tb;
       $fatal(1, "model_tb: no +stimulus=PATH given");
     if (!$value$plusargs("codes=%s", codes_path))
       $fatal(1, "model_tb: no +codes=PATH given");
-    void'($value$plusargs("trim_offset=%d", trim_offset));
+    void'($value$plusargs("trim_offset=%d", event_trim_offset));
     void'($value$plusargs("span=%d", span_value));
     if (span_value < 0 || span_value > 4095)
       $fatal(1, "model_tb: span %0d is outside 0 to 4095", span_value);
@@ -155,6 +157,8 @@ module model_tb;
       $fatal(1, "model_tb: calibration ended without CAL_DONE (trim %0d, cal_fail %b)", trim, cal_fail);
 
     // EVENTS
+    // The trim is set off only once calibrated, because the search would take any offset out.
+    trim_offset = event_trim_offset;
     while (!$feof(stimulus)) begin
       line = "";
       if ($fgets(line, stimulus) == 0)

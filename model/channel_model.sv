@@ -18,26 +18,28 @@ module channel_model (
 );
   import analog_model::*;
 
-  real          period;
-  real          tap_step;
-  real          latch_delay;
-  logic         stopped = 1'b0;
-  logic         line_in;
-  logic [15:0]  comp;
-  logic [4:0]   ramp_trim;
-  logic [63:0]  bus;
-  logic [255:0] piece;
-  logic [63:0]  ramp_load;
-  logic [1023:0] loads;
-  wire          arm;
-  wire          hold;
-  wire          cal;
-  wire          ramp_low;
-  wire          ramp_ref;
-  wire          ref_on;
-  wire          ref_low;
+  real           period;
+  real           tap_step;
+  real           latch_delay;
+  logic          stopped = 1'b0;   // armed latch
+  logic          line_in;
+  logic [15:0]   comp;
+  logic [4:0]    ramp_trim;
+  logic [63:0]   bus;
+  logic [255:0]  piece;            // ramp
+  logic [63:0]   ramp_load;
+  logic [1023:0] loads;            // comparator k at [64k +: 64]
+  logic [1023:0] loads_seen = '0;
+  real           total_load = 0.0;
+  wire           arm;
+  wire           hold;
+  wire           cal;
+  wire           ramp_low;
+  wire           ramp_ref;
+  wire           ref_on;
+  wire           ref_low;
 
-  // CLOCK
+  // CLOCK AND DELAYS
   initial begin
     period   = parameter_value("clock_period_s") * 1e9;
     tap_step = parameter_value("tap_step_s") * 1e9;
@@ -108,10 +110,8 @@ module channel_model (
     );
   end
 
+  // RAMP LOAD
   // Only the comparators that changed are converted, because each conversion is a system call.
-  logic [1023:0] loads_seen = '0;
-  real           total_load = 0.0;
-
   always @(loads) begin
     for (int k = 0; k < 16; k++)
       if (loads[64*k +: 64] !== loads_seen[64*k +: 64] && !$isunknown(loads[64*k +: 64])) begin

@@ -11,21 +11,21 @@ module comparator (
 
   localparam real HYSTERESIS = 1e-6;   // covers the rounding of a crossing time to the picosecond
 
-  real  offset [3];
-  real  delay [3];
-  real  ramp_load;
-  logic [63:0] level_seen = '0;
+  real          offset [3];
+  real          delay [3];
+  real          ramp_load;
+  logic [63:0]  level_seen = '0;
   logic [255:0] piece_seen = '0;
-  real  cell_level = 0.0;
-  real  trip_level = 0.0;
-  real  ramp_start = 0.0;      // present ramp segment
-  real  ramp_level = 0.0;
-  real  ramp_slope = 0.0;
-  real  ramp_bend = 0.0;
-  real  wait_s;
-  real  output_time;
-  real  last_output = 0.0;     // ns
-  logic tripped = 1'b0;
+  real          cell_level = 0.0;
+  real          trip_level = 0.0;
+  real          ramp_start = 0.0;    // present ramp segment
+  real          ramp_level = 0.0;
+  real          ramp_slope = 0.0;
+  real          ramp_bend = 0.0;
+  real          wait_s;
+  real          output_time;
+  real          last_output = 0.0;   // ns
+  logic         tripped = 1'b0;
 
   initial begin
     offset[0] = parameter_value("comparator_offset_v_at_0p1");

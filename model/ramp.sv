@@ -5,7 +5,7 @@ module ramp (
   input  logic         ramp_low,
   input  logic         ramp_ref,
   input  logic [4:0]   trim,
-  input  logic [63:0]  load,       // capacitance added by fired comparators
+  input  logic [63:0]  load,       // capacitance added by tripped comparators
   output logic [255:0] piece       // present segment of the ramp voltage
 );
   import analog_model::*;
@@ -47,7 +47,7 @@ module ramp (
     return current;
   endfunction
 
-  // C dV/dt = I (1 + curvature t / full conversion), with t from the release and C stepping at each firing.
+  // C dV/dt = I (1 + curvature t / full conversion), with t from the release and C stepping at each trip.
   always @(ramp_low or ramp_ref or trim or load) begin
     real time_s;
     real elapsed;

@@ -14,23 +14,23 @@ module sampler #(
 
   localparam real PI = 3.14159265358979;
 
-  real  gain;
-  real  pedestal;
-  real  pedestal_slope;
-  real  pedestal_curvature;
-  real  tau;
-  real  node = 0.0;            // capacitor, followed through the pole while tracking
-  real  node_time = 0.0;
-  real  source [5];            // what the switches connect, as the pin's five terms
-  real  source_time = 0.0;
+  real          gain;
+  real          pedestal;
+  real          pedestal_slope;
+  real          pedestal_curvature;
+  real          tau;
+  real          node = 0.0;          // capacitor, followed through the pole while tracking
+  real          node_time = 0.0;
+  real          source [5];          // what the switches connect, as the pin's five terms
+  real          source_time = 0.0;
   logic [319:0] vin_seen = '0;
-  real  vin_terms [5];
-  real  vin_time = 0.0;        // the pin's terms are taken from here
-  logic [63:0] bus_seen = '0;
-  real  bus_level = 0.0;
-  logic tracking = 1'b0;
-  real  last_change = 0.0;
-  logic settled = 1'b0;        // toggles to publish the settled level
+  real          vin_terms [5];
+  real          vin_time = 0.0;      // the pin's terms run from here
+  logic [63:0]  bus_seen = '0;
+  real          bus_level = 0.0;
+  logic         tracking = 1'b0;
+  real          last_change = 0.0;
+  logic         settled = 1'b0;      // toggles to publish the settled level
 
   initial begin
     gain               = parameter_value($sformatf("sampler_gain_%0d", INDEX));
@@ -45,27 +45,27 @@ module sampler #(
     level = $realtobits(0.0);
   end
 
-  // Steady response of the pole to the source: the ramp lags by its slope times tau, the sine is attenuated
-  // and delayed.
+  // Steady response of the pole to gain times the source: the ramp lags by its slope times tau, the sine is
+  // attenuated and delayed.
   function real steady(input real time_s);
     real elapsed;
     real omega;
     elapsed = time_s - source_time;
     omega   = 2.0 * PI * source[pin_frequency];
-    return source[pin_level] + source[pin_slope] * (elapsed - tau)
-           + source[pin_amplitude] / $sqrt(1.0 + (omega * tau) ** 2)
-             * $sin(omega * elapsed + source[pin_phase] - $atan(omega * tau));
+    return gain * (source[pin_level] + source[pin_slope] * (elapsed - tau)
+                   + source[pin_amplitude] / $sqrt(1.0 + (omega * tau) ** 2)
+                     * $sin(omega * elapsed + source[pin_phase] - $atan(omega * tau)));
   endfunction
 
   function real tracked(input real time_s);
     return steady(time_s) + (node - steady(node_time)) * $exp(-(time_s - node_time) / tau);
   endfunction
 
+  // The pedestal is added at the hold, as a function of the input level that the capacitor stands for.
   function real held(input real tracked_level);
     real from_middle;
-    from_middle = tracked_level - 0.35;
-    return gain * tracked_level + pedestal + pedestal_slope * from_middle
-           + pedestal_curvature * from_middle * from_middle;
+    from_middle = tracked_level / gain - 0.35;
+    return tracked_level + pedestal + pedestal_slope * from_middle + pedestal_curvature * from_middle * from_middle;
   endfunction
 
   // TRACK AND HOLD
