@@ -2,6 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/yellow_ramp.toml
 RTL := rtl/gray_counter.sv rtl/capture.sv rtl/trim_search.sv rtl/sequencer.sv rtl/channel_logic.sv
+MODEL := model/analog_model.sv model/sampler.sv model/ramp.sv model/comparator.sv model/reference.sv model/channel_model.sv
 STDCELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -14,7 +15,7 @@ build: build/rtl/channel_cosim.vvp build/logic/channel_logic.spice build/gds/arr
 
 build/rtl/channel_cosim.vvp: $(RTL) benches/channel_cosim.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $(RTL) benches/channel_cosim.sv
+	iverilog -g2012 -s channel_cosim -o $@ $(RTL) benches/channel_cosim.sv
 
 build/logic/channel_logic.v: $(RTL) flow/synth.ys
 	mkdir -p build/logic
@@ -37,10 +38,10 @@ test: test-python test-rtl
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-test-rtl: $(RTL) tests/rtl/tb_channel_logic.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o build/rtl/tb_channel_logic.vvp $(RTL) tests/rtl/tb_channel_logic.sv
-	vvp -n build/rtl/tb_channel_logic.vvp
+test-rtl: $(RTL) $(MODEL) benches/logic_tb.sv benches/logic.py
+	mkdir -p build/logic_bench
+	SIGNOFF_DIR=build/logic_bench $(PYTHON) benches/logic.py >build/logic_bench/summary.txt; status=$$?; \
+	  cat build/logic_bench/summary.txt; test $$status -eq 0 && grep -qx 'failures = 0' build/logic_bench/summary.txt
 
 # MAIN JOB
 capture: build
