@@ -316,6 +316,7 @@ module logic_tb;
       if (cal_done !== 1'b1) begin
         if (ref_on !== 1'b1)
           divider_off_in_calibration++;
+        check_settle();
         if (observed_count < 40) begin
           observed_trim[observed_count] = trim;
           observed_low[observed_count]  = ref_low;
@@ -328,12 +329,17 @@ module logic_tb;
     end
 
   int conversion_cycles = 0;
+  bit after_calibration_finish = 1'b0;   // and the divider on since
 
   always @(posedge ramp_low)
     if (rst_n === 1'b1 && conversions > 0) begin
-      conversion_cycles = int'($floor(($realtime - release_time) / period + 0.5));
-      last_finish       = $realtime;
+      conversion_cycles        = int'($floor(($realtime - release_time) / period + 0.5));
+      last_finish              = $realtime;
+      after_calibration_finish = (ref_on === 1'b1);
     end
+
+  always @(negedge ref_on)
+    after_calibration_finish = 1'b0;
 
   // SEARCH MONITOR
   // The RTL's trial differences, printed beside the predicted ones.
@@ -359,6 +365,10 @@ module logic_tb;
   int  releases = 0;
   int  reference_cycles = 0;
   int  gap_cycles = 0;
+  int  late_calibration_starts = 0;
+  int  shortest_calibration_gap = 1 << 20;   // cycles from a finish to the next calibration release
+  int  longest_calibration_gap = 0;
+  int  gap;
   logic last_low = 1'b1;
   logic last_ref = 1'b0;
 
@@ -383,6 +393,16 @@ module logic_tb;
           short_reset++;
         if (reference_cycles < shortest_reference)
           shortest_reference = reference_cycles;
+        if (after_calibration_finish && cal_done !== 1'b1) begin
+          if (reference_cycles != 32)
+            late_calibration_starts++;
+          gap = int'((last_release - last_finish) / period);
+          if (gap < shortest_calibration_gap)
+            shortest_calibration_gap = gap;
+          if (gap > longest_calibration_gap)
+            longest_calibration_gap = gap;
+        end
+        after_calibration_finish = 1'b0;
       end
       reference_cycles = (ramp_ref === 1'b1) ? reference_cycles + 1 : 0;
       last_low = ramp_low;
@@ -390,55 +410,72 @@ module logic_tb;
     end
 
   // CALIBRATION BUS MONITOR
-  // The bus level may change only at a conversion's finish, where the ramp reset starts, and never while the
-  // gates are closed; the gates stay closed for at least 32 cycles, and the conversion follows them.
-  int   bus_switched_elsewhere = 0;
-  int   bus_switched_while_tracking = 0;
-  int   short_settles = 0;
-  int   late_releases = 0;
-  int   shortest_settle = 1 << 20;
-  int   early_divider = 0;
-  int   divider_late_off = 0;
-  real  cal_rise = 0.0;
-  real  cal_fall = 0.0;
-  real  reset_release = 0.0;
-  real  divider_fall = 0.0;
-  logic previous_ref_low = 1'b0;
-  logic previous_ramp_low = 1'b1;
+  // The bus level may change only at a conversion's finish, where the ramp reset starts and the gates close,
+  // and never while they are already closed. Before each calibration conversion the gates stay closed on a
+  // steady bus for at least 32 cycles, and the conversion follows their opening within four.
+  int          bus_switched_elsewhere = 0;
+  int          bus_switched_while_tracking = 0;
+  int          gates_open_at_finish = 0;
+  int          gates_closed_in_event = 0;
+  int          short_settles = 0;
+  int          late_releases = 0;
+  int          shortest_settle = 1 << 20;
+  int          early_divider = 0;
+  int          divider_late_off = 0;
+  real         cal_rise = 0.0;
+  real         cal_fall = 0.0;
+  real         bus_change = 0.0;
+  real         reset_release = 0.0;
+  real         divider_fall = 0.0;
+  logic        previous_ref_low = 1'b0;
+  logic        previous_ref_on = 1'b0;
+  logic        previous_ramp_low = 1'b1;
+  logic        previous_cal = 1'b0;
+  logic [63:0] previous_bus = '0;
 
-  always @(negedge clk)
+  always @(model.bus)
+    bus_change = $realtime;
+
+  always @(negedge clk) begin
     if (monitor_on && rst_n === 1'b1 && $realtime - reset_release > 4.0 * period) begin
-      if (ref_low !== previous_ref_low) begin
+      if (ref_low !== previous_ref_low || model.bus !== previous_bus) begin
         if (!(previous_ramp_low === 1'b0 && ramp_low === 1'b1))
           bus_switched_elsewhere++;
-        if (cal !== 1'b0)
+        if (previous_cal !== 1'b0)
           bus_switched_while_tracking++;
       end
-      previous_ref_low  = ref_low;
-      previous_ramp_low = ramp_low;
-    end else begin
-      previous_ref_low  = ref_low;
-      previous_ramp_low = ramp_low;
+      if (previous_ramp_low === 1'b0 && ramp_low === 1'b1 && previous_ref_on === 1'b1 && cal !== 1'b1)
+        gates_open_at_finish++;
     end
+    previous_ref_low  = ref_low;
+    previous_ref_on   = ref_on;
+    previous_ramp_low = ramp_low;
+    previous_cal      = cal;
+    previous_bus      = model.bus;
+  end
 
-  always @(posedge cal)
+  always @(posedge cal) begin
     cal_rise = $realtime;
+    if (cal_done === 1'b1)
+      gates_closed_in_event++;
+  end
 
   always @(negedge cal)
-    if (rst_n === 1'b1 && monitor_on) begin
-      cal_fall = $realtime;
-      if (int'(($realtime - cal_rise) / period + 0.5) < shortest_settle)
-        shortest_settle = int'(($realtime - cal_rise) / period + 0.5);
-      if ($realtime - cal_rise < 32.0 * period - 0.01)
-        short_settles++;
-      fork
-        begin
-          #(4.0 * period);
-          if (last_release < cal_fall && rst_n === 1'b1)
-            late_releases++;
-        end
-      join_none
-    end
+    cal_fall = $realtime;
+
+  // At a calibration release: the gates' last closing against the latest change of the bus.
+  task automatic check_settle();
+    real settled_from;
+    int  settle;
+    settled_from = bus_change > cal_rise ? bus_change : cal_rise;
+    settle       = int'((cal_fall - settled_from) / period);
+    if (settle < shortest_settle)
+      shortest_settle = settle;
+    if (cal !== 1'b0 || cal_fall < cal_rise || cal_fall - settled_from < 32.0 * period - 0.01)
+      short_settles++;
+    if ($realtime - cal_fall > 4.0 * period + 0.01)
+      late_releases++;
+  endtask
 
   always @(posedge rst_n)
     reset_release = $realtime;
@@ -466,6 +503,7 @@ module logic_tb;
   int  line_reopened = 0;
   real last_hold_fall = 0.0;
   bit  cal_done_seen = 1'b0;
+  real cal_done_time = 0.0;
 
   always @(outputs)
     if (reset_applied && $isunknown(outputs))
@@ -480,8 +518,10 @@ module logic_tb;
     if (reset_applied && $realtime - last_hold_fall > 0.01)
       line_reopened++;
 
-  always @(posedge cal_done)
+  always @(posedge cal_done) begin
     cal_done_seen = 1'b1;
+    cal_done_time = $realtime;
+  end
 
   // READOUT MONITOR
   int readout_index = 0;
@@ -519,6 +559,51 @@ module logic_tb;
         early_rearm++;
     end
   end
+
+  // COMPARATOR PULSES IN THE READOUT
+  // While pulse_in_readout is set, every comparator input of the logic is driven low and then high for half a
+  // nanosecond each at six moments of each readout, the first right after the finish, so that every cell
+  // register sees a rising edge whatever its comparator is doing.
+  bit pulse_in_readout = 1'b0;
+  int pulsed_readouts = 0;
+
+  always @(posedge ramp_low)
+    if (pulse_in_readout && rst_n === 1'b1)
+      pulsed_readouts++;
+
+  for (genvar k = 0; k < 16; k++) begin : comparator_pulse
+    always @(posedge ramp_low)
+      if (pulse_in_readout && rst_n === 1'b1)
+        for (int i = 0; i < 6; i++) begin
+          #(i == 0 ? 0.2 + 0.15 * k : 3.0 * period - 1.0);
+          force model.logic_top.cells[k].register.comp = 1'b0;
+          #(0.5);
+          force model.logic_top.cells[k].register.comp = 1'b1;
+          #(0.5);
+          release model.logic_top.cells[k].register.comp;
+        end
+  end
+
+  // CELL REGISTER MONITOR
+  // From just after a finish until the registers are preset again, no code or pre-fired flag may change.
+  int register_changes = 0;
+
+  always @(posedge ramp_low)
+    if (monitor_on && rst_n === 1'b1) begin
+      logic [127:0] codes_at_finish;
+      logic [15:0]  prefired_at_finish;
+      #(0.1);
+      codes_at_finish    = model.logic_top.codes;
+      prefired_at_finish = model.logic_top.prefired;
+      while (model.logic_top.preset !== 1'b1 && rst_n === 1'b1) begin
+        @(negedge clk);
+        if (model.logic_top.preset !== 1'b1 && rst_n === 1'b1
+            && (model.logic_top.codes !== codes_at_finish || model.logic_top.prefired !== prefired_at_finish)) begin
+          register_changes++;
+          break;
+        end
+      end
+    end
 
   // WINDOW MONITOR
   real tap_fall [16];
@@ -561,6 +646,8 @@ module logic_tb;
 
   // One start-up calibration, checked against the predicted trials, result and flags; a negative wanted trim
   // takes the predicted one.
+  int calibration_cycles = -1;   // from the reset release to CAL_DONE
+
   task automatic check_calibration(input string name, input int wanted_trim, input bit wanted_done,
                                    input bit precondition);
     bit trials_match;
@@ -577,8 +664,9 @@ module logic_tb;
     for (int i = 0; i < difference_count && i < expected_trial_count; i++)
       differences_match &= observed_differences[i] - predicted_difference(expected_trials[i]) <= 2
                            && predicted_difference(expected_trials[i]) - observed_differences[i] <= 2;
-    $display("  %s: trim %0d (predicted %0d, wanted %0d), cal_done %b cal_fail %b, %0d conversions", name, trim,
-             expected_trim, wanted_trim, cal_done, cal_fail, conversions);
+    calibration_cycles = cal_done_seen ? int'((cal_done_time - reset_release) / period + 0.5) : -1;
+    $display("  %s: trim %0d (predicted %0d, wanted %0d), cal_done %b cal_fail %b, %0d conversions, %0d cycles",
+             name, trim, expected_trim, wanted_trim, cal_done, cal_fail, conversions, calibration_cycles);
     for (int i = 0; i < expected_trial_count; i++)
       $display("    trial %0d at trim %0d: difference %0d, predicted %0d against span %0d", i,
                expected_trials[i], i < difference_count ? observed_differences[i] : -9999,
@@ -586,6 +674,41 @@ module logic_tb;
     report(name, precondition && trials_match && differences_match && trim === 5'(expected_trim)
            && (wanted_trim < 0 || expected_trim == wanted_trim) && expected_done == wanted_done
            && cal_done === wanted_done && cal_fail === !wanted_done);
+  endtask
+
+  // The same calibration twice, the second time with the comparators pulsed through every readout; the trials,
+  // their differences and the result must be exactly those of the first.
+  task automatic check_pulsed_calibration(input string name);
+    int plain_differences [8];
+    int plain_count;
+    int plain_trim;
+    int plain_conversions;
+    bit plain_done;
+    bit same;
+    string verdict;
+    restart();
+    wait_for_calibration();
+    #(4.0 * period);
+    plain_count       = difference_count;
+    plain_trim        = trim;
+    plain_conversions = conversions;
+    plain_done        = cal_done;
+    for (int i = 0; i < 8; i++)
+      plain_differences[i] = observed_differences[i];
+
+    pulse_in_readout = 1'b1;
+    restart();
+    wait_for_calibration();
+    #(4.0 * period);
+    pulse_in_readout = 1'b0;
+    same = plain_done && cal_done === 1'b1 && trim == plain_trim && conversions == plain_conversions
+           && difference_count == plain_count;
+    for (int i = 0; i < plain_count && i < 8; i++)
+      same &= observed_differences[i] == plain_differences[i];
+    verdict = same ? "equal" : "changed";
+    $display("  %s: trim %0d against %0d unpulsed, %0d conversions against %0d, differences %s", name, trim,
+             plain_trim, conversions, plain_conversions, verdict);
+    report(name, same);
   endtask
 
   // Triggers at a given delay after a rising clock edge once the latch is armed; passes when the readout
@@ -664,6 +787,29 @@ module logic_tb;
       early_end_misses++;
   endtask
 
+  task automatic compare_pulsed_event(output bit same);
+    int    plain [16];
+    bit    pass;
+    int    worst;
+    string verdict;
+    capture_event(1.0, pass, worst);
+    same = pass;
+    for (int k = 0; k < 16; k++)
+      plain[k] = readout[k];
+    pulse_in_readout = 1'b1;
+    capture_event(1.0, pass, worst);
+    pulse_in_readout = 1'b0;
+    same &= pass;
+    for (int k = 0; k < 16; k++)
+      same &= readout[k] == plain[k];
+    verdict = same ? "equal" : "changed";
+    $display("  pulsed event: cells 3 to 5 read %0d %0d %0d, 11 to 13 read %0d %0d %0d, codes %s", readout[3],
+             readout[4], readout[5], readout[11], readout[12], readout[13], verdict);
+    if (!same)
+      for (int k = 0; k < 16; k++)
+        $display("    cell %0d: %0d pulsed, %0d unpulsed", k, readout[k], plain[k]);
+  endtask
+
   // Input level that puts cell k's trip point at the given voltage, found by bisection on the held level.
   function real level_for_trip(input int k, input real trip_voltage);
     real low;
@@ -725,6 +871,8 @@ module logic_tb;
 
     // CALIBRATION
     check_calibration("calibration_nominal_ramp", -1, 1'b1, 1'b1);
+    $display("  nominal calibration: %0d cycles (%.2f us) from reset release to CAL_DONE", calibration_cycles,
+             calibration_cycles * period * 1e-3);
     scale_ramp(0.8);
     check_calibration("calibration_slow_ramp", -1, 1'b1, 1'b1);
     scale_ramp(1.25);
@@ -780,6 +928,14 @@ module logic_tb;
       pedestal_set[k] = nominal_pedestal[k];
     end
     check_calibration("calibration_nominal_again", -1, 1'b1, 1'b1);
+
+    // COMPARATORS PULSED IN THE CALIBRATION READOUTS
+    // With the ramp of the clipping case the first VCAL conversion ends on the count with no cell fired, so
+    // every cell register would take a comparator edge in its readout if loading went on after the finish.
+    aim_ramp(25.3);
+    check_pulsed_calibration("calibration_pulsed_readout_with_clipped_cells");
+    scale_ramp(1.0);
+    check_pulsed_calibration("calibration_pulsed_readout");
 
     // EVENTS
     // TRIGGER swept over one clock period in 250 ps steps.
@@ -837,6 +993,19 @@ module logic_tb;
     delay_set[late_cell] = 0.0;
     apply_values();
     report("below_ramp_start_late_comparator_reads_0", all_pass);
+
+    // COMPARATORS PULSED IN THE EVENT READOUTS
+    // Each event twice, the second time pulsed: first with cells above the ramp's top, so that the count
+    // runs out, then with every cell firing.
+    pass = 1'b1;
+    for (int run = 0; run < 2; run++) begin
+      if (run == 1)
+        for (int k = 11; k <= 13; k++)
+          level_set[k] = 0.3;
+      compare_pulsed_event(all_pass);
+      pass &= all_pass;
+    end
+    report("event_pulsed_readout_codes_unchanged", pass);
     use_levels = 1'b0;
     capture_event(2.0, pass, worst);
 
@@ -919,12 +1088,17 @@ module logic_tb;
     // WHOLE-RUN CHECKS
     $display("  shortest VRAMP0 reset %0d cycles over %0d releases, shortest bus settle %0d cycles",
              shortest_reference, releases, shortest_settle);
+    $display("  calibration finish to next release %0d to %0d cycles", shortest_calibration_gap,
+             longest_calibration_gap);
     report("ramp_switches_never_both_high", both_high == 0 && no_gap == 0);
     report("ramp_reset_32_cycles_before_conversion", short_reset == 0 && released_from_low == 0
            && shortest_reference >= 32 && shortest_reference < (1 << 20));
     report("bus_switched_at_finish_only", bus_switched_elsewhere == 0 && bus_switched_while_tracking == 0);
+    report("gates_close_at_calibration_finish", gates_open_at_finish == 0 && gates_closed_in_event == 0);
     report("cells_track_bus_32_cycles_then_convert", short_settles == 0 && late_releases == 0
            && shortest_settle >= 32 && shortest_settle < (1 << 20));
+    report("calibration_conversion_starts_once_ramp_ready", late_calibration_starts == 0
+           && longest_calibration_gap > 0);
     report("divider_on_only_while_calibrating", divider_off_in_calibration == 0 && divider_on_in_event == 0
            && early_divider == 0 && divider_late_off == 0);
     report("release_only_while_holding", released_while_tracking == 0);
@@ -932,6 +1106,7 @@ module logic_tb;
     report("rearm_after_readout_and_ramp_reset", early_rearm == 0 && rearms > 10);
     report("valid_only_for_event_readouts", valid_in_calibration == 0);
     report("no_unknown_output_after_reset", unknown_outputs == 0);
+    report("cell_registers_hold_through_readout", register_changes == 0 && pulsed_readouts >= 22);
 
     $display("failures = %0d", failures);
     $finish;

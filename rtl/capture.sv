@@ -6,6 +6,7 @@ module capture (
   input  logic       rst_n,
   input  logic       comp,
   input  logic       preset,    // ramp in reset, readout done
+  input  logic       counting,  // from start to finish
   input  logic [7:0] gray,
   input  logic       start,     // counting starts at this edge
   input  logic       finish,    // conversion ends at this edge
@@ -17,11 +18,13 @@ module capture (
   logic meta;
 
   // CODE REGISTER
+  // Loading stops at the finish, because through the readout the ramp resets and, in calibration, the cell
+  // moves to the next bus level, so the comparator may rise again while its code is still to be read.
   always_ff @(posedge comp or posedge preset)
     if (preset) begin
       code  <= 8'b1000_0000;
       fired <= 1'b0;
-    end else if (!fired) begin
+    end else if (counting && !fired) begin
       code  <= gray;
       fired <= 1'b1;
     end

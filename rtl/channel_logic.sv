@@ -73,6 +73,7 @@ module channel_logic (
       .rst_n    (reset_n),
       .comp     (comp[k]),
       .preset   (preset),
+      .counting (count_enable),
       .gray     (gray),
       .start    (start),
       .finish   (finish),

@@ -53,6 +53,9 @@ module sequencer (
   ramp_phase_t ramp_phase;
   logic [5:0]  ramp_timer;
   logic        ramp_ready;
+  logic        ramp_due;         // ready two cycles from now
+  logic [4:0]  settle_timer;     // cycles with the gates closed
+  logic        settled;
   logic [1:0]  stopped_sync;
   logic [1:0]  ready_sync;
   logic [3:0]  selected_cell;
@@ -73,6 +76,8 @@ module sequencer (
 
   // STEP DECISIONS
   assign ramp_ready     = (ramp_phase == REF) && (ramp_timer >= 6'(REF_CYCLES - 1));
+  assign ramp_due       = (ramp_phase == REF) && (ramp_timer >= 6'(REF_CYCLES - 3));
+  assign settled        = settle_timer == 5'(SETTLE_CYCLES - 1);
   assign start          = (state == PREPARE) && (timer != 8'd0) && ramp_ready;
   assign finish         = (state == CONVERT) && (all_fired || count_full);
   assign search_restart = (state == BIAS) && (timer == 8'(BIAS_CYCLES - 1));
@@ -85,8 +90,9 @@ module sequencer (
                           || (state == CONVERT);
 
   // CALIBRATION BUS
-  // The level for the next conversion is set at the finish of the previous one, so the bus settles through
-  // the readout and then with the cells. Trials alternate VCAL and VCAL/4, starting on VCAL.
+  // The level for the next conversion is set at the finish of the previous one, where the gates close, so the
+  // bus and the cells settle together through the readout and the ramp reset. Trials alternate VCAL and
+  // VCAL/4, starting on VCAL.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       ref_on  <= 1'b0;
@@ -98,6 +104,15 @@ module sequencer (
       ref_low <= !ref_low;
     else if (state == DECIDE && !search_busy && !search_more)
       ref_on <= 1'b0;
+
+  // CELL SETTLING
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      settle_timer <= '0;
+    else if (!cal)
+      settle_timer <= '0;
+    else if (!settled)
+      settle_timer <= settle_timer + 5'd1;
 
   // RAMP RESET
   // Low for 8 cycles, one cycle with both switches open, then tied to VRAMP0 until release.
@@ -154,14 +169,14 @@ module sequencer (
           end else
             timer <= timer + 8'd1;
 
-        // Cells track the calibration bus with the line held low.
+        // Cells track the calibration bus with the line held low. The gates stay closed until two cycles
+        // before the ramp is ready, so the cells hold for no longer than the synchronisers need.
         SETTLE:
-          if (timer == 8'(SETTLE_CYCLES - 1)) begin
+          if (settled && ramp_due) begin
             state <= PREPARE;
             timer <= '0;
             cal   <= 1'b0;
-          end else
-            timer <= timer + 8'd1;
+          end
 
         // At least two cycles after the gates open, and the ramp at VRAMP0 long enough.
         PREPARE:
@@ -177,6 +192,7 @@ module sequencer (
             state        <= READ;
             timer        <= '0;
             count_enable <= 1'b0;
+            cal          <= ref_on;   // closed with the bus switch while calibrating
           end
 
         // Sixteen cells, then one cycle for the last code to reach the sum.
@@ -194,13 +210,15 @@ module sequencer (
         DECIDE:
           if (!search_busy) begin
             timer <= '0;
-            if (search_more) begin
+            if (search_more)
               state <= SETTLE;
-              cal   <= 1'b1;
-            end else if (calibrated)
-              state <= REARM;
-            else
-              state <= BIAS;
+            else begin
+              cal <= 1'b0;
+              if (calibrated)
+                state <= REARM;
+              else
+                state <= BIAS;
+            end
           end
 
         // The line is released only after the readout and with the ramp at VRAMP0, so a trigger right after
