@@ -38,22 +38,21 @@ class SineEvent(NamedTuple):
 
 # EVENTS
 # A pedestal event after the calibration (bias wait and ten conversions, VCAL and VCAL/4 for each of five
-# trials; CAL_DONE rose at 8.27 us at tt with the search before its gates closed at the finish, which took
-# 0.45 us longer), then the sine event that the rows judge, then two time-base events 90 degrees apart. A
-# sine event re-arms 1.13 to 1.18 us after the one before (tt, three mismatch seeds), and a larger sine at
+# trials; CAL_DONE rose at 7.36 us at ff_hot and 7.91 us at ss_hot), then the sine event that the rows
+# judge, then two time-base events 90 degrees apart. A sine event re-arms 1.13 to 1.18 us after the one before (tt, three mismatch seeds), and a larger sine at
 # the pin (R_TERM at ss) adds up to 80 ns, so each time-base event has two pulses 40 ns apart from 1.3 us
 # after the one before; a pulse that comes before arming is ignored, and an event that misses its pulses
 # fails the bench.
 # The time-base events use a 500 MHz sine: twice the slope of the 250 MHz one halves the time error that a
 # code error of the same size gives each cell's offset.
 RESET_RELEASE = 200e-9
-PEDESTAL_TRIGGER = 9.3e-6
+PEDESTAL_TRIGGER = 8.8e-6
 TRAIN_PERIOD = 40e-9
 TIMEBASE_FREQUENCY = 500e6
 SINE_EVENTS = (
-    SineEvent("sine", 10.45e-6, 1, SINE_FREQUENCY, 0.5),
-    SineEvent("timebase_a", 11.75e-6, 2, TIMEBASE_FREQUENCY, 0.625),
-    SineEvent("timebase_b", 13.05e-6, 2, TIMEBASE_FREQUENCY, 0.875),
+    SineEvent("sine", 9.95e-6, 1, SINE_FREQUENCY, 0.5),
+    SineEvent("timebase_a", 11.25e-6, 2, TIMEBASE_FREQUENCY, 0.625),
+    SineEvent("timebase_b", 12.55e-6, 2, TIMEBASE_FREQUENCY, 0.875),
 )
 TIMEBASE_EVENTS = ("timebase_a", "timebase_b")
 
