@@ -1,0 +1,601 @@
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+
+from channel import measured, netlist_subcircuits  # noqa: E402
+
+# MODEL PARAMETER NAMES
+# The model reads one `name value` a line in SI units. Each quantity is written under the name in this table,
+# so a rename in the model is one edit here. The text beside each name defines the quantity as measured.
+PARAMETER_NAMES = {
+    "clock_period": "clock_period_s",                   # count period
+    "vcal": "vcal_v",                                   # calibration reference at the pin
+    "vramp0": "vramp0_v",                               # ramp start level at the pin
+    "tap_step": "tap_step_s",                           # sampling step, cell to cell
+    "first_tap_delay": "first_tap_delay_s",             # trigger to the sampling instant of cell 0
+    "units": "units_n0",                                # base units of the ramp source, counted in the netlist
+    "ramp_capacitance": "ramp_capacitance_f",           # ramp node at 0.35 V with every comparator unfired
+    "unit_current": "ramp_unit_current_a",              # base current over units_n0
+    "bit_current": "ramp_bit_current_a_{bit}",          # current added by one trim bit
+    "reset_error": "ramp_reset_error_v",                # ramp start, extrapolated to the release, less VRAMP0
+    "curvature": "ramp_curvature",                      # slope(v) = slope * (1 + curvature * (v - 0.35 V)), 1/V
+    "sampler_gain": "sampler_gain_{cell}",              # held = gain * vin + pedestal + slope * (vin - 0.35 V)
+                                                        # + curvature * (vin - 0.35 V)^2
+    "sampler_pedestal": "sampler_pedestal_v_{cell}",    # pedestal at 0.35 V
+    "pedestal_slope": "sampler_pedestal_slope",         # change of the pedestal with vin, V/V
+    "pedestal_curvature": None,                         # sampler_pedestal_curvature, V/V^2, once the model reads it
+    "sampler_pole": "sampler_pole_hz",                  # far cell, one-pole equivalent, from the pin
+    "comparator_offset": "comparator_offset_v_at_{level}",  # static trip, ramp less held
+    "comparator_delay": "comparator_delay_s_at_{level}",    # ramp crossing the trip level to COMP at VDD/2
+    "ramp_load": "comparator_ramp_load_f",              # ramp-side capacitance added when a comparator fires
+    "reference_ratio": "reference_ratio",               # VCAL/4 bus level over VCAL
+    "reference_error": "reference_bus_error_v",         # bus level left at the end of the settle
+}
+LEVEL_NAMES = {0.1: "0p1", 0.35: "0p35", 0.6: "0p6"}
+
+CELLS = 16
+BITS = 5
+PERIOD = 4e-9
+VCAL = 0.55
+VRAMP0 = 0.07
+VRAMP0_SOURCE_OHM = 5         # as the channel bench drives the pin
+TAP_STEP = 400e-12
+FIRST_TAP_DELAY = 0.0
+BENCH_SLOPE = 0.55e6          # ramp of the array decks, V/s
+LEVELS = (0.1, 0.35, 0.6)
+MIDDLE = 0.35
+CAPACITANCE_FREQUENCY = 1e6
+SINE_FREQUENCY = 250e6
+TRIMS = (0, 1, 2, 4, 8, 16)
+
+# Ideal reference until the divider block exists; replace with its own bench's bus level at the end of the settle.
+REFERENCE_RATIO = 0.25
+REFERENCE_ERROR = 0.0
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+def directory():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def header(title):
+    return "\n".join([title,
+                      f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}"]) + "\n"
+
+
+CPU_SECONDS = {}
+
+
+def run_deck(name, deck):
+    """Runs one deck in $SIGNOFF_DIR and returns its output; its CPU time is kept by name."""
+    path = directory() / f"{name}.sp"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=directory(), capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_SECONDS[name] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    output = result.stdout + result.stderr
+    (directory() / f"{name}.log").write_text(output)
+    fatal = ("timestep too small", "simulation(s) aborted", "singular matrix", "no such vector", "error:")
+    lines = [line for line in output.lower().splitlines() if any(word in line for word in fatal)]
+    if result.returncode != 0 or lines:
+        raise CharacterisationError(f"ngspice failed on {name}: see {name}.log")
+    return output
+
+
+def values(output, names, deck):
+    """Measured values by name; a missing or non-finite one fails the characterisation."""
+    found = {}
+    for name in names:
+        try:
+            value = measured(output, name)
+        except ValueError:
+            value = None
+        if value is None or not math.isfinite(value):
+            raise CharacterisationError(f"{name} was not measured in {deck}: see {deck}.log")
+        found[name] = value
+    return found
+
+
+# NODES
+def array_nodes(net):
+    """A net of each cell, in the schematic's hierarchy or as a flat net of the drawn array."""
+    subcircuits = netlist_subcircuits(os.environ["SIGNOFF_NETLIST"])
+    if "array" not in subcircuits:
+        raise CharacterisationError("no array subcircuit in $SIGNOFF_NETLIST")
+    lines = subcircuits["array"][1:]
+    nets = {word for line in lines for word in line.split()[1:]}
+    nodes = []
+    for cell in range(CELLS):
+        flat = f"xcell{cell}_{net.replace('.', '_')}"
+        if flat in nets:
+            nodes.append(f"xarray.{flat}")
+        elif any(line.split()[0] == f"xcell{cell}" for line in lines):
+            nodes.append(f"xarray.xcell{cell}.{net}")
+        else:
+            raise CharacterisationError(f"cell {cell}: no net {net} in the array of $SIGNOFF_NETLIST")
+    return nodes
+
+
+def base_units():
+    """Base units of the ramp source, counted as the instances that steer the base group onto the ramp."""
+    subcircuits = netlist_subcircuits(os.environ["SIGNOFF_NETLIST"])
+    lines = subcircuits.get("ramp", [])[1:]
+    count = sum(1 for line in lines if line.split()[0].startswith("xmsource_base_"))
+    if count == 0:
+        raise CharacterisationError("no base unit sources (xmsource_base_*) in the ramp of $SIGNOFF_NETLIST")
+    return count
+
+
+# SOURCES
+def bias_lines(vdd):
+    return f"""vdd vdd 0 {vdd}
+vctrl_source vctrl_open 0 1.0
+rctrl vctrl_open vctrl 1k
+xbias vdd 0 vctrl vn vp icomp vbp_ramp vbc_ramp bias
+"""
+
+
+def comparator_reference():
+    # The array's own reference diode, so that icomp has its load outside the array decks.
+    return "xreference icomp icomp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58\n"
+
+
+def trim_bits(code):
+    return [(code >> bit) & 1 for bit in range(BITS)]
+
+
+# RAMP
+def edge_points(time, before, after):
+    """Two PWL points of a 100 ps edge at a time given by a control-section expression."""
+    return [(time, before), (f"{time} + 100p", after)]
+
+
+def ramp_block(vdd, array_load):
+    """The ramp block with the array's unfired load: current at each trim and capacitance with the node held,
+    then one transient of every trim with resets between.
+
+    Each ramp runs until 0.66 V at the slope that its held current gives and 5% more, then resets as the
+    sequencer does: 8 cycles to VSS, one cycle open, 32 cycles to VRAMP0. The first ramp starts from the
+    operating point on VRAMP0; every later one follows a full reset from the top.
+    """
+    buffers = ["rst_low", "rst_ref"] + [f"trim{bit}" for bit in range(BITS)]
+    deck = header("ramp current, capacitance and slope at each trim") + bias_lines(vdd) + comparator_reference() + f"""
+xramp vdd 0 vbp_ramp vbc_ramp trim0 trim1 trim2 trim3 trim4 rst_low rst_ref vramp0 ramp ramp
+carray ramp 0 {array_load:.6e}   $ the array's ramp-side load, unfired, from the array deck
+vprobe probe 0 dc {MIDDLE} ac 1
+rprobe probe ramp 1m
+vstart vramp0_source 0 {VRAMP0}
+rstart vramp0_source vramp0 {VRAMP0_SOURCE_OHM}
+
+* LOGIC BUFFERS
+* As in the channel: kit buffers and 20 fF of wire, driven with 100 ps edges.
+vrst_low_source rst_low_d 0 dc 0 pwl(0 0 1 0)
+vrst_ref_source rst_ref_d 0 dc 0 pwl(0 {vdd} 1 {vdd})
+{chr(10).join(f"vtrim{bit}_source trim{bit}_d 0 dc 0 pwl(0 0 1 0)" for bit in range(BITS))}
+{chr(10).join(f"xbuffer_{name} {name}_d 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2" for name in buffers)}
+{chr(10).join(f"cwire_{name} {name} 0 20f" for name in buffers)}
+
+.options klu method=gear
+.control
+set num_threads=1
+
+* CURRENT AT EACH TRIM
+"""
+    for trim in TRIMS:
+        deck += "".join(f"alter vtrim{bit}_source dc = {vdd if on else 0}\n" for bit, on in enumerate(trim_bits(trim)))
+        deck += f"op\nlet current_{trim} = i(vprobe)\nprint current_{trim}\nset current_{trim} = \"$&current_{trim}\"\n"
+    deck += "".join(f"alter vtrim{bit}_source dc = 0\n" for bit in range(BITS))
+    deck += "\n* CAPACITANCE\n"
+    for index, level in sorted(enumerate(LEVELS), key=lambda item: item[1] == MIDDLE):
+        deck += f"""alter vprobe dc = {level}
+ac lin 1 {CAPACITANCE_FREQUENCY} {CAPACITANCE_FREQUENCY}
+let capacitance_{index} = -imag(i(vprobe)) / (2 * pi * {CAPACITANCE_FREQUENCY})
+print capacitance_{index}
+"""
+
+    # SCHEDULE
+    # Worked out in the control section from the held currents, so that the block is set up once.
+    middle = LEVELS.index(MIDDLE)
+    deck += f"\n* SCHEDULE\nlet time = {5 * PERIOD}\n"
+    for index, trim in enumerate(TRIMS):
+        deck += f"""let release_{index} = time
+let reset_{index} = time + ceil(1.05 * {0.66 - VRAMP0} * capacitance_{middle} / $current_{trim} / {PERIOD}) * {PERIOD}
+let time = reset_{index} + {41 * PERIOD}
+print release_{index} reset_{index}
+"""
+    low, reference = [("0", 0)], [("0", vdd)]
+    trims = [[("0", 0)] for _ in range(BITS)]
+    for index in range(len(TRIMS)):
+        reference += edge_points(f"release_{index}", vdd, 0)
+        low += edge_points(f"reset_{index}", 0, vdd) + edge_points(f"reset_{index} + {8 * PERIOD}", vdd, 0)
+        reference += edge_points(f"reset_{index} + {9 * PERIOD}", 0, vdd)
+        if index + 1 < len(TRIMS):
+            for bit, (before, after) in enumerate(zip(trim_bits(TRIMS[index]), trim_bits(TRIMS[index + 1]))):
+                if before != after:
+                    trims[bit] += edge_points(f"reset_{index} + {2 * PERIOD}", before * vdd, after * vdd)
+    points = 0
+
+    def vector(pairs):
+        nonlocal points
+        text = []
+        for time, level in pairs:
+            if time == "0":
+                text.append(f"0 {level}")
+                continue
+            deck_lines.append(f"let point_{points} = {time}\nset point_{points} = \"$&point_{points}\"")
+            text.append(f"$point_{points} {level}")
+            points += 1
+        return "[ " + " ".join(text) + " ]"
+
+    deck_lines = []
+    alters = [f"alter @vrst_low_source[pwl] = {vector(low)}", f"alter @vrst_ref_source[pwl] = {vector(reference)}"]
+    alters += [f"alter @vtrim{bit}_source[pwl] = {vector(trims[bit])}" for bit in range(BITS)]
+    deck += "\n".join(deck_lines) + "\n"
+    deck += "".join(f"set release_{index} = \"$&release_{index}\"\n" for index in range(len(TRIMS)))
+    deck += "set stop = \"$&time\"\n" + "\n".join(alters) + "\n"
+
+    deck += f"""
+* TRANSIENT
+alter rprobe = 1e12
+save v(ramp)
+tran 1n $stop 0 {PERIOD}
+"""
+    for index in range(len(TRIMS)):
+        for name, level in (("a", 0.08), ("b", 0.1), ("c", 0.2), ("d", 0.5), ("e", 0.6), ("f", 0.63)):
+            deck += f"meas tran ramp{index}_{name} when v(ramp)={level} rise=1 td=$release_{index}\n"
+    deck += ".endc\n.end\n"
+
+    output = run_deck("ramp", deck)
+    names = [f"current_{trim}" for trim in TRIMS] + [f"capacitance_{index}" for index in range(len(LEVELS))] + \
+        [f"release_{index}" for index in range(len(TRIMS))] + [f"reset_{index}" for index in range(len(TRIMS))] + \
+        [f"ramp{index}_{name}" for index in range(len(TRIMS)) for name in "abcdef"]
+    found = values(output, names, "ramp")
+    slopes, starts = {}, {}
+    for index, trim in enumerate(TRIMS):
+        release, reset = found[f"release_{index}"], found[f"reset_{index}"]
+        times = {name: found[f"ramp{index}_{name}"] for name in "abcdef"}
+        if not release < times["a"] < times["f"] < reset:
+            raise CharacterisationError(f"ramp {index} crossed its levels outside its run: see ramp.log")
+        slopes[trim] = 0.5 / (times["e"] - times["b"])
+        starts[trim] = 0.1 - slopes[trim] * (times["b"] - release)
+    times = {name: found[f"ramp0_{name}"] for name in "abcdef"}
+    curvature = (0.13 / (times["f"] - times["d"])) / (0.12 / (times["c"] - times["a"])) - 1
+    curvature /= 0.565 - 0.14
+    return {"currents": {trim: found[f"current_{trim}"] for trim in TRIMS},
+            "capacitance": {level: found[f"capacitance_{index}"] for index, level in enumerate(LEVELS)},
+            "slopes": slopes, "starts": starts, "curvature": curvature}
+
+
+# ARRAY
+def array_block(vdd, holds):
+    """The drawn array in one run, since setting up its netlist costs about a minute.
+
+    With the cells tracking: the pin against the 50 ohm source (R_TERM follows its corner) and each cell's
+    tracking gain; at each level, the ramp-side load with every input 0.1 V above the ramp, so that no
+    comparator has fired, the static trips from a DC sweep of the ramp 15 mV below the level to 25 mV above,
+    and the far cell's pole. Then at each level one transient: the cells sample the level in turn with the ramp
+    at VRAMP0, as in the converter, the ramp moves in 5 ns to 30 mV below the level and sweeps 100 mV at the
+    bench slope. The held level is read before the ramp moves and again 10 ns into the sweep, which gives the
+    share of the ramp's travel that reaches the held node through the comparator input.
+    """
+    half = vdd / 2
+    first_fall = 1e-9
+    held_at = first_fall + CELLS * TAP_STEP + 2e-9
+    sweep_start = held_at + 5.5e-9
+    coupled_at = sweep_start + 10e-9
+    window_low, window_high = 0.03, 0.07
+    stop = sweep_start + (window_low + window_high) / BENCH_SLOPE
+    taps = "\n".join(
+        f"vtap{k} tap{k}_source 0 dc {vdd} pwl(0 {vdd} {first_fall + k * TAP_STEP:.4e} {vdd} "
+        f"{first_fall + k * TAP_STEP + 200e-12:.4e} 0)\nrtap{k} tap{k}_source tap{k} 500" for k in range(CELLS))
+    deck = header("array: tracking, ramp-side load, static trips, pole, and each level sampled and converted") + \
+        bias_lines(vdd) + f"""
+vsource source 0 dc 0.2 ac 0
+rsource source vin 50
+vcal_source vcal_open 0 {VCAL}
+rcal_source vcal_open vcal 100
+vcal_gate cal_open 0 0
+rcal_gate cal_open cal 500
+{taps}
+vprobe ramp 0 dc {VRAMP0} ac 1 pwl(0 {VRAMP0} 1 {VRAMP0})
+xarray vdd 0 vin vcal ramp cal icomp {" ".join(f"tap{k}" for k in range(CELLS))}
++ {" ".join(f"comp{k}" for k in range(CELLS))} array
+
+* The charge that each switch leaves on Cs is resolved only with a tight tolerance and Gear's integration: with
+* trapezoidal steps the held levels scattered by 0.4 mV from cell to cell at tt, with reltol=1e-3 by 9 mV.
+.options klu method=gear reltol=1e-4
+.control
+set num_threads=1
+
+* PIN AND TRACKING GAIN
+"""
+    for name, level in (("low", 0.2), ("high", 1.3)):
+        deck += f"alter vsource dc = {level}\nop\nlet pin_{name} = v(vin)\nprint pin_{name}\n"
+        deck += "".join(f"let hold_{name}_{k} = v({node})\nprint hold_{name}_{k}\n" for k, node in enumerate(holds))
+        if name == "low":
+            # carried as text into the next operating point's plot
+            deck += "set pin_low = \"$&pin_low\"\n"
+    deck += "let pin_gain = (v(vin) - $pin_low) / 1.1\nlet pin_offset = $pin_low - 0.2 * pin_gain\n"
+    for index, level in enumerate(LEVELS):
+        for name, pin in ((f"source_{index}", level), (f"source_up_{index}", level + 0.1)):
+            deck += f"let {name} = ({pin} - pin_offset) / pin_gain\nset {name} = \"$&{name}\"\n"
+
+    for index, level in enumerate(LEVELS):
+        deck += f"""
+* LEVEL {level} V, TRACKING
+alter vsource dc = $source_up_{index}
+alter vprobe dc = {level}
+ac lin 1 {CAPACITANCE_FREQUENCY} {CAPACITANCE_FREQUENCY}
+let load_{index} = -imag(i(vprobe)) / (2 * pi * {CAPACITANCE_FREQUENCY})
+print load_{index}
+alter vsource dc = $source_{index}
+op
+let pin_{index} = v(vin)
+print pin_{index}
+{chr(10).join(f"let tracked_{index}_{k} = v({node})" for k, node in enumerate(holds))}
+{chr(10).join(f"print tracked_{index}_{k}" for k in range(CELLS))}
+dc vprobe {level - 0.015:.4f} {level + 0.025:.4f} 0.5m
+{chr(10).join(f"meas dc static_{index}_{k} when v(comp{k})={half} rise=1" for k in range(CELLS))}
+alter vprobe dc = {VRAMP0}
+alter @vprobe[acmag] = 0
+alter @vsource[acmag] = 1
+ac dec 10 1meg 10g
+let far_db = db(v({holds[-1]}))
+let far_limit = far_db[0] - 3
+meas ac pole_{index} when far_db=far_limit fall=1
+meas ac phase_{index} find vp({holds[-1]}) at={SINE_FREQUENCY}
+alter @vprobe[acmag] = 1
+alter @vsource[acmag] = 0
+"""
+    for index, level in enumerate(LEVELS):
+        start = max(VRAMP0, level - window_low)
+        deck += f"""
+* LEVEL {level} V, SAMPLED AND CONVERTED
+alter vsource dc = $source_{index}
+alter @vprobe[pwl] = [ 0 {VRAMP0} {held_at + 0.5e-9:.4e} {VRAMP0} {sweep_start:.4e} {start:.4f} {stop:.4e} {level + window_high:.4f} ]
+save v(ramp) v(vin) {" ".join(f"v({node})" for node in holds)} {" ".join(f"v(comp{k})" for k in range(CELLS))}
+tran 0.2n {stop:.6e} 0 2n
+meas tran sampled_pin_{index} find v(vin) at={first_fall / 2:.4e}
+meas tran coupled_ramp_{index} find v(ramp) at={coupled_at:.4e}
+{chr(10).join(f"meas tran held_{index}_{k} find v({node}) at={held_at:.4e}" for k, node in enumerate(holds))}
+{chr(10).join(f"meas tran coupled_{index}_{k} find v({node}) at={coupled_at:.4e}" for k, node in enumerate(holds))}
+{chr(10).join(f"meas tran trip_{index}_{k} find v(ramp) when v(comp{k})={half} rise=1 td={sweep_start:.4e}" for k in range(CELLS))}
+"""
+    deck += ".endc\n.end\n"
+    output = run_deck("array", deck)
+
+    names = ["pin_low", "pin_high"] + [f"hold_{name}_{k}" for name in ("low", "high") for k in range(CELLS)]
+    for index in range(len(LEVELS)):
+        names += [f"load_{index}", f"pin_{index}", f"pole_{index}", f"phase_{index}", f"sampled_pin_{index}",
+                  f"coupled_ramp_{index}"]
+        names += [f"{kind}_{index}_{k}" for kind in ("tracked", "static", "held", "coupled", "trip")
+                  for k in range(CELLS)]
+    found = values(output, names, "array")
+
+    def cells(kind, index):
+        return np.array([found[f"{kind}_{index}_{k}"] for k in range(CELLS)])
+
+    tracking_gain = np.array([(found[f"hold_high_{k}"] - found[f"hold_low_{k}"]) for k in range(CELLS)]) / \
+        (found["pin_high"] - found["pin_low"])
+    pin_gain = (found["pin_high"] - found["pin_low"]) / 1.1
+    results = {"tracking_gain": tracking_gain, "division": (pin_gain, found["pin_low"] - 0.2 * pin_gain)}
+    for index, level in enumerate(LEVELS):
+        trips = cells("trip", index)
+        if np.any(trips < found[f"coupled_ramp_{index}"]):
+            raise CharacterisationError(f"a comparator fired before the {level} V sweep was 10 ns in: see array.log")
+        results[level] = {
+            "load": found[f"load_{index}"],
+            "pin": found[f"sampled_pin_{index}"],
+            "pole": found[f"pole_{index}"],
+            "phase": found[f"phase_{index}"],
+            "tracked": cells("tracked", index),
+            "static": cells("static", index),
+            "held": cells("held", index),
+            "coupled": cells("coupled", index),
+            "coupled_ramp": found[f"coupled_ramp_{index}"],
+            "trip": trips,
+        }
+    return results
+
+
+# COMPARATOR LOAD
+def comparator_load(vdd):
+    """Ramp-side capacitance of one comparator of the kit's devices, fired against unfired, at each level."""
+    deck = header("comparator ramp-side load, fired and unfired") + f"""
+.include {ROOT / 'circuits' / 'comparator.spice'}
+vdd vdd 0 {vdd}
+iicomp icomp 0 4u
+xreference icomp icomp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+vsig sig 0 {MIDDLE}
+vprobe ramp 0 dc {MIDDLE} ac 1
+xcomparator vdd 0 sig ramp icomp out comparator
+cout out 0 5f
+.options klu
+.control
+set num_threads=1
+"""
+    for index, level in enumerate(LEVELS):
+        for state, sig in (("unfired", level + 0.1), ("fired", level - 0.1)):
+            deck += f"""alter vsig dc = {sig:.4f}
+alter vprobe dc = {level}
+op
+let out_{state}_{index} = v(out)
+print out_{state}_{index}
+ac lin 1 {CAPACITANCE_FREQUENCY} {CAPACITANCE_FREQUENCY}
+let {state}_{index} = -imag(i(vprobe)) / (2 * pi * {CAPACITANCE_FREQUENCY})
+print {state}_{index}
+"""
+    deck += ".endc\n.end\n"
+    output = run_deck("comparator_load", deck)
+    changes = {}
+    for index, level in enumerate(LEVELS):
+        names = [f"unfired_{index}", f"fired_{index}", f"out_unfired_{index}", f"out_fired_{index}"]
+        found = values(output, names, "comparator_load")
+        if not found[f"out_unfired_{index}"] < vdd / 2 < found[f"out_fired_{index}"]:
+            raise CharacterisationError(f"the comparator did not change state at {level} V: see comparator_load.log")
+        changes[level] = found[f"fired_{index}"] - found[f"unfired_{index}"]
+    return changes
+
+
+# PARAMETERS
+def characterise():
+    """Every model parameter at the corner that signoff gives, and the figures behind them."""
+    vdd = supply()
+    holds = array_nodes("hold")
+    units = base_units()
+    array = array_block(vdd, holds)
+    ramp = ramp_block(vdd, array[MIDDLE]["load"])
+    load_change = comparator_load(vdd)
+
+    # RAMP
+    # The release level moves with the slope, as a fixed delay would, so it is taken at the target slope.
+    capacitance = ramp["capacitance"][MIDDLE]
+    slopes = ramp["slopes"]
+    base = slopes[0] * capacitance
+    bits = [(slopes[1 << bit] - slopes[0]) * capacitance for bit in range(BITS)]
+    release_fit = np.polyfit([slopes[trim] for trim in TRIMS[1:]],
+                             [ramp["starts"][trim] - VRAMP0 for trim in TRIMS[1:]], 1)
+    reset_error = float(np.polyval(release_fit, BENCH_SLOPE))
+    array_curvature = -(array[0.6]["load"] - array[0.1]["load"]) / (0.5 * capacitance)
+
+    # COUPLING
+    # Once a cell holds, its comparator input carries a share of the ramp's travel onto the held node, so the
+    # trip comes where the ramp meets held + share * (ramp - VRAMP0). The held level and the offset are scaled
+    # to the equivalent fixed threshold.
+    travel = sum(array[level]["coupled_ramp"] - VRAMP0 for level in LEVELS)
+    share = sum(array[level]["coupled"] - array[level]["held"] for level in LEVELS) / travel
+
+    def equivalent(level):
+        return (array[level]["held"] - share * VRAMP0) / (1 - share)
+
+    # COMPARATOR
+    offsets = {level: (array[level]["static"] - array[level]["tracked"]) / (1 - share) for level in LEVELS}
+    delays = {level: (array[level]["trip"] - equivalent(level) - offsets[level]) / BENCH_SLOPE for level in LEVELS}
+
+    # SAMPLER
+    # A quadratic through the three levels, with one slope and one curvature for every cell; each cell keeps
+    # its own gain and pedestal, and its own comparator offset at the middle level joins its pedestal.
+    gain = array["tracking_gain"] / (1 - share)
+    pins = np.array([array[level]["pin"] for level in LEVELS])
+    distance = pins - MIDDLE
+    pedestals = np.array([equivalent(level) for level in LEVELS]) - gain[None, :] * pins[:, None]
+    quadratic = np.polyfit(distance, pedestals, 2)
+    pedestal_curvature, pedestal_slope = float(np.mean(quadratic[0])), float(np.mean(quadratic[1]))
+    shape = pedestal_curvature * distance ** 2 + pedestal_slope * distance
+    cell_pedestals = np.mean(pedestals - shape[:, None], axis=0)
+    cell_pedestals += offsets[MIDDLE] - np.mean(offsets[MIDDLE])
+    bow = pedestal_curvature * np.max(np.abs(distance)) ** 2
+
+    parameters = {
+        "clock_period": PERIOD,
+        "vcal": VCAL,
+        "vramp0": VRAMP0,
+        "tap_step": TAP_STEP,
+        "first_tap_delay": FIRST_TAP_DELAY,
+        "units": units,
+        "ramp_capacitance": capacitance,
+        "unit_current": base / units,
+        "bit_current": bits,
+        "reset_error": reset_error,
+        "curvature": ramp["curvature"] + array_curvature,
+        "sampler_gain": list(gain),
+        "sampler_pedestal": list(cell_pedestals),
+        "pedestal_slope": pedestal_slope,
+        "pedestal_curvature": pedestal_curvature,
+        "sampler_pole": array[MIDDLE]["pole"],
+        "comparator_offset": {level: float(np.mean(offsets[level])) for level in LEVELS},
+        "comparator_delay": {level: float(np.mean(delays[level])) for level in LEVELS},
+        "ramp_load": float(np.mean(list(load_change.values()))),
+        "reference_ratio": REFERENCE_RATIO,
+        "reference_error": REFERENCE_ERROR,
+    }
+    figures = {
+        "pin_gain": array["division"][0],
+        "pin_offset": array["division"][1],
+        "slope_trim0_pct": 100 * slopes[0] / BENCH_SLOPE,
+        "slope_trim31_pct": 100 * (slopes[0] + sum(slopes[1 << bit] - slopes[0] for bit in range(BITS))) / BENCH_SLOPE,
+        "held_slope_error_pct": 100 * (ramp["currents"][0] / capacitance / slopes[0] - 1),
+        "array_load_pf": array[MIDDLE]["load"] * 1e12,
+        "release_delay_ns": -1e9 * release_fit[0],
+        "hold_coupling_pct": 100 * float(np.mean(share)),
+        "pedestal_bow_mv": 1e3 * bow,
+        "mean_pedestal_mv": 1e3 * float(np.mean(cell_pedestals)),
+        "pedestal_pattern_mv": 1e3 * float(np.ptp(cell_pedestals)),
+        "delay_spread_ns": 1e9 * max(float(np.ptp(delays[level])) for level in LEVELS),
+        "pole_0p1_mhz": array[0.1]["pole"] / 1e6,
+        "pole_0p6_mhz": array[0.6]["pole"] / 1e6,
+        "pole_from_phase_mhz": SINE_FREQUENCY / math.tan(-array[MIDDLE]["phase"]) / 1e6,
+        "ramp_load_0p1_ff": load_change[0.1] * 1e15,
+        "ramp_load_0p6_ff": load_change[0.6] * 1e15,
+    }
+    return parameters, figures
+
+
+def parameter_lines(parameters):
+    """The parameter file's lines, one `name value` each, named by the table."""
+    lines = []
+    for key, value in parameters.items():
+        name = PARAMETER_NAMES[key]
+        if name is None:
+            continue
+        if isinstance(value, dict):
+            lines += [f"{name.format(level=LEVEL_NAMES[level])} {item:.9g}" for level, item in value.items()]
+        elif isinstance(value, list):
+            field = "bit" if "{bit}" in name else "cell"
+            lines += [f"{name.format(**{field: index})} {item:.9g}" for index, item in enumerate(value)]
+        else:
+            lines.append(f"{name} {value:.9g}")
+    return lines
+
+
+def write_parameters(parameters, path, changes=None):
+    """Writes the parameter file; changes, by model name, replace single values (such as the measured tap step)."""
+    lines = parameter_lines(parameters)
+    if changes:
+        unknown = set(changes) - {line.split()[0] for line in lines}
+        if unknown:
+            raise CharacterisationError(f"no such parameters: {sorted(unknown)}")
+        lines = [f"{line.split()[0]} {changes[line.split()[0]]:.9g}" if line.split()[0] in changes else line
+                 for line in lines]
+    Path(path).write_text("# model parameters at corner " + os.environ.get("SIGNOFF_CORNER", "?") + "\n" +
+                          "\n".join(lines) + "\n")
+
+
+def report(parameters, figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for line in parameter_lines(parameters):
+        print("parameter " + line)
+    for name, seconds in CPU_SECONDS.items():
+        print(f"cpu {name} {seconds:.1f} s")
+    print(f"characterisation_cpu_s = {sum(CPU_SECONDS.values()):.1f}")
+
+
+def main():
+    try:
+        parameters, figures = characterise()
+    except CharacterisationError as error:
+        sys.exit(str(error))
+    write_parameters(parameters, directory() / "parameters.txt")
+    report(parameters, figures)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,154 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from model import (  # noqa: E402
+    CELLS, IDEAL_SPAN, ModelError, channel_figures, code_span, full_scale_error_pct, inl_lsb, inl_profile,
+    read_codes, transition_levels, worst)
+
+CASES = Path(__file__).resolve().parent / "cases"
+LEVELS = np.linspace(0.1, 0.6, 20001)      # 25 uV apart, a hundredth of an LSB
+IDEAL_WIDTH = 0.5 / IDEAL_SPAN             # 2.2 mV
+
+
+def staircase(levels, transitions):
+    """Codes of a converter whose code k starts at transitions[k - 1]."""
+    return np.searchsorted(np.asarray(transitions), levels, side="right")
+
+
+def linear_transitions(width, start=0.07):
+    return start + width * np.arange(1, 256)
+
+
+def bowed_transitions(width, height_lsb, first=20, last=240, start=0.07):
+    """Transitions that leave the ends in place and bow by height_lsb at the middle code."""
+    codes = np.arange(1, 256)
+    bow = 4 * height_lsb * (codes - first) * (last - codes) / (last - first) ** 2
+    bow[(codes < first) | (codes > last)] = 0
+    return start + width * (codes + bow)
+
+
+# TRANSITIONS
+def test_transitions_of_an_ideal_staircase():
+    codes = staircase(LEVELS, linear_transitions(IDEAL_WIDTH))
+    steps, transitions = transition_levels(LEVELS, codes)
+    assert steps[0] == codes[0] + 1 and steps[-1] == codes[-1]
+    assert np.allclose(transitions, 0.07 + IDEAL_WIDTH * steps, atol=15e-6)
+
+
+def test_transitions_need_a_rising_sweep():
+    codes = staircase(LEVELS, linear_transitions(IDEAL_WIDTH))
+    with pytest.raises(ModelError):
+        transition_levels(LEVELS[::-1], codes[::-1])
+
+
+def test_a_sweep_without_two_transitions_fails():
+    with pytest.raises(ModelError):
+        transition_levels(LEVELS, np.full(len(LEVELS), 40))
+
+
+# FULL SCALE
+def test_span_of_the_ideal_converter_is_227_codes():
+    codes = staircase(LEVELS, linear_transitions(IDEAL_WIDTH))
+    assert code_span(LEVELS, codes) == pytest.approx(227.27, abs=0.05)
+    assert full_scale_error_pct(LEVELS, codes) == pytest.approx(0, abs=0.03)
+
+
+@pytest.mark.parametrize("width_ratio, expected_pct", [(1.02, -1.961), (0.97, 3.093), (2.0, -50.0), (0.5, 100.0)])
+def test_full_scale_error_has_the_sign_of_the_span(width_ratio, expected_pct):
+    codes = staircase(LEVELS, linear_transitions(IDEAL_WIDTH * width_ratio))
+    assert full_scale_error_pct(LEVELS, codes) == pytest.approx(expected_pct, abs=0.03)
+
+
+def test_an_offset_leaves_the_full_scale_alone():
+    codes = staircase(LEVELS, linear_transitions(IDEAL_WIDTH * 1.02, start=0.03))
+    assert full_scale_error_pct(LEVELS, codes) == pytest.approx(-1.961, abs=0.03)
+
+
+# INL
+def test_inl_of_a_straight_staircase_is_zero():
+    codes = staircase(LEVELS, linear_transitions(IDEAL_WIDTH * 1.01))
+    assert inl_lsb(LEVELS, codes) < 0.02
+
+
+@pytest.mark.parametrize("height", [0.6, -0.6, 1.5])
+def test_inl_finds_a_bow_with_its_sign(height):
+    codes = staircase(LEVELS, bowed_transitions(IDEAL_WIDTH, height))
+    steps, profile = inl_profile(LEVELS, codes)
+    middle = profile[steps == 130][0]
+    assert middle == pytest.approx(height, abs=0.03)
+    assert inl_lsb(LEVELS, codes) == pytest.approx(abs(height), abs=0.03)
+
+
+def test_inl_counts_in_the_cell_own_lsb():
+    # the same bow in volts is twice as many LSB on a staircase twice as fine
+    bow_volts = 0.4 * IDEAL_WIDTH
+    coarse = staircase(LEVELS, bowed_transitions(IDEAL_WIDTH, 0.4))
+    fine = staircase(LEVELS, bowed_transitions(IDEAL_WIDTH / 2, bow_volts / (IDEAL_WIDTH / 2), first=30, last=250))
+    assert inl_lsb(LEVELS, coarse) == pytest.approx(0.4, abs=0.03)
+    assert inl_lsb(LEVELS, fine) == pytest.approx(0.8, abs=0.03)
+
+
+def test_a_missing_code_shows_as_inl():
+    transitions = linear_transitions(IDEAL_WIDTH)
+    transitions[119] = transitions[120]          # code 120 never appears
+    codes = staircase(LEVELS, transitions)
+    assert inl_lsb(LEVELS, codes) == pytest.approx(1.0, abs=0.05)
+
+
+# WORST CELL
+def test_worst_takes_the_largest_magnitude_in_either_order():
+    assert worst([0.5, -2.0, 1.0]) == (-2.0, 1)
+    assert worst([-2.0, 0.5, 1.0]) == (-2.0, 0)
+    assert worst([1.0, 2.5]) == (2.5, 1)
+    assert worst([2.5, 1.0]) == (2.5, 0)
+
+
+@pytest.mark.parametrize("bad_cell", [3, 12])
+def test_channel_figures_pick_the_worst_cell(bad_cell):
+    good = staircase(LEVELS, linear_transitions(IDEAL_WIDTH * 1.01))
+    wide = staircase(LEVELS, linear_transitions(IDEAL_WIDTH * 0.96))
+    bowed = staircase(LEVELS, bowed_transitions(IDEAL_WIDTH, 0.8))
+    codes = np.stack([good] * CELLS, axis=1)
+    codes[:, bad_cell] = wide
+    codes[:, 15 - bad_cell] = bowed
+    figures = channel_figures(LEVELS, codes)
+    assert figures["full_scale_cell"] == bad_cell
+    assert figures["full_scale_error_pct"] == pytest.approx(4.167, abs=0.03)
+    assert figures["inl_cell"] == 15 - bad_cell
+    assert figures["inl_lsb"] == pytest.approx(0.8, abs=0.03)
+
+
+def test_channel_figures_need_every_event():
+    codes = np.stack([staircase(LEVELS, linear_transitions(IDEAL_WIDTH))] * CELLS, axis=1)
+    with pytest.raises(ModelError):
+        channel_figures(LEVELS, codes[:-1])
+
+
+# CODES FILE
+def test_codes_file_in_binary_and_in_decimal():
+    codes = read_codes(CASES / "model_codes_good.txt", events=2)
+    assert (codes.trim, codes.cal_done, codes.cal_fail) == (13, 1, 0)
+    assert list(codes.codes[0]) == [0, 1, 2, 3, 127, 128, 200, 254, 255, 14, 15, 16, 100, 101, 102, 241]
+    assert list(codes.codes[1]) == list(range(16))
+
+
+@pytest.mark.parametrize("name", ["model_codes_short_line.txt", "model_codes_no_trim.txt",
+                                  "model_codes_not_a_code.txt", "model_codes_empty.txt"])
+def test_garbled_codes_file_fails(name):
+    with pytest.raises(ModelError):
+        read_codes(CASES / name)
+
+
+def test_missing_codes_file_fails(tmp_path):
+    with pytest.raises(ModelError):
+        read_codes(tmp_path / "none.codes")
+
+
+def test_codes_file_with_missing_events_fails():
+    with pytest.raises(ModelError):
+        read_codes(CASES / "model_codes_good.txt", events=3)
