@@ -17,6 +17,8 @@ module sequencer (
   output logic         arm,
   output logic         hold,
   output logic         cal,
+  output logic         ref_on,        // VCAL/4 divider
+  output logic         ref_low,       // VCAL/4 on the calibration bus
   output logic         ramp_low,
   output logic         ramp_ref,
   output logic         preset,        // capture registers held at 255
@@ -40,7 +42,7 @@ module sequencer (
   typedef enum logic [1:0] {LOW, GAP, REF, RUN} ramp_phase_t;
 
   localparam int BIAS_CYCLES   = 256;
-  localparam int SETTLE_CYCLES = 16;
+  localparam int SETTLE_CYCLES = 32;
   localparam int LOW_CYCLES    = 8;
   localparam int REF_CYCLES    = 32;
   localparam int READY_CYCLES  = 4;
@@ -51,6 +53,9 @@ module sequencer (
   ramp_phase_t ramp_phase;
   logic [5:0]  ramp_timer;
   logic        ramp_ready;
+  logic        ramp_due;         // ready two cycles from now
+  logic [4:0]  settle_timer;     // cycles with the gates closed
+  logic        settled;
   logic [1:0]  stopped_sync;
   logic [1:0]  ready_sync;
   logic [3:0]  selected_cell;
@@ -71,6 +76,8 @@ module sequencer (
 
   // STEP DECISIONS
   assign ramp_ready     = (ramp_phase == REF) && (ramp_timer >= 6'(REF_CYCLES - 1));
+  assign ramp_due       = (ramp_phase == REF) && (ramp_timer >= 6'(REF_CYCLES - 3));
+  assign settled        = settle_timer == 5'(SETTLE_CYCLES - 1);
   assign start          = (state == PREPARE) && (timer != 8'd0) && ramp_ready;
   assign finish         = (state == CONVERT) && (all_fired || count_full);
   assign search_restart = (state == BIAS) && (timer == 8'(BIAS_CYCLES - 1));
@@ -81,6 +88,31 @@ module sequencer (
   // The comparator synchronisers need a few cycles of history before release, which SETTLE and WINDOW give.
   assign sync_enable    = (state == SETTLE) || (state == WINDOW) || (state == CLOSE) || (state == PREPARE)
                           || (state == CONVERT);
+
+  // CALIBRATION BUS
+  // The level for the next conversion is set at the finish of the previous one, where the gates close, so the
+  // bus and the cells settle together through the readout and the ramp reset. Trials alternate VCAL and
+  // VCAL/4, starting on VCAL.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      ref_on  <= 1'b0;
+      ref_low <= 1'b0;
+    end else if (search_restart) begin
+      ref_on  <= 1'b1;
+      ref_low <= 1'b0;
+    end else if (finish && ref_on)
+      ref_low <= !ref_low;
+    else if (state == DECIDE && !search_busy && !search_more)
+      ref_on <= 1'b0;
+
+  // CELL SETTLING
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      settle_timer <= '0;
+    else if (!cal)
+      settle_timer <= '0;
+    else if (!settled)
+      settle_timer <= settle_timer + 5'd1;
 
   // RAMP RESET
   // Low for 8 cycles, one cycle with both switches open, then tied to VRAMP0 until release.
@@ -137,14 +169,14 @@ module sequencer (
           end else
             timer <= timer + 8'd1;
 
-        // Cells settle on VCAL with the line held low.
+        // Cells track the calibration bus with the line held low. The gates stay closed until two cycles
+        // before the ramp is ready, so the cells hold for no longer than the synchronisers need.
         SETTLE:
-          if (timer == 8'(SETTLE_CYCLES - 1)) begin
+          if (settled && ramp_due) begin
             state <= PREPARE;
             timer <= '0;
             cal   <= 1'b0;
-          end else
-            timer <= timer + 8'd1;
+          end
 
         // At least two cycles after the gates open, and the ramp at VRAMP0 long enough.
         PREPARE:
@@ -160,6 +192,7 @@ module sequencer (
             state        <= READ;
             timer        <= '0;
             count_enable <= 1'b0;
+            cal          <= ref_on;   // closed with the bus switch while calibrating
           end
 
         // Sixteen cells, then one cycle for the last code to reach the sum.
@@ -177,13 +210,15 @@ module sequencer (
         DECIDE:
           if (!search_busy) begin
             timer <= '0;
-            if (search_more) begin
+            if (search_more)
               state <= SETTLE;
-              cal   <= 1'b1;
-            end else if (calibrated)
-              state <= REARM;
-            else
-              state <= BIAS;
+            else begin
+              cal <= 1'b0;
+              if (calibrated)
+                state <= REARM;
+              else
+                state <= BIAS;
+            end
           end
 
         // The line is released only after the readout and with the ramp at VRAMP0, so a trigger right after
