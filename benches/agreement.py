@@ -10,7 +10,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 import characterise  # noqa: E402
-from channel import CHANNEL_PINS, SINE_AMPLITUDE, SINE_FREQUENCY, SINE_OFFSET, instant_nodes, upper_levels  # noqa: E402
+from channel import (CHANNEL_PINS, SINE_AMPLITUDE, SINE_FREQUENCY, SINE_OFFSET, VCAL, VRAMP0, instant_nodes,  # noqa: E402
+                     upper_levels)
 from characterise import CharacterisationError, run_deck  # noqa: E402
 from model import ModelError, compile_model, run_model  # noqa: E402
 
@@ -18,8 +19,6 @@ CELLS = 16
 PERIOD = 4e-9
 FULL = 255
 STEP = 400e-12
-VCAL = 0.55
-VRAMP0 = 0.07
 
 # CONTROL SEARCH
 # 1/step is close to linear in VCTRL, so the step is taken on a grid of controls in one run of the line and its
@@ -178,6 +177,7 @@ def logic(initial, changes, vdd):
 
 def transistor_deck(vdd, trim, fast_control, division, times):
     pin_gain, pin_offset = division
+    nodes = instant_nodes()
 
     def source(pin):
         return (pin - pin_offset) / pin_gain
@@ -191,25 +191,26 @@ def transistor_deck(vdd, trim, fast_control, division, times):
     amplitude = 2 * SINE_AMPLITUDE
     half = vdd / 2
     after_sampling = times.trigger_first + 20e-9
-    nodes = instant_nodes()
     return characterise.header("channel's analog blocks at the model's trim: a 250 MHz sine, then 15 early cells "
                                "and one late") + f""".include {upper_levels()}
 
 vdd vdd 0 {vdd}
-vcal vcal 0 {VCAL}
+vcal_source vcal_pin 0 {VCAL}
+rcal vcal_pin vcal 5
 vramp0_source vramp0_pin 0 {VRAMP0}
 rramp0 vramp0_pin vramp0 5
 vctrl vctrl 0 {pwl([(0, fast_control), (after_sampling, fast_control), (after_sampling + 5e-9, SLOW_CONTROL)])}
 
 * INPUT FROM 50 OHM
-* The baseline carries the sine burst of the first event; in the second, steps that follow taps 3 and 14 set
-* the levels of cells 4 to 14 and of cell 15, on a line slow enough for each to settle.
+* The baseline carries the sine burst of the first event. In the second, steps that follow the switch gates of
+* cells 3 and 14 down past 0.3 V set the levels of cells 4 to 14 and of cell 15, on a line slow enough for each
+* to settle before its own cell samples.
 vbaseline vin_open first_on {pwl([(0, 2 * SINE_OFFSET), (after_sampling, 2 * SINE_OFFSET), (after_sampling + 1e-9, second[0])])}
 vsignal first_on first_off sin(0 {amplitude} {SINE_FREQUENCY} {times.burst_start:.7e} 0 0)
 vsignal_end first_off steps sin(0 {-amplitude} {SINE_FREQUENCY} {times.burst_end:.7e} 0 0)
 vgate gate 0 {pwl([(0, 0), (times.end_first + 2 * PERIOD, 0), (times.end_first + 2 * PERIOD + 1e-9, 1)])}
-bsteps steps 0 v = v(gate) * ({second[4] - second[0]:.6f} * 0.5 * (1 + tanh(({half} - v(xchannel.tap3)) * 20))
-+ + {second[15] - second[4]:.6f} * 0.5 * (1 + tanh(({half} - v(xchannel.tap14)) * 20)))
+bsteps steps 0 v = v(gate) * ({second[4] - second[0]:.6f} * 0.5 * (1 + tanh((0.3 - v({nodes[3]})) * 20))
++ + {second[15] - second[4]:.6f} * 0.5 * (1 + tanh((0.3 - v({nodes[14]})) * 20)))
 rsignal vin_open vin 50
 
 * TRIGGER FROM 50 OHM
@@ -225,6 +226,8 @@ varm arm 0 {logic(0, [(8e-9, 1), (times.trigger_first + 16e-9, 0), (times.end_fi
 vhold hold 0 {logic(0, [(times.trigger_first + 12e-9, 1), (times.end_first + 2 * PERIOD, 0),
                         (times.hold_second, 1)], vdd)}
 vcal_gate cal 0 0
+vref_on ref_on 0 0
+vref_low ref_low 0 0
 vlow ramp_low 0 {logic(0, [(times.end_first, 1), (times.end_first + 8 * PERIOD, 0)], vdd)}
 vref ramp_ref 0 {logic(1, [(times.release_first, 0), (times.end_first + 9 * PERIOD, 1),
                            (times.release_second, 0)], vdd)}
@@ -249,10 +252,24 @@ wrdata transistor.txt v(vin) v(trigger) v(ramp_ref) {" ".join(f"v(comp{k})" for 
 
 
 def load_columns(path, names):
-    rows = np.loadtxt(path, ndmin=2)
+    """Time and one waveform a name from ngspice's wrdata, which repeats the time before each column."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise AgreementError(f"cannot read {path}: {error}") from error
     if rows.shape[1] != 2 * len(names) or rows.shape[0] < 10 or not np.all(np.isfinite(rows)):
-        raise AgreementError(f"{path}: unreadable, {rows.shape}")
+        raise AgreementError(f"{path}: expected {2 * len(names)} columns of data, found {rows.shape}")
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise AgreementError(f"{path}: time does not increase")
     return rows[:, 0], {name: rows[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def code_difference(model, transistor):
+    """Largest absolute code difference over every cell of every event."""
+    model, transistor = np.asarray(model, dtype=int), np.asarray(transistor, dtype=int)
+    if model.shape != transistor.shape:
+        raise AgreementError(f"model codes {model.shape} against transistor codes {transistor.shape}")
+    return int(np.max(np.abs(model - transistor)))
 
 
 def falls(time, wave, threshold, after):
@@ -333,29 +350,40 @@ def main():
 
     # MODEL EVENTS
     # The sine's phase is the one at the trigger, the model's time origin; amplitude and offset are the pin's.
+    # The second event runs on the slow line's timing, where each level has settled at its cell's instant.
     phase = (2 * math.pi * SINE_FREQUENCY * (trigger - times.burst_start)) % (2 * math.pi)
-    stimulus = [f"sine {SINE_FREQUENCY:.6g} {SINE_AMPLITUDE * share:.6f} {pin_baseline:.6f} {phase:.6f}",
-                "levels " + " ".join(f"{level:.4f}" for level in SECOND_LEVELS),
-                "levels " + " ".join(f"{level:.4f}" for level in [ALONE_LEVEL] * 15 + [SECOND_LEVELS[15]])]
+    slow_fit = np.polyfit(np.arange(CELLS), instants_second - first_rise(
+        time, columns["trigger"], half, times.trigger_second - 1e-9), 1)
     names = characterise.PARAMETER_NAMES
-    timed = directory / "parameters_timed.txt"
+    runs = {
+        "sine": ([f"sine {SINE_FREQUENCY:.6g} {SINE_AMPLITUDE * share:.6f} {pin_baseline:.6f} {phase:.6f}"], fit),
+        "levels": (["levels " + " ".join(f"{level:.4f}" for level in SECOND_LEVELS),
+                    "levels " + " ".join(f"{level:.4f}" for level in [ALONE_LEVEL] * 15 + [SECOND_LEVELS[15]])],
+                   slow_fit),
+    }
+    model_codes = {}
     try:
-        characterise.write_parameters(parameters, timed, {names["tap_step"]: fit[0], names["first_tap_delay"]: fit[1]})
-        model = run_model(vvp, timed, stimulus, "events")
-    except (CharacterisationError, ModelError) as error:
+        for name, (stimulus, timing) in runs.items():
+            timed = directory / f"parameters_{name}.txt"
+            characterise.write_parameters(parameters, timed,
+                                          {names["tap_step"]: timing[0], names["first_tap_delay"]: timing[1]})
+            result = run_model(vvp, timed, stimulus, name)
+            if result.trim != trim:
+                raise AgreementError(f"the model's trim moved from {trim} to {result.trim} between runs")
+            model_codes[name] = result.codes
+    except (CharacterisationError, ModelError, AgreementError) as error:
         sys.exit(str(error))
-    if model.trim != trim:
-        sys.exit(f"the model's trim moved from {trim} to {model.trim} between runs")
+    model = np.array([model_codes["sine"][0], model_codes["levels"][0]])
+    alone = model_codes["levels"][1]
 
     transistor = np.array([sine_codes, second_codes])
-    difference = np.abs(model.codes[:2] - transistor)
     print("transistor sine codes: " + " ".join(map(str, sine_codes)))
-    print("model sine codes:      " + " ".join(map(str, model.codes[0])))
+    print("model sine codes:      " + " ".join(map(str, model[0])))
     print("transistor F12 codes:  " + " ".join(map(str, second_codes)))
-    print("model F12 codes:       " + " ".join(map(str, model.codes[1])))
-    print(f"model late cell alone: {model.codes[2][15]}")
-    print(f"code_difference_lsb = {int(difference.max())}")
-    print(f"late_cell_shift_lsb = {abs(int(model.codes[1][15]) - int(model.codes[2][15]))}")
+    print("model F12 codes:       " + " ".join(map(str, model[1])))
+    print(f"model late cell alone: {alone[15]}")
+    print(f"code_difference_lsb = {code_difference(model, transistor)}")
+    print(f"late_cell_shift_lsb = {abs(int(model[1][15]) - int(alone[15]))}")
     print(f"below_ramp_code_max = {max(second_codes[:4])}")
 
 

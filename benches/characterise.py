@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
-from channel import measured, netlist_subcircuits  # noqa: E402
+from channel import VCAL, VRAMP0, measured, netlist_subcircuits  # noqa: E402
 
 # MODEL PARAMETER NAMES
 # The model reads one `name value` a line in SI units. Each quantity is written under the name in this table,
@@ -20,45 +20,39 @@ PARAMETER_NAMES = {
     "vcal": "vcal_v",                                   # calibration reference at the pin
     "vramp0": "vramp0_v",                               # ramp start level at the pin
     "tap_step": "tap_step_s",                           # sampling step, cell to cell
-    "first_tap_delay": "first_tap_delay_s",             # trigger to the sampling instant of cell 0
+    "first_tap_delay": "first_tap_delay_s",             # trigger's rising edge to the sampling instant of cell 0
     "units": "units_n0",                                # base units of the ramp source, counted in the netlist
     "ramp_capacitance": "ramp_capacitance_f",           # ramp node at 0.35 V with every comparator unfired
     "unit_current": "ramp_unit_current_a",              # base current over units_n0
     "bit_current": "ramp_bit_current_a_{bit}",          # current added by one trim bit
     "reset_error": "ramp_reset_error_v",                # ramp start, extrapolated to the release, less VRAMP0
-    "curvature": "ramp_curvature",                      # slope(v) = slope * (1 + curvature * (v - 0.35 V)), 1/V
+    "curvature": "ramp_curvature",                      # slope after 256 periods over the slope at release, less 1
     "sampler_gain": "sampler_gain_{cell}",              # held = gain * vin + pedestal + slope * (vin - 0.35 V)
                                                         # + curvature * (vin - 0.35 V)^2
     "sampler_pedestal": "sampler_pedestal_v_{cell}",    # pedestal at 0.35 V
-    "pedestal_slope": "sampler_pedestal_slope",         # change of the pedestal with vin, V/V
-    "pedestal_curvature": None,                         # sampler_pedestal_curvature, V/V^2, once the model reads it
-    "sampler_pole": "sampler_pole_hz",                  # far cell, one-pole equivalent, from the pin
-    "comparator_offset": "comparator_offset_v_at_{level}",  # static trip, ramp less held
+    "pedestal_slope": "sampler_pedestal_slope",         # V/V
+    "pedestal_curvature": "sampler_pedestal_curvature",  # V/V^2
+    "sampler_pole": "sampler_pole_hz",                  # far cell from the 50 ohm source, against the pin's DC level
+    "comparator_offset": "comparator_offset_v_at_{level}",  # static trip, ramp less held, at held levels
     "comparator_delay": "comparator_delay_s_at_{level}",    # ramp crossing the trip level to COMP at VDD/2
     "ramp_load": "comparator_ramp_load_f",              # ramp-side capacitance added when a comparator fires
     "reference_ratio": "reference_ratio",               # VCAL/4 bus level over VCAL
-    "reference_error": "reference_bus_error_v",         # bus level left at the end of the settle
+    "reference_error": "reference_bus_error_v",         # bus on VCAL/4 when the gates open, less its settled level
 }
 LEVEL_NAMES = {0.1: "0p1", 0.35: "0p35", 0.6: "0p6"}
 
 CELLS = 16
 BITS = 5
 PERIOD = 4e-9
-VCAL = 0.55
-VRAMP0 = 0.07
-VRAMP0_SOURCE_OHM = 5         # as the channel bench drives the pin
+PIN_OHM = 5                   # VRAMP0 and VCAL, as the channel bench drives them
 TAP_STEP = 400e-12
-FIRST_TAP_DELAY = 0.0
+FIRST_TAP_DELAY = 1.5e-9      # the model's DC events do not depend on it; the agreement bench measures both
 BENCH_SLOPE = 0.55e6          # ramp of the array decks, V/s
 LEVELS = (0.1, 0.35, 0.6)
 MIDDLE = 0.35
 CAPACITANCE_FREQUENCY = 1e6
 SINE_FREQUENCY = 250e6
 TRIMS = (0, 1, 2, 4, 8, 16)
-
-# Ideal reference until the divider block exists; replace with its own bench's bus level at the end of the settle.
-REFERENCE_RATIO = 0.25
-REFERENCE_ERROR = 0.0
 
 
 class CharacterisationError(RuntimeError):
@@ -182,7 +176,7 @@ carray ramp 0 {array_load:.6e}   $ the array's ramp-side load, unfired, from the
 vprobe probe 0 dc {MIDDLE} ac 1
 rprobe probe ramp 1m
 vstart vramp0_source 0 {VRAMP0}
-rstart vramp0_source vramp0 {VRAMP0_SOURCE_OHM}
+rstart vramp0_source vramp0 {PIN_OHM}
 
 * LOGIC BUFFERS
 * As in the channel: kit buffers and 20 fF of wire, driven with 100 ps edges.
@@ -309,14 +303,25 @@ def array_block(vdd, holds):
         bias_lines(vdd) + f"""
 vsource source 0 dc 0.2 ac 0
 rsource source vin 50
-vcal_source vcal_open 0 {VCAL}
-rcal_source vcal_open vcal 100
-vcal_gate cal_open 0 0
-rcal_gate cal_open cal 500
+vcal_pin vcal_open 0 {VCAL}
+rcal_pin vcal_open vcal {PIN_OHM}
 {taps}
 vprobe ramp 0 dc {VRAMP0} ac 1 pwl(0 {VRAMP0} 1 {VRAMP0})
-xarray vdd 0 vin vcal ramp cal icomp {" ".join(f"tap{k}" for k in range(CELLS))}
+xreference vdd 0 vcal ref_on ref_low bus reference
+xarray vdd 0 vin bus ramp cal icomp {" ".join(f"tap{k}" for k in range(CELLS))}
 + {" ".join(f"comp{k}" for k in range(CELLS))} array
+
+* LOGIC BUFFERS
+* As in the channel, with 20 fF of wire; the calibration gates have their four-times buffer.
+vcal_logic cal_d 0 dc 0 pwl(0 0 1 0)
+vref_on_logic ref_on_d 0 dc 0 pwl(0 0 1 0)
+vref_low_logic ref_low_d 0 dc 0 pwl(0 0 1 0)
+xbuffer_cal cal_d 0 0 vdd vdd cal sky130_fd_sc_hd__buf_4
+xbuffer_on ref_on_d 0 0 vdd vdd ref_on sky130_fd_sc_hd__buf_2
+xbuffer_low ref_low_d 0 0 vdd vdd ref_low sky130_fd_sc_hd__buf_2
+ccal_wire cal 0 20f
+con_wire ref_on 0 20f
+clow_wire ref_low 0 20f
 
 * The charge that each switch leaves on Cs is resolved only with a tight tolerance and Gear's integration: with
 * trapezoidal steps the held levels scattered by 0.4 mV from cell to cell at tt, with reltol=1e-3 by 9 mV.
@@ -378,6 +383,26 @@ meas tran coupled_ramp_{index} find v(ramp) at={coupled_at:.4e}
 {chr(10).join(f"meas tran coupled_{index}_{k} find v({node}) at={coupled_at:.4e}" for k, node in enumerate(holds))}
 {chr(10).join(f"meas tran trip_{index}_{k} find v(ramp) when v(comp{k})={half} rise=1 td={sweep_start:.4e}" for k in range(CELLS))}
 """
+    # REFERENCE
+    # Settled quarter level with the divider on and the cells on the bus through closed gates. Then the level
+    # switches from VCAL to VCAL/4 with the cells on the bus, and the bus is read 32 cycles later, the least
+    # time that the search leaves it.
+    switch = 10e-9
+    read = switch + 32 * PERIOD
+    deck += "\n* REFERENCE\n" + "".join(f"alter vtap{k} dc = 0\nalter @vtap{k}[pwl] = [ 0 0 1 0 ]\n" for k in range(CELLS))
+    deck += f"""alter vref_on_logic dc = {vdd}
+alter vref_low_logic dc = {vdd}
+alter vcal_logic dc = {vdd}
+save v(bus)
+op
+let quarter = v(bus)
+print quarter
+alter @vref_on_logic[pwl] = [ 0 {vdd} 1 {vdd} ]
+alter @vref_low_logic[pwl] = [ 0 0 {switch:.4e} 0 {switch + 100e-12:.4e} {vdd} ]
+alter @vcal_logic[pwl] = [ 0 {vdd} 1 {vdd} ]
+tran 0.5n {read + 1e-9:.4e}
+meas tran quarter_read find v(bus) at={read:.4e}
+"""
     deck += ".endc\n.end\n"
     output = run_deck("array", deck)
 
@@ -387,6 +412,7 @@ meas tran coupled_ramp_{index} find v(ramp) at={coupled_at:.4e}
                   f"coupled_ramp_{index}"]
         names += [f"{kind}_{index}_{k}" for kind in ("tracked", "static", "held", "coupled", "trip")
                   for k in range(CELLS)]
+    names += ["quarter", "quarter_read"]
     found = values(output, names, "array")
 
     def cells(kind, index):
@@ -395,7 +421,8 @@ meas tran coupled_ramp_{index} find v(ramp) at={coupled_at:.4e}
     tracking_gain = np.array([(found[f"hold_high_{k}"] - found[f"hold_low_{k}"]) for k in range(CELLS)]) / \
         (found["pin_high"] - found["pin_low"])
     pin_gain = (found["pin_high"] - found["pin_low"]) / 1.1
-    results = {"tracking_gain": tracking_gain, "division": (pin_gain, found["pin_low"] - 0.2 * pin_gain)}
+    results = {"tracking_gain": tracking_gain, "division": (pin_gain, found["pin_low"] - 0.2 * pin_gain),
+               "reference_ratio": found["quarter"] / VCAL, "reference_error": found["quarter_read"] - found["quarter"]}
     for index, level in enumerate(LEVELS):
         trips = cells("trip", index)
         if np.any(trips < found[f"coupled_ramp_{index}"]):
@@ -489,6 +516,13 @@ def characterise():
     offsets = {level: (array[level]["static"] - array[level]["tracked"]) / (1 - share) for level in LEVELS}
     delays = {level: (array[level]["trip"] - equivalent(level) - offsets[level]) / BENCH_SLOPE for level in LEVELS}
 
+    # The model takes offset and delay at held levels of 0.1, 0.35 and 0.6 V, through a quadratic.
+    held_levels = [float(np.mean(equivalent(level))) for level in LEVELS]
+
+    def at_held_levels(quantity):
+        fit = np.polyfit(held_levels, [float(np.mean(quantity[level])) for level in LEVELS], 2)
+        return {level: float(np.polyval(fit, level)) for level in LEVELS}
+
     # SAMPLER
     # A quadratic through the three levels, with one slope and one curvature for every cell; each cell keeps
     # its own gain and pedestal, and its own comparator offset at the middle level joins its pedestal.
@@ -514,17 +548,17 @@ def characterise():
         "unit_current": base / units,
         "bit_current": bits,
         "reset_error": reset_error,
-        "curvature": ramp["curvature"] + array_curvature,
+        "curvature": (ramp["curvature"] + array_curvature) * BENCH_SLOPE * 256 * PERIOD,
         "sampler_gain": list(gain),
         "sampler_pedestal": list(cell_pedestals),
         "pedestal_slope": pedestal_slope,
         "pedestal_curvature": pedestal_curvature,
         "sampler_pole": array[MIDDLE]["pole"],
-        "comparator_offset": {level: float(np.mean(offsets[level])) for level in LEVELS},
-        "comparator_delay": {level: float(np.mean(delays[level])) for level in LEVELS},
+        "comparator_offset": at_held_levels(offsets),
+        "comparator_delay": at_held_levels(delays),
         "ramp_load": float(np.mean(list(load_change.values()))),
-        "reference_ratio": REFERENCE_RATIO,
-        "reference_error": REFERENCE_ERROR,
+        "reference_ratio": array["reference_ratio"],
+        "reference_error": array["reference_error"],
     }
     figures = {
         "pin_gain": array["division"][0],

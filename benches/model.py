@@ -16,6 +16,7 @@ PERIOD = 4e-9
 IDEAL_SPAN = (HIGH - LOW) / (TARGET_SLOPE * PERIOD)     # 227.3 codes
 DC_LEVELS = 1001                                        # 0.5 mV apart, a quarter of an LSB
 RTL = ["gray_counter.sv", "capture.sv", "trim_search.sv", "sequencer.sv", "channel_logic.sv"]
+MODEL = ["analog_model.sv", "sampler.sv", "ramp.sv", "comparator.sv", "reference.sv", "channel_model.sv"]
 
 
 class ModelError(RuntimeError):
@@ -134,12 +135,12 @@ def channel_figures(levels, codes):
 # MODEL RUNS
 def compile_model(directory):
     """The model testbench with the model and the product RTL, built into the run's folder."""
-    sources = sorted((ROOT / "model").glob("*.sv")) + [ROOT / "rtl" / name for name in RTL] + \
+    sources = [ROOT / "model" / name for name in MODEL] + [ROOT / "rtl" / name for name in RTL] + \
         [ROOT / "benches" / "model_tb.sv"]
     missing = [str(path) for path in sources if not path.exists()]
-    if missing or not (ROOT / "model").is_dir():
-        raise ModelError(f"model sources missing: {missing or 'model/'}")
-    output = Path(directory) / "model_tb.vvp"
+    if missing:
+        raise ModelError(f"model sources missing: {missing}")
+    output = Path(directory).resolve() / "model_tb.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-o", str(output)] + [str(path) for path in sources],
                             capture_output=True, text=True)
     (Path(directory) / "model_compile.log").write_text(result.stdout + result.stderr)
@@ -150,7 +151,8 @@ def compile_model(directory):
 
 def run_model(vvp, parameters, stimulus, name, trim_offset=None, span=None):
     """Runs the model on stimulus lines and returns its codes, one row an event."""
-    directory = Path(vvp).parent
+    vvp, parameters = Path(vvp).resolve(), Path(parameters).resolve()
+    directory = vvp.parent
     stimulus_path = directory / f"{name}.stimulus"
     codes_path = directory / f"{name}.codes"
     stimulus_path.write_text("\n".join(stimulus) + "\n")
