@@ -252,7 +252,7 @@ save v(ramp)
 tran 1n $stop 0 {PERIOD}
 """
     for index in range(len(TRIMS)):
-        for name, level in (("a", 0.08), ("b", 0.1), ("c", 0.2), ("d", 0.5), ("e", 0.6), ("f", 0.63)):
+        for name, level in (("a", 0.1), ("b", 0.1), ("c", 0.22), ("d", 0.5), ("e", 0.6), ("f", 0.63)):
             deck += f"meas tran ramp{index}_{name} when v(ramp)={level} rise=1 td=$release_{index}\n"
     deck += ".endc\n.end\n"
 
@@ -265,13 +265,13 @@ tran 1n $stop 0 {PERIOD}
     for index, trim in enumerate(TRIMS):
         release, reset = found[f"release_{index}"], found[f"reset_{index}"]
         times = {name: found[f"ramp{index}_{name}"] for name in "abcdef"}
-        if not release < times["a"] < times["f"] < reset:
+        if not release < times["a"] < times["c"] < times["d"] < times["f"] < reset:
             raise CharacterisationError(f"ramp {index} crossed its levels outside its run: see ramp.log")
         slopes[trim] = 0.5 / (times["e"] - times["b"])
         starts[trim] = 0.1 - slopes[trim] * (times["b"] - release)
     times = {name: found[f"ramp0_{name}"] for name in "abcdef"}
     curvature = (0.13 / (times["f"] - times["d"])) / (0.12 / (times["c"] - times["a"])) - 1
-    curvature /= 0.565 - 0.14
+    curvature /= 0.565 - 0.16
     return {"currents": {trim: found[f"current_{trim}"] for trim in TRIMS},
             "capacitance": {level: found[f"capacitance_{index}"] for index, level in enumerate(LEVELS)},
             "slopes": slopes, "starts": starts, "curvature": curvature}
