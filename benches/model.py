@@ -207,7 +207,8 @@ def main():
     print(f"inl_lsb = {main_figures['inl_lsb']:.3f}")
     for step, result in off_figures.items():
         direction = "up" if step > 0 else "down"
-        print(f"trim {off[step].trim} ({direction}): full scale {result['full_scale_signed_pct']:.3f} %, "
+        print(f"trim {min(31, max(0, calibrated.trim + step))} ({direction}): "
+              f"full scale {result['full_scale_signed_pct']:.3f} %, "
               f"INL {result['inl_lsb']:.3f} LSB")
     print(f"full_scale_error_trim_off_pct = {max(r['full_scale_error_pct'] for r in off_figures.values()):.3f}")
     print(f"inl_trim_off_lsb = {max(r['inl_lsb'] for r in off_figures.values()):.3f}")
