@@ -105,6 +105,7 @@ xready line_end 0 0 vdd vdd line_ready sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save v(tap1) v(tap15)
+stop when v(tap15) < {vdd / 2}
 """
     for index, control in enumerate(controls):
         deck += f"""alter vctrl dc = {control}
