@@ -337,7 +337,8 @@ def main():
         residual = instants - trigger - np.polyval(fit, np.arange(CELLS))
         pin_baseline = level_at(time, columns["vin"], times.burst_start - 1e-9)
         share = pin_baseline / (2 * SINE_OFFSET)
-        pins = np.array([level_at(time, columns["vin"], instant) for instant in instants_second])
+        # Each switch kicks the line as it opens, so the level is read just before its own instant.
+        pins = np.array([level_at(time, columns["vin"], instant - 100e-12) for instant in instants_second])
         unsettled = np.max(np.abs(pins - np.array(SECOND_LEVELS)))
     except AgreementError as error:
         sys.exit(str(error))
