@@ -31,7 +31,7 @@ SLOW_CONTROL = 0.75           # second event: steps of several ns, so that each 
 # Cells 0 to 3 below VRAMP0 (they must read 0), 4 to 14 firing early at 0.1 V and cell 15 late at 0.6 V.
 SECOND_LEVELS = [0.0] * 4 + [0.1] * 11 + [0.6]
 ALONE_LEVEL = 0.7             # above the ramp's top, so that such a cell never fires
-SETTLED = 0.5e-3              # pin level at each cell's instant against its target
+SETTLED = 2e-3                # pin level before each cell's instant against its target, under an LSB
 
 
 class AgreementError(RuntimeError):
@@ -336,7 +336,7 @@ def main():
         fit = np.polyfit(np.arange(CELLS), instants - trigger, 1)
         residual = instants - trigger - np.polyval(fit, np.arange(CELLS))
         pin_baseline = level_at(time, columns["vin"], times.burst_start - 1e-9)
-        share = pin_baseline / (2 * SINE_OFFSET)
+        share = pin_baseline / (2 * SINE_OFFSET)      # pin over source
         # Each switch kicks the line as it opens, so the level is read just before its own instant.
         pins = np.array([level_at(time, columns["vin"], instant - 100e-12) for instant in instants_second])
         unsettled = np.max(np.abs(pins - np.array(SECOND_LEVELS)))
@@ -358,7 +358,7 @@ def main():
         time, columns["trigger"], half, times.trigger_second - 1e-9), 1)
     names = characterise.PARAMETER_NAMES
     runs = {
-        "sine": ([f"sine {SINE_FREQUENCY:.6g} {SINE_AMPLITUDE * share:.6f} {pin_baseline:.6f} {phase:.6f}"], fit),
+        "sine": ([f"sine {SINE_FREQUENCY:.6g} {2 * SINE_AMPLITUDE * share:.6f} {pin_baseline:.6f} {phase:.6f}"], fit),
         "levels": (["levels " + " ".join(f"{level:.4f}" for level in SECOND_LEVELS),
                     "levels " + " ".join(f"{level:.4f}" for level in [ALONE_LEVEL] * 15 + [SECOND_LEVELS[15]])],
                    slow_fit),
