@@ -52,7 +52,7 @@ capture: build
 # CROSSINGS
 # Each block's shortest bench once at each crossing of the ranges, outside CI; writes doc/crossings.md.
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_passives_low ff_cold_passives_high
-CROSSING_BENCHES := startup delay ramp bandwidth channel
+CROSSING_BENCHES := startup delay ramp reference bandwidth channel
 
 crossings: build
 	mkdir -p build/crossings

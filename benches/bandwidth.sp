@@ -12,7 +12,7 @@ rsource source vin 50
 * REFERENCE AND RAMP
 vvcal vcal_source 0 0.55
 rvcal vcal_source vcal 100
-vramp ramp_source 0 0.07 $ ramp parked at its start level
+vramp ramp_source 0 0.085 $ ramp parked at its start level
 rramp ramp_source ramp 300
 cramp ramp 0 50p
 

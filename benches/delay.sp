@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vin_source vin_open 0 0.35
 rin_source vin_open vin 50
 vcal vcal 0 0.55
-vramp0 vramp0_pin 0 0.07
+vramp0 vramp0_pin 0 0.085
 rramp0 vramp0_pin vramp0 5
 vctrl vctrl 0 {vctrl_level}
 
@@ -25,11 +25,13 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vref_on ref_on 0 0
+vref_low ref_low 0 0
 vtrigger_source trigger_open 0 pulse(0 {vdd} 3n 100p 100p 400n 800n)
 rtrigger trigger_open trigger 50
 
 xchannel vdd 0 vin vcal vramp0 vctrl trigger arm hold cal ramp_low ramp_ref trim0 trim1 trim2 trim3 trim4
-+ stopped line_ready comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13
++ ref_on ref_low stopped line_ready comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13
 + comp14 comp15 channel
 
 .options klu

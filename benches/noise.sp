@@ -29,7 +29,7 @@ rvcal vcal_source vcal 100
 * The logic's buffers drive reset and trim through 100 ohm. The ramp node is held through a meter,
 * whose current is the ramp's output current. Its resistance is raised to 1 Tohm when the reset
 * switch alone must hold the node.
-vramp0 vramp0_pin 0 dc 0.07
+vramp0 vramp0_pin 0 dc 0.085
 rramp0 vramp0_pin vramp0 5
 vlow low_source 0 0
 rlow low_source ramp_low 100
@@ -46,7 +46,7 @@ rtrim3 trim3_source trim3 100
 vtrim4 trim4_source 0 0
 rtrim4 trim4_source trim4 100
 xramp vdd 0 vbp_ramp vbc_ramp trim0 trim1 trim2 trim3 trim4 ramp_low ramp_ref vramp0 ramp ramp
-vhold ramp_level 0 dc 0.07 ac 1
+vhold ramp_level 0 dc 0.085 ac 1
 rhold ramp_level ramp 1m
 hmeter ramp_current 0 vhold 1
 

@@ -38,8 +38,8 @@ rvcal vcal_source vcal 100
 * cells track and once after they sample. The node lags its source by 15 ns (300 ohm and 50 pF),
 * so it is given 150 ns back on the reset level before the first tap falls. With 50 ns it was still
 * above that level, and the pedestals came out 1.4 mV lower.
-vramp ramp_source 0 pwl(0 0.07 {track_sweep} {level-window_low} {track_sweep+sweep_time} {level+window_high}
-+ {track_sweep+sweep_time+10n} 0.07 {ramp_start} 0.07 {sample_sweep} {level-window_low} {stop_time} {level+window_high})
+vramp ramp_source 0 pwl(0 0.085 {track_sweep} {level-window_low} {track_sweep+sweep_time} {level+window_high}
++ {track_sweep+sweep_time+10n} 0.085 {ramp_start} 0.085 {sample_sweep} {level-window_low} {stop_time} {level+window_high})
 rramp ramp_source ramp 300
 cramp ramp 0 50p
 

@@ -37,6 +37,8 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vref_on ref_on 0 0
+vref_low ref_low 0 0
 vtrigger_source trigger_open 0 pulse(0 {vdd} {TRIGGER} 200p 200p 20n 10u)
 rtrigger trigger_open trigger 50
 xchannel {CHANNEL_PINS} channel

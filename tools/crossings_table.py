@@ -3,7 +3,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-BLOCKS = {"startup": "bias", "delay": "delay_line", "ramp": "ramp", "bandwidth": "array", "channel": "channel"}
+BLOCKS = {"startup": "bias", "delay": "delay_line", "ramp": "ramp", "reference": "reference", "bandwidth": "array",
+          "channel": "channel"}
 CONFIG = Path("signoff/yellow_ramp.toml")
 
 

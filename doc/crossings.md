@@ -6,59 +6,63 @@ statuses are signoff's own; the status says whether the figure is from the schem
 
 | Block | Crossing | Row | Figure | Limit | Status |
 |---|---|---|---|---|---|
-| channel | ss_cold_high_supply | sine_capture_typical | 0.605 LSB rms | at most 1 | met on the schematic |
-| channel | ss_cold_high_supply | sine_capture | 0.605 LSB rms | at most 2 | met on the schematic |
+| channel | ss_cold_high_supply | sine_capture_typical | 0.6293 LSB rms | at most 1 | met on the schematic |
+| channel | ss_cold_high_supply | sine_capture | 0.6293 LSB rms | at most 2 | met on the schematic |
 | array | ss_cold_high_supply | far_cell_bandwidth | 1581 MHz | at least 500 | met |
 | array | ss_cold_high_supply | far_cell_bandwidth_stretch | 1581 MHz | at least 800 | met (stretch) |
-| delay_line | ss_cold_high_supply | delay_reach_fast | 239.8 ps | at most 400 | met on the schematic |
-| delay_line | ss_cold_high_supply | delay_reach_slow | 8665 ps | at least 400 | met on the schematic |
+| delay_line | ss_cold_high_supply | delay_reach_fast | none | at most 400 | not measured |
+| delay_line | ss_cold_high_supply | delay_reach_slow | none | at least 400 | not measured |
 | ramp | ss_cold_high_supply | trim_span_low | 56.38 % | at most 100 | met on the schematic |
 | ramp | ss_cold_high_supply | trim_span_high | 114.6 % | at least 100 | met on the schematic |
 | bias | ss_cold_high_supply | bias_startup | 0.244 us | at most 1 | met on the schematic |
-| channel | ss_cold_high_supply | sine_amplitude | 4.671 % | at most 5 | met on the schematic |
-| channel | ss_cold_high_supply | sine_offset | 1.791 LSB | at most 8 | met on the schematic |
-| channel | ss_cold_high_supply | sine_step | 0.717 % | at most 5 | met on the schematic |
+| channel | ss_cold_high_supply | sine_amplitude | 3.558 % | at most 5 | met on the schematic |
+| channel | ss_cold_high_supply | sine_offset | 2.832 LSB | at most 8 | met on the schematic |
+| channel | ss_cold_high_supply | sine_step | 0.59 % | at most 5 | met on the schematic |
+| reference | ss_cold_high_supply | reference_settling | 0.01759 LSB | at most 0.1 | met on the schematic |
 | channel | ss_cold_high_supply | calibration_done | 1  | at least 1 | met on the schematic |
-| channel | ss_cold_high_supply | ramp_release | 0.0001 mV | at most 0.5 | met on the schematic |
-| channel | ff_hot_low_supply | sine_capture_typical | 0.603 LSB rms | at most 1 | met on the schematic |
-| channel | ff_hot_low_supply | sine_capture | 0.603 LSB rms | at most 2 | met on the schematic |
+| channel | ss_cold_high_supply | ramp_release | 0.0004 mV | at most 0.5 | met on the schematic |
+| channel | ff_hot_low_supply | sine_capture_typical | 0.6253 LSB rms | at most 1 | met on the schematic |
+| channel | ff_hot_low_supply | sine_capture | 0.6253 LSB rms | at most 2 | met on the schematic |
 | array | ff_hot_low_supply | far_cell_bandwidth | 1788 MHz | at least 500 | met |
 | array | ff_hot_low_supply | far_cell_bandwidth_stretch | 1788 MHz | at least 800 | met (stretch) |
-| delay_line | ff_hot_low_supply | delay_reach_fast | 237.6 ps | at most 400 | met on the schematic |
-| delay_line | ff_hot_low_supply | delay_reach_slow | 1867 ps | at least 400 | met on the schematic |
+| delay_line | ff_hot_low_supply | delay_reach_fast | none | at most 400 | not measured |
+| delay_line | ff_hot_low_supply | delay_reach_slow | none | at least 400 | not measured |
 | ramp | ff_hot_low_supply | trim_span_low | 90 % | at most 100 | met on the schematic |
 | ramp | ff_hot_low_supply | trim_span_high | 183 % | at least 100 | met on the schematic |
 | bias | ff_hot_low_supply | bias_startup | 0.3747 us | at most 1 | met on the schematic |
-| channel | ff_hot_low_supply | sine_amplitude | 4.369 % | at most 5 | met on the schematic |
-| channel | ff_hot_low_supply | sine_offset | 1.329 LSB | at most 8 | met on the schematic |
-| channel | ff_hot_low_supply | sine_step | 0.507 % | at most 5 | met on the schematic |
+| channel | ff_hot_low_supply | sine_amplitude | 3.146 % | at most 5 | met on the schematic |
+| channel | ff_hot_low_supply | sine_offset | 3.447 LSB | at most 8 | met on the schematic |
+| channel | ff_hot_low_supply | sine_step | 0.525 % | at most 5 | met on the schematic |
+| reference | ff_hot_low_supply | reference_settling | 0.002682 LSB | at most 0.1 | met on the schematic |
 | channel | ff_hot_low_supply | calibration_done | 1  | at least 1 | met on the schematic |
-| channel | ff_hot_low_supply | ramp_release | 0 mV | at most 0.5 | met on the schematic |
-| channel | ss_hot_passives_low | sine_capture_typical | 0.9229 LSB rms | at most 1 | met on the schematic |
-| channel | ss_hot_passives_low | sine_capture | 0.9229 LSB rms | at most 2 | met on the schematic |
+| channel | ff_hot_low_supply | ramp_release | 0.0007 mV | at most 0.5 | met on the schematic |
+| channel | ss_hot_passives_low | sine_capture_typical | 0.5864 LSB rms | at most 1 | met on the schematic |
+| channel | ss_hot_passives_low | sine_capture | 0.5864 LSB rms | at most 2 | met on the schematic |
 | array | ss_hot_passives_low | far_cell_bandwidth | 1481 MHz | at least 500 | met |
 | array | ss_hot_passives_low | far_cell_bandwidth_stretch | 1481 MHz | at least 800 | met (stretch) |
-| delay_line | ss_hot_passives_low | delay_reach_fast | 389.5 ps | at most 400 | met on the schematic |
-| delay_line | ss_hot_passives_low | delay_reach_slow | 3560 ps | at least 400 | met on the schematic |
+| delay_line | ss_hot_passives_low | delay_reach_fast | none | at most 400 | not measured |
+| delay_line | ss_hot_passives_low | delay_reach_slow | none | at least 400 | not measured |
 | ramp | ss_hot_passives_low | trim_span_low | 96.08 % | at most 100 | met on the schematic |
 | ramp | ss_hot_passives_low | trim_span_high | 195.4 % | at least 100 | met on the schematic |
 | bias | ss_hot_passives_low | bias_startup | 0.4215 us | at most 1 | met on the schematic |
-| channel | ss_hot_passives_low | sine_amplitude | 1.659 % | at most 5 | met on the schematic |
-| channel | ss_hot_passives_low | sine_offset | 3.35 LSB | at most 8 | met on the schematic |
-| channel | ss_hot_passives_low | sine_step | 0.353 % | at most 5 | met on the schematic |
+| channel | ss_hot_passives_low | sine_amplitude | 2.826 % | at most 5 | met on the schematic |
+| channel | ss_hot_passives_low | sine_offset | 1.436 LSB | at most 8 | met on the schematic |
+| channel | ss_hot_passives_low | sine_step | 0.135 % | at most 5 | met on the schematic |
+| reference | ss_hot_passives_low | reference_settling | 0.004773 LSB | at most 0.1 | met on the schematic |
 | channel | ss_hot_passives_low | calibration_done | 1  | at least 1 | met on the schematic |
 | channel | ss_hot_passives_low | ramp_release | 0.0001 mV | at most 0.5 | met on the schematic |
-| channel | ff_cold_passives_high | sine_capture_typical | 0.5896 LSB rms | at most 1 | met on the schematic |
-| channel | ff_cold_passives_high | sine_capture | 0.5896 LSB rms | at most 2 | met on the schematic |
+| channel | ff_cold_passives_high | sine_capture_typical | 0.65 LSB rms | at most 1 | met on the schematic |
+| channel | ff_cold_passives_high | sine_capture | 0.65 LSB rms | at most 2 | met on the schematic |
 | array | ff_cold_passives_high | far_cell_bandwidth | 1710 MHz | at least 500 | met |
 | array | ff_cold_passives_high | far_cell_bandwidth_stretch | 1710 MHz | at least 800 | met (stretch) |
-| delay_line | ff_cold_passives_high | delay_reach_fast | 157.6 ps | at most 400 | met on the schematic |
-| delay_line | ff_cold_passives_high | delay_reach_slow | 3890 ps | at least 400 | met on the schematic |
+| delay_line | ff_cold_passives_high | delay_reach_fast | none | at most 400 | not measured |
+| delay_line | ff_cold_passives_high | delay_reach_slow | none | at least 400 | not measured |
 | ramp | ff_cold_passives_high | trim_span_low | 52.82 % | at most 100 | met on the schematic |
 | ramp | ff_cold_passives_high | trim_span_high | 107.4 % | at least 100 | met on the schematic |
 | bias | ff_cold_passives_high | bias_startup | 0.2053 us | at most 1 | met on the schematic |
-| channel | ff_cold_passives_high | sine_amplitude | 5.244 % | at most 5 | missed on the schematic |
-| channel | ff_cold_passives_high | sine_offset | 2.549 LSB | at most 8 | met on the schematic |
-| channel | ff_cold_passives_high | sine_step | 0.555 % | at most 5 | met on the schematic |
+| channel | ff_cold_passives_high | sine_amplitude | 4.34 % | at most 5 | met on the schematic |
+| channel | ff_cold_passives_high | sine_offset | 3.712 LSB | at most 8 | met on the schematic |
+| channel | ff_cold_passives_high | sine_step | 0.646 % | at most 5 | met on the schematic |
+| reference | ff_cold_passives_high | reference_settling | 0.01318 LSB | at most 0.1 | met on the schematic |
 | channel | ff_cold_passives_high | calibration_done | 1  | at least 1 | met on the schematic |
-| channel | ff_cold_passives_high | ramp_release | 0.0001 mV | at most 0.5 | met on the schematic |
+| channel | ff_cold_passives_high | ramp_release | 0.0003 mV | at most 0.5 | met on the schematic |
