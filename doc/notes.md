@@ -116,12 +116,39 @@ runs of the named bench.
 - **Stale fired flags.** Gating the synchronisers only in the last wait before release left old
   values, and every event cell read 0. The gate also opens in the calibration settle and the window
   after the stop.
+- **Registers loaded after the finish.** With the two-point search a cell register could still take
+  the count after the conversion's finish: when the ramp stepped to VRAMP0 during the readout, the
+  registers of two cells held just below the ramp start were loaded again (logic bench). The codes read
+  did not change, because the prefired flag forced those cells to 0, but the gating was wrong. Cell
+  registers now load only from start to finish.
+- **The pair of the two-point search.** The search needs no extra conversion of R + 1: when any bit is
+  cleared, the last cleared trial is R + 1, because every bit below it was kept. Only TRIM 0 can be
+  missing from the pair, when no bit was kept, and the search converts it then.
+- **Model speed in Icarus.** The first real-number model ran about 15 times slower than needed,
+  because Icarus keeps cancelled waits queued and converts reals through slow system calls. The model
+  holds one timer a cell, unpacks values only when they change and evaluates the sine in closed form
+  (256 events in 8.5 s).
 
 ## Delay line
 
 - **Tap load.** With one replica-sized starving device per inverter and 6 fF on each tap, the step at
   the strongest control was 613 ps at ss_hot (scratch deck, before the line was in the channel). Four
   replica-sized devices in parallel bring it to 260 ps there.
+
+## Calibration reference
+
+- **Enable switch placement.** With the divider's enable switch at the bottom, its resistance adds to
+  the lower unit and raises the quarter tap by about 0.6 % of its level at ss_hot (W = 40 um, about
+  50 ohm). At the top it scales the whole divider instead, and the tap is 0.87 % below a quarter at
+  ss_hot (reference bench, schematic, `reference_ratio` 0.2478); the search sees that ratio, and the
+  model takes it from the characterisation.
+- **Channel runs without the block.** The first channel run after the reference was added stopped in
+  ngspice on an unknown subcircuit: a command bench's netlist holds only the cells in its `cell` list.
+  The channel and power benches list it now. The delay bench, which instantiates the channel, failed
+  at every crossing until it drove the two new control pins.
+- **Bus settling.** Against the array's 5 pF of VCAL decoupling and the 16 cells on the bus, the
+  1.1 kohm tap leaves 0.031 LSB of error 32 cycles after each change of level at ss_hot (reference
+  bench, schematic reference, extracted array).
 
 ## Channel bench
 
@@ -149,14 +176,28 @@ runs of the named bench.
   baseline at the pedestal trigger and holds the fit to the sine at the pin; it prints the
   termination that this implies. The spread of the termination itself stands in the pending list.
 
+- **Two-point calibration in the channel.** The search converts VCAL and VCAL/4 for each of five
+  trials, so the calibration takes ten conversions instead of six, and CAL_DONE rose at 8.27 us at
+  tt. Closing the calibration gates at each finish, with the bus switch, lets the 32 cycles of settling
+  run through the readout, and the calibration then ended 0.45 us sooner (logic bench: 2150 to 2038
+  cycles for a typical search). CAL_DONE rose at 7.36 us at ff_hot and 7.91 us at ss_hot (channel
+  bench), and the pedestal trigger sits at 8.8 us.
+- **VRAMP0 from the mean pedestal.** The codes sit about 13 to 17 mV above the input over the corners
+  (held-node pedestal, comparator delay times the slope and hold coupling together; channel bench and
+  pedestal bench at tt), the opposite sign to the plan's estimate. VRAMP0 moved from 0.07 to 0.085 V,
+  which leaves about 14 spare codes at each end of 0.1 to 0.6 V at tt.
+- **Device bypass.** Most of the channel is idle between events, and ngspice evaluated every device at
+  every step. With `bypass=1` the transient took a third less at tt and the residual moved from 0.520
+  to 0.533 LSB. In the pedestal deck it moved the switch part of the spread from 0.93 to 0.65 mV for
+  the same seed, so the pedestal deck keeps every device evaluated.
 - **Control bracket too narrow with the drawn array.** The search's first bracket, 0.92 to 1.24 V, came
   from the schematic runs (0.95 to 1.21 V). With the array extracted, 400 ps needed 1.42 V at ss_cold and
   1.55 V at ss_hot, so the search first had to move its upper end to VDD and took five runs there. The
   bracket is now 0.98 to 1.58 V (1.00 to 1.55 V needed over the corners, whole sign-off of 2026-12-21).
 - **Amplitude at one crossing.** At ff, 1.98 V, 0 C with resistors and capacitors high, the fitted amplitude
-  was 5.24 % low against the project row's 5 % (crossings run of 2026-12-21, extracted array). The cause is
-  the one-point calibration's slope error (review finding V2); the fix is the two-point calibration, not
-  built yet, and the case stands in the pending list.
+  was 5.24 % low against the project row's 5 % (crossings run of 2026-12-21, extracted array), the
+  one-point calibration's slope error (review finding V2). With the two-point calibration the same
+  crossing gave 4.34 % (crossings run after the change).
 
 ## Mismatch of the sine capture
 
