@@ -136,10 +136,9 @@ does not yet.
 Review of the first whole channel, and of the plan's change
 -----------------------------------------------------------
 
-V1 to V7 were found by a review of the first whole channel, and W3 and W4 by the review of the plan's
-change that brought the drawn array and the two-point calibration. W1, W2 and W5 belong to the
-two-point calibration, which is not built yet; they stand with it in the pending list. Figures are
-from the whole sign-off run of 2026-12-21 that the README records unless the entry names another run.
+V1 to V7 were found by a review of the first whole channel, and W1 to W5 by the review of the plan's
+change that brought the drawn array and the two-point calibration. Figures are from the whole sign-off
+run that the README records unless the entry names another run.
 
 .. list-table::
    :header-rows: 1
@@ -167,10 +166,11 @@ from the whole sign-off run of 2026-12-21 that the README records unless the ent
    * - V2
      - serious
      - One-point calibration turns common offsets into a slope error of up to 3.8%.
-     - Two-point calibration.
-     - Not built yet: ``two_point_calibration`` and the model rows stand in the pending list. The
-       channel bench's ``sine_amplitude`` row sees the slope error now: the fitted amplitude is up to
-       4.62% low (ff_cold) against that row's 5%.
+     - Two-point calibration: each trial of the search converts VCAL and VCAL/4 from an on-chip
+       res_high_po divider, and the summed code difference of the 16 cells is compared with SPAN.
+     - Model rows ``full_scale_error`` and ``inl`` at every corner; the channel bench's
+       ``sine_amplitude`` row on transistors, and the crossing that it missed before (5.24 % at ff,
+       1.98 V, 0 C with passives high) now at 4.34 % (crossings run after the change).
    * - V3
      - moderate
      - The far-cell bandwidth was taken at one input level.
@@ -190,8 +190,9 @@ from the whole sign-off run of 2026-12-21 that the README records unless the ent
    * - V5
      - moderate
      - The logic's supply current comes from an estimator written in the project.
-     - OpenSTA's report_power on the routed netlist.
-     - Not built yet; it belongs to the flow, in the pending list.
+     - OpenSTA's report_power on the flow's routed netlist, with the activity of a gate-level run of
+       one sampling and conversion event; the estimator is retired.
+     - Power bench at tt, ``logic_current_ma``.
    * - V6
      - minor
      - R_TERM spans 42.6 to 58.0 ohm over the corners.
@@ -205,6 +206,25 @@ from the whole sign-off run of 2026-12-21 that the README records unless the ent
        design notes and was not kept.
      - Bench pedestal, 40 seeds at tt and 1.62 V: comparator part 5.03 mV and switch part 0.78 mV of a
        5.65 mV spread (means over the seeds).
+   * - W1
+     - serious
+     - The VCAL/4 tap settles too slowly on the calibration bus at ss_hot, so the difference reads low
+       and the slope ends up to 2.8 % low.
+     - The level switches at the finish of the preceding conversion, with the calibration gates
+       closed at the same edge, and the cells and bus settle for at least 32 cycles (39 in the
+       logic as built); four 1.5 kohm units give a 1.1 kohm tap, 70 uA from VCAL; SPAN is given to
+       1/16 of a code.
+     - Row ``reference_settling`` at ss_hot: 0.031 LSB against 0.1 LSB (reference bench, array on the
+       bus). The logic bench checks 32 cycles of closed gates on a steady bus before each calibration
+       conversion. The channel bench prints the trim found on transistors.
+   * - W2
+     - serious
+     - A search that ends on its last two trials fails half of all results.
+     - The search ends on the last kept trim R and R + 1; only TRIM 0 needs its own trial, when no bit
+       was kept, since the last cleared trial is R + 1. The bracket and the 0 or 255 tests apply to that
+       pair only.
+     - Logic bench cases for results 0, 1, 12, 15, 16, 31 and beyond both ends, and a first trial that
+       clips at 255; the planted logic fault that drops the TRIM 0 trial fails four of them.
    * - W3
      - serious
      - With capacitance-only extraction, R_TERM drawn at the far end passes every check.
@@ -226,3 +246,10 @@ from the whole sign-off run of 2026-12-21 that the README records unless the ent
        CPU-minutes, over the budget (an earlier run with the mismatch runs still in the channel's
        configuration: 45.7 minutes and 224 CPU-minutes); it stands in the pending list as
        ``run_time``, and the README records it.
+   * - W5
+     - moderate
+     - With VRAMP0 at 0.07 V and a mean pedestal of -18 mV, a low cell reads 0 at 0.1 V.
+     - VRAMP0 is set from the pedestal as measured: the codes sit 13 to 17 mV above the input at tt, the
+       other sign than the plan's estimate, so VRAMP0 is 0.085 V, about 14 spare codes at each end.
+     - Model ``inl`` over 0.1 to 0.6 V at every corner; the agreement bench's second event, where cells
+       below VRAMP0 must read 0 (row ``capture_below_ramp_start``).
