@@ -1,8 +1,11 @@
+import hashlib
 import math
 import os
+import pickle
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,7 +35,8 @@ PARAMETER_NAMES = {
     "sampler_pedestal": "sampler_pedestal_v_{cell}",    # pedestal at 0.35 V
     "pedestal_slope": "sampler_pedestal_slope",         # V/V
     "pedestal_curvature": "sampler_pedestal_curvature",  # V/V^2
-    "sampler_pole": "sampler_pole_hz",                  # far cell from the 50 ohm source, against the pin's DC level
+    "sampler_pole": "sampler_pole_hz_{cell}",           # from the 50 ohm source with the cells before it holding,
+                                                        # from the phase at 250 MHz
     "comparator_offset": "comparator_offset_v_at_{level}",  # static trip, ramp less held, at held levels
     "comparator_delay": "comparator_delay_s_at_{level}",    # ramp crossing the trip level to COMP at VDD/2
     "ramp_load": "comparator_ramp_load_f",              # ramp-side capacitance added when a comparator fires
@@ -383,6 +387,24 @@ meas tran coupled_ramp_{index} find v(ramp) at={coupled_at:.4e}
 {chr(10).join(f"meas tran coupled_{index}_{k} find v({node}) at={coupled_at:.4e}" for k, node in enumerate(holds))}
 {chr(10).join(f"meas tran trip_{index}_{k} find v(ramp) when v(comp{k})={half} rise=1 td={sweep_start:.4e}" for k in range(CELLS))}
 """
+    # POLE OF EACH CELL
+    # At 250 MHz the lag fell from 89 ps at cell 0 to 26 ps at cell 15, since the cells before a cell hold and
+    # leave the line when it samples. Each cell's pole is taken from its phase with the taps before it low.
+    middle = LEVELS.index(MIDDLE)
+    deck += f"""
+* POLE OF EACH CELL
+alter vsource dc = $source_{middle}
+alter vprobe dc = {VRAMP0}
+alter @vprobe[pwl] = [ 0 {VRAMP0} 1 {VRAMP0} ]
+alter @vprobe[acmag] = 0
+alter @vsource[acmag] = 1
+"""
+    for k, node in enumerate(holds):
+        if k:
+            deck += f"alter vtap{k - 1} dc = 0\nalter @vtap{k - 1}[pwl] = [ 0 0 1 0 ]\n"
+        deck += f"ac lin 1 {SINE_FREQUENCY} {SINE_FREQUENCY}\nlet cell_phase_{k} = vp({node})\nprint cell_phase_{k}\n"
+    deck += "alter @vprobe[acmag] = 1\nalter @vsource[acmag] = 0\n"
+
     # REFERENCE
     # Settled quarter level with the divider on and the cells on the bus through closed gates. Then the level
     # switches from VCAL to VCAL/4 with the cells on the bus, and the bus is read 32 cycles later, the least
@@ -412,7 +434,7 @@ meas tran quarter_read find v(bus) at={read:.4e}
                   f"coupled_ramp_{index}"]
         names += [f"{kind}_{index}_{k}" for kind in ("tracked", "static", "held", "coupled", "trip")
                   for k in range(CELLS)]
-    names += ["quarter", "quarter_read"]
+    names += ["quarter", "quarter_read"] + [f"cell_phase_{k}" for k in range(CELLS)]
     found = values(output, names, "array")
 
     def cells(kind, index):
@@ -422,7 +444,10 @@ meas tran quarter_read find v(bus) at={read:.4e}
         (found["pin_high"] - found["pin_low"])
     pin_gain = (found["pin_high"] - found["pin_low"]) / 1.1
     results = {"tracking_gain": tracking_gain, "division": (pin_gain, found["pin_low"] - 0.2 * pin_gain),
-               "reference_ratio": found["quarter"] / VCAL, "reference_error": found["quarter_read"] - found["quarter"]}
+               "reference_ratio": found["quarter"] / VCAL, "reference_error": found["quarter_read"] - found["quarter"],
+               "cell_poles": SINE_FREQUENCY / np.tan(-np.array([found[f"cell_phase_{k}"] for k in range(CELLS)]))}
+    if np.any(~np.isfinite(results["cell_poles"])) or np.any(results["cell_poles"] <= 0):
+        raise CharacterisationError("a cell's phase at 250 MHz gave no pole: see array.log")
     for index, level in enumerate(LEVELS):
         trips = cells("trip", index)
         if np.any(trips < found[f"coupled_ramp_{index}"]):
@@ -553,7 +578,7 @@ def characterise():
         "sampler_pedestal": list(cell_pedestals),
         "pedestal_slope": pedestal_slope,
         "pedestal_curvature": pedestal_curvature,
-        "sampler_pole": array[MIDDLE]["pole"],
+        "sampler_pole": [float(pole) for pole in array["cell_poles"]],
         "comparator_offset": at_held_levels(offsets),
         "comparator_delay": at_held_levels(delays),
         "ramp_load": float(np.mean(list(load_change.values()))),
@@ -576,6 +601,8 @@ def characterise():
         "pole_0p1_mhz": array[0.1]["pole"] / 1e6,
         "pole_0p6_mhz": array[0.6]["pole"] / 1e6,
         "pole_from_phase_mhz": SINE_FREQUENCY / math.tan(-array[MIDDLE]["phase"]) / 1e6,
+        "pole_cell0_mhz": array["cell_poles"][0] / 1e6,
+        "pole_cell15_mhz": array["cell_poles"][-1] / 1e6,
         "ramp_load_0p1_ff": load_change[0.1] * 1e15,
         "ramp_load_0p6_ff": load_change[0.6] * 1e15,
     }
@@ -612,23 +639,119 @@ def write_parameters(parameters, path, changes=None):
                           "\n".join(lines) + "\n")
 
 
-def report(parameters, figures):
+# SHARED CHARACTERISATION
+# The model and agreement benches of one signoff run need the same parameters at each corner. The first to ask
+# computes them and the other waits on the lock and reads the result, kept two levels above $SIGNOFF_DIR so that
+# it belongs to that run alone. The key hashes the header and the netlist, so a changed netlist recomputes.
+SHARED_POLL_S = 5
+CHARACTERISED = ("bias", "ramp", "reference", "array")
+
+
+def characterised_text(path):
+    """The characterised subcircuits and every one that they instantiate, in a fixed order.
+
+    The two benches list different cells, so their netlists differ by the delay line, which the
+    characterisation never reads; hashing the whole netlist would keep them from sharing.
+    """
+    subcircuits = netlist_subcircuits(path)
+    missing = [name for name in CHARACTERISED if name not in subcircuits]
+    if missing:
+        raise CharacterisationError(f"no subcircuit {', '.join(missing)} in $SIGNOFF_NETLIST")
+    found, pending = set(), list(CHARACTERISED)
+    while pending:
+        name = pending.pop()
+        if name in found or name not in subcircuits:
+            continue
+        found.add(name)
+        for line in subcircuits[name][1:]:
+            words = [word for word in line.split() if "=" not in word]
+            if words[0].startswith("x"):
+                pending.append(words[-1])
+    return "\n".join(line for name in sorted(found) for line in subcircuits[name])
+
+
+def shared_folder():
+    digest = hashlib.sha256()
+    digest.update(Path(os.environ["SIGNOFF_HEADER"]).read_bytes())
+    digest.update(characterised_text(os.environ["SIGNOFF_NETLIST"]).encode())
+    digest.update((ROOT / "circuits" / "comparator.spice").read_bytes())
+    corner = os.environ.get("SIGNOFF_CORNER", "corner")
+    return directory().resolve().parent.parent / "characterisation" / f"{corner}_{digest.hexdigest()[:16]}"
+
+
+def running(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def shared_characterisation():
+    """Parameters, figures and the CPU seconds that computed them, and whether this bench computed them."""
+    folder = shared_folder()
+    folder.mkdir(parents=True, exist_ok=True)
+    result, failure, lock = folder / "result.pickle", folder / "failure.txt", folder / "lock"
+    try:
+        handle = os.open(lock, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
+    except FileExistsError:
+        handle = None
+    if handle is not None:
+        os.write(handle, f"{os.getpid()}\n{directory()}\n".encode())
+        os.close(handle)
+        try:
+            parameters, figures = characterise()
+        except BaseException as error:
+            failure.write_text(f"{error} (in {directory()})\n")
+            raise
+        staged = folder / "result.pickle.part"
+        staged.write_bytes(pickle.dumps((parameters, figures, dict(CPU_SECONDS))))
+        staged.rename(result)
+        return parameters, figures, dict(CPU_SECONDS), True
+
+    # WAIT FOR THE OTHER BENCH
+    while True:
+        if result.exists():
+            parameters, figures, seconds = pickle.loads(result.read_bytes())
+            return parameters, figures, seconds, False
+        if failure.exists():
+            reason = failure.read_text().strip()
+            raise CharacterisationError(f"the shared characterisation in {folder} failed: {reason}")
+        words = lock.read_text().split()
+        if words and not running(int(words[0])) and not result.exists() and not failure.exists():
+            raise CharacterisationError(f"the bench that held {lock} ended without a result")
+        time.sleep(SHARED_POLL_S)
+
+
+def bench_cpu_seconds():
+    """CPU time of this bench so far, its own and that of every program it ran."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def report(parameters, figures, seconds, computed):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for line in parameter_lines(parameters):
         print("parameter " + line)
-    for name, seconds in CPU_SECONDS.items():
-        print(f"cpu {name} {seconds:.1f} s")
-    print(f"characterisation_cpu_s = {sum(CPU_SECONDS.values()):.1f}")
+    for name, value in seconds.items():
+        print(f"cpu {name} {value:.1f} s")
+    print(f"characterisation_cpu_s = {sum(seconds.values()):.1f}")
+    print(f"characterisation_here = {int(computed)}")
 
 
 def main():
     try:
-        parameters, figures = characterise()
+        parameters, figures, seconds, computed = shared_characterisation()
     except CharacterisationError as error:
         sys.exit(str(error))
     write_parameters(parameters, directory() / "parameters.txt")
-    report(parameters, figures)
+    report(parameters, figures, seconds, computed)
 
 
 if __name__ == "__main__":

@@ -180,12 +180,12 @@ def main():
 
     directory = Path(os.environ["SIGNOFF_DIR"])
     try:
-        parameters, figures = characterise.characterise()
+        parameters, figures, seconds, computed = characterise.shared_characterisation()
     except characterise.CharacterisationError as error:
         sys.exit(str(error))
     parameter_file = directory / "parameters.txt"
     characterise.write_parameters(parameters, parameter_file)
-    characterise.report(parameters, figures)
+    characterise.report(parameters, figures, seconds, computed)
 
     levels = dc_sweep()
     stimulus = [f"dc {level:.6f}" for level in levels]
@@ -212,6 +212,7 @@ def main():
               f"INL {result['inl_lsb']:.3f} LSB")
     print(f"full_scale_error_trim_off_pct = {max(r['full_scale_error_pct'] for r in off_figures.values()):.3f}")
     print(f"inl_trim_off_lsb = {max(r['inl_lsb'] for r in off_figures.values()):.3f}")
+    print(f"bench_cpu_s = {characterise.bench_cpu_seconds():.1f}")
     if calibrated.cal_done != 1:
         sys.exit("the model's calibration did not end with CAL_DONE")
 

@@ -22,7 +22,8 @@ package analog_model;
       if (name == $sformatf("ramp_bit_current_a_%0d", b))
         return 1'b1;
     for (int k = 0; k < 16; k++)
-      if (name == $sformatf("sampler_gain_%0d", k) || name == $sformatf("sampler_pedestal_v_%0d", k))
+      if (name == $sformatf("sampler_gain_%0d", k) || name == $sformatf("sampler_pedestal_v_%0d", k) ||
+          name == $sformatf("sampler_pole_hz_%0d", k))
         return 1'b1;
     return 1'b0;
   endfunction
@@ -73,6 +74,15 @@ package analog_model;
     end
     $fclose(file);
     loaded = 1'b1;
+  endfunction
+
+  function automatic bit given(input string name);
+    if (!loaded)
+      load();
+    foreach (names[i])
+      if (names[i] == name)
+        return 1'b1;
+    return 1'b0;
   endfunction
 
   function automatic real parameter_value(input string name);

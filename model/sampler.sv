@@ -37,7 +37,11 @@ module sampler #(
     pedestal           = parameter_value($sformatf("sampler_pedestal_v_%0d", INDEX));
     pedestal_slope     = parameter_value("sampler_pedestal_slope");
     pedestal_curvature = parameter_value("sampler_pedestal_curvature");
-    tau                = 1.0 / (2.0 * PI * parameter_value("sampler_pole_hz"));
+    // A cell's own pole, where the file gives one, since the line unloads as the cells before it hold.
+    if (given($sformatf("sampler_pole_hz_%0d", INDEX)))
+      tau = 1.0 / (2.0 * PI * parameter_value($sformatf("sampler_pole_hz_%0d", INDEX)));
+    else
+      tau = 1.0 / (2.0 * PI * parameter_value("sampler_pole_hz"));
     for (int i = 0; i < 5; i++) begin
       source[i]    = 0.0;
       vin_terms[i] = 0.0;

@@ -1,4 +1,7 @@
+import pickle
+import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -6,8 +9,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import characterise  # noqa: E402
 from agreement import (  # noqa: E402
-    AgreementError, code_difference, control_for, edge_code, event_codes, first_rise, load_columns)
+    AgreementError, code_difference, edge_code, event_codes, first_rise, load_columns)
+from characterise import CharacterisationError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 4e-9
@@ -95,18 +100,125 @@ def test_code_difference_needs_the_same_events():
         code_difference([[1, 2, 3]], [[1, 2, 3], [4, 5, 6]])
 
 
-# CONTROL
-def test_control_for_reads_between_grid_points():
-    controls = [0.9, 1.0, 1.1, 1.2]
-    steps = [1 / (1e9 * (control - 0.5)) for control in controls]   # rate linear in the control
-    assert control_for(controls, steps, target=1 / (1e9 * 0.55)) == pytest.approx(1.05, abs=1e-9)
-    with pytest.raises(AgreementError):
-        control_for(controls, steps, target=100e-12)
-
-
 # DATA FILE
 def test_transistor_data_missing_or_garbled_fails(tmp_path):
     with pytest.raises(AgreementError):
         load_columns(tmp_path / "none.txt", ["vin"])
     with pytest.raises(AgreementError):
         load_columns(CASES / "agreement_columns_garbled.txt", ["vin", "comp0"])
+
+
+# SHARED CHARACTERISATION
+NETLIST = """.subckt bias vdd vss vctrl
+xm1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+.ends
+.subckt ramp vdd vss ramp
+xm1 ramp b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
+.ends
+.subckt reference vdd vss bus
+r1 bus vss 1k
+.ends
+.subckt sample_cell vdd vss hold
+xm1 hold b vss vss sky130_fd_pr__nfet_01v8 w={cell_width} l=0.15
+.ends
+.subckt array vdd vss vin
+xcell0 vdd vss hold0 sample_cell
+.ends
+.subckt delay_line vdd vss in
+xm1 in b vss vss sky130_fd_pr__nfet_01v8 w={line_width} l=0.15
+.ends
+"""
+
+
+def signoff_run(tmp_path, monkeypatch, bench, cell_width=3, line_width=1):
+    """Environment of one bench at tt inside a run folder, as signoff lays it out."""
+    folder = tmp_path / "spec" / bench / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text("* tt\n.include models.spice\n")
+    (folder / "cells.spice").write_text(NETLIST.format(cell_width=cell_width, line_width=line_width))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    return folder
+
+
+def counting_characterisation(monkeypatch, result=None, error=None):
+    calls = []
+
+    def characterise_once():
+        calls.append(1)
+        if error:
+            raise error
+        return result
+
+    monkeypatch.setattr(characterise, "characterise", characterise_once)
+    return calls
+
+
+def test_the_second_bench_reads_what_the_first_computed(tmp_path, monkeypatch):
+    calls = counting_characterisation(monkeypatch, ({"vcal": 0.55}, {"pin_gain": 0.5}))
+    signoff_run(tmp_path, monkeypatch, "model")
+    first = characterise.shared_characterisation()
+    signoff_run(tmp_path, monkeypatch, "agreement", line_width=2)
+    second = characterise.shared_characterisation()
+    assert len(calls) == 1
+    assert first[:2] == second[:2] == ({"vcal": 0.55}, {"pin_gain": 0.5})
+    assert (first[3], second[3]) == (True, False)
+
+
+def test_a_changed_cell_recomputes_and_a_changed_delay_line_does_not(tmp_path, monkeypatch):
+    counting_characterisation(monkeypatch, ({}, {}))
+    signoff_run(tmp_path, monkeypatch, "model")
+    plain = characterise.shared_folder()
+    signoff_run(tmp_path, monkeypatch, "agreement", line_width=5)
+    assert characterise.shared_folder() == plain
+    signoff_run(tmp_path, monkeypatch, "agreement", cell_width=4)
+    assert characterise.shared_folder() != plain
+    assert plain.parent == tmp_path.resolve() / "spec" / "characterisation"
+    assert plain.name.startswith("tt_")
+
+
+def test_a_netlist_without_a_characterised_cell_fails(tmp_path, monkeypatch):
+    folder = signoff_run(tmp_path, monkeypatch, "model")
+    (folder / "cells.spice").write_text(NETLIST.format(cell_width=3, line_width=1).replace("ramp", "slope"))
+    with pytest.raises(CharacterisationError):
+        characterise.shared_folder()
+
+
+def test_a_failed_characterisation_fails_both_benches(tmp_path, monkeypatch):
+    calls = counting_characterisation(monkeypatch, error=CharacterisationError("ngspice failed on array"))
+    signoff_run(tmp_path, monkeypatch, "model")
+    with pytest.raises(CharacterisationError, match="array"):
+        characterise.shared_characterisation()
+    signoff_run(tmp_path, monkeypatch, "agreement")
+    with pytest.raises(CharacterisationError, match="failed"):
+        characterise.shared_characterisation()
+    assert len(calls) == 1
+
+
+def test_a_holder_that_died_without_a_result_fails_the_waiter(tmp_path, monkeypatch):
+    counting_characterisation(monkeypatch, ({}, {}))
+    signoff_run(tmp_path, monkeypatch, "agreement")
+    folder = characterise.shared_folder()
+    folder.mkdir(parents=True)
+    ended = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
+    (folder / "lock").write_text(ended.stdout)
+    with pytest.raises(CharacterisationError, match="without a result"):
+        characterise.shared_characterisation()
+
+
+def test_the_waiter_reads_a_result_that_comes_later(tmp_path, monkeypatch):
+    calls = counting_characterisation(monkeypatch, ({}, {}))
+    monkeypatch.setattr(characterise, "SHARED_POLL_S", 0.05)
+    signoff_run(tmp_path, monkeypatch, "agreement")
+    folder = characterise.shared_folder()
+    folder.mkdir(parents=True)
+    (folder / "lock").write_text(f"{__import__('os').getpid()}\n")
+    late = threading.Timer(0.3, lambda: (folder / "result.pickle").write_bytes(
+        pickle.dumps(({"vcal": 0.5}, {"pin_gain": 0.49}, {"array": 12.0}))))
+    late.start()
+    parameters, figures, seconds, computed = characterise.shared_characterisation()
+    late.join()
+    assert (parameters, figures, seconds, computed) == ({"vcal": 0.5}, {"pin_gain": 0.49}, {"array": 12.0}, False)
+    assert calls == []
