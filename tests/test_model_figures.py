@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from model import (  # noqa: E402
-    CELLS, IDEAL_SPAN, ModelError, channel_figures, code_span, full_scale_error_pct, inl_lsb, inl_profile,
-    read_codes, transition_levels, worst)
+    CELLS, IDEAL_SPAN, ModelError, channel_figures, code_span, compile_model, full_scale_error_pct, inl_lsb,
+    inl_profile, read_codes, run_model, transition_levels, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 LEVELS = np.linspace(0.1, 0.6, 20001)      # 25 uV apart, a hundredth of an LSB
@@ -152,3 +152,35 @@ def test_missing_codes_file_fails(tmp_path):
 def test_codes_file_with_missing_events_fails():
     with pytest.raises(ModelError):
         read_codes(CASES / "model_codes_good.txt", events=3)
+
+
+# POLE OF EACH CELL
+# A 250 MHz sine, with cell 15 on its rising edge, on parameters characterised at tt.
+SINE = ["sine 2.5e+08 0.219941 0.349907 0.157188"]
+
+
+@pytest.fixture(scope="module")
+def compiled(tmp_path_factory):
+    return compile_model(tmp_path_factory.mktemp("model"))
+
+
+def sine_codes(vvp, lines, name):
+    parameters = vvp.parent / f"{name}.txt"
+    parameters.write_text("".join(line + "\n" for line in lines))
+    return run_model(vvp, parameters, SINE, name).codes[0]
+
+
+def test_a_cell_own_pole_moves_that_cell_alone(compiled):
+    lines = (CASES / "model_parameters_tt.txt").read_text().splitlines()
+    common = sine_codes(compiled, lines, "common_pole")
+    own = sine_codes(compiled, lines + ["sampler_pole_hz_15 0.6e9"], "own_pole")
+    assert list(own[:15]) == list(common[:15])
+    assert own[15] < common[15] - 5          # three times the lag on a rising edge reads low
+
+
+def test_a_pole_for_no_cell_or_no_pole_at_all_fails(compiled):
+    lines = (CASES / "model_parameters_tt.txt").read_text().splitlines()
+    with pytest.raises(ModelError):
+        sine_codes(compiled, lines + ["sampler_pole_hz_16 1e9"], "pole_16")
+    with pytest.raises(ModelError):
+        sine_codes(compiled, [line for line in lines if not line.startswith("sampler_pole_hz")], "no_pole")

@@ -29,7 +29,8 @@ out ahead of an earlier one.
 
 Every parameter is read at time 0 from the file given by `+parameters=PATH`, one `name value` a line
 in SI units, with `#` starting a comment. A missing, unknown, repeated or garbled name stops the run
-with an error. `k` runs from 0 to 15 and `b` from 0 to 4.
+with an error, and each cell needs its own pole or the common one. `k` runs from 0 to 15 and `b` from
+0 to 4.
 
 | Name | Unit | Meaning |
 |---|---|---|
@@ -48,12 +49,17 @@ with an error. `k` runs from 0 to 15 and `b` from 0 to 4.
 | sampler_pedestal_v_k | V | cell k's held level minus its tracked level, at 0.35 V |
 | sampler_pedestal_slope | V/V | the pedestal's change per volt of input |
 | sampler_pedestal_curvature | V/V^2 | the pedestal's second-order term in the input's distance from 0.35 V |
-| sampler_pole_hz | Hz | the cells' tracking pole from the pin |
+| sampler_pole_hz_k | Hz | cell k's tracking pole from the 50 ohm source, with cells 0 to k - 1 holding, from its phase at 250 MHz |
+| sampler_pole_hz | Hz | the pole of every cell that has no pole of its own |
 | comparator_offset_v_at_0p1, _0p35, _0p6 | V | trip level minus held level, at held levels of 0.1, 0.35 and 0.6 V |
 | comparator_delay_s_at_0p1, _0p35, _0p6 | s | the ramp's crossing of the trip level to COMP at the logic, at the same levels |
 | comparator_ramp_load_f | F | ramp-side capacitance that one comparator adds when it trips |
 | reference_ratio | | the divider's tap over VCAL (ideally 0.25) |
 | reference_bus_error_v | V | bus at VCAL/4 minus ratio times VCAL when the gates open, 32 cycles after they close and about 52 after the switch |
+
+A cell samples after the cells before it have left the line, so its pole is its own: at tt the lag at
+250 MHz falls from 89 ps at cell 0 to 26 ps at cell 15. A file may give one `sampler_pole_hz` for every
+cell instead, and a cell's own pole takes precedence over it.
 
 The held level of cell k at a DC input v is then
 gain_k v + pedestal_k + slope (v - 0.35) + curvature (v - 0.35)^2. The calibration gates are the size
