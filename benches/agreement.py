@@ -97,7 +97,8 @@ def schedule(step=STEP):
     release_first = on_grid(trigger_first + 16e-9)
     end_first = release_first + (FULL + 1) * PERIOD
     line = CELLS * 1.5 * step
-    trigger_second = end_first + 2 * PERIOD + line + 30e-9
+    # ARM comes back 12 cycles after the first conversion ends, and TRIGGER follows 30 ns later.
+    trigger_second = end_first + 12 * PERIOD + 30e-9
     hold_second = trigger_second + line + 10e-9
     release_second = on_grid(max(end_first + 41 * PERIOD, hold_second + 2 * PERIOD))
     stop = release_second + (FULL + 2) * PERIOD
