@@ -252,6 +252,34 @@ at tt. Attempts, in order:
    (1.03 to 1.75 LSB without the correction), and in `.ci/run` on a clean clone the same day, with the
    control search's new bracket, 0.69 to 0.80 LSB (1.18 to 1.99).
 
+## Model and agreement
+
+- **Hold coupling.** After a cell samples, 6.2 % of the ramp's travel (5.6 % at ss_hot) reaches the held
+  node through the comparator's input, so the trip point rises from 11 to 44 mV above the held level
+  between 0.1 and 0.6 V (characterisation, tt, extracted array). The model folds it into each cell's
+  gain and pedestal; the two-point calibration removes its linear part.
+- **Pedestal bow.** The held pedestal bows by 1.2 mV (1.9 mV at ss_hot) between the middle and the ends
+  of 0.1 to 0.6 V, which is most of the model's INL (0.41 LSB at tt, 0.78 LSB at ss_hot).
+- **Agreement, first build.** The worst code difference on the 250 MHz capture was 19 LSB at tt. About
+  15 LSB came from the sine that the model was given: its amplitude and offset were read at the pin
+  partway up the first period (0.2334 V about 0.3713 V instead of 0.2199 V about 0.3499 V); they now come
+  from the source through the pin's DC division. About 10 LSB at the late cells came from one pole for
+  every cell, while each cell that holds leaves the line, so the lag falls from 89 ps at cell 0 to 26 ps
+  at cell 15 (tt); each cell now has its own pole from the characterisation. The bench's own short
+  control search, on the line without the array, gave a step of 472 ps in the channel; it now uses the
+  channel bench's search. The second event had slowed the line to let each level settle, which changed
+  the sampling; its input steps now follow the switch gates of two cells through a matched line, half
+  way between two instants.
+- **Agreement, second build.** 7 LSB at tt and 8 LSB at ss_hot remain (agreement bench, extracted
+  array). The model samples about 21 ps late at tt (25 ps at ss_hot), because its instants are taken
+  where the switch gate crosses half the supply, while the switch opens earlier; and the cells at
+  0.1 V in the second event read 12 to 17 on transistors against 10 in the model. Neither is mended
+  yet, and the row stands in the pending list.
+- **Run time of the characterisation.** One array deck (static analyses, three sampled levels at
+  reltol 1e-4 with Gear, each cell's pole) took 250 CPU-s at tt on a quiet machine before the poles
+  were added and 700 CPU-s on a loaded one after. The model and agreement benches at one corner share
+  it through a file keyed on the corner and a hash of the netlist, inside the run's own folder.
+
 ## Power
 
 - **Logic on transistors.** The synthesised logic (1342 cells) on the kit's cell transistors took
