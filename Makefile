@@ -66,8 +66,8 @@ crossings: build
 # SIGN-OFF
 # Three configurations at the same time: the array alone, extracted with resistance; the channel's capture
 # under mismatch, whose long runs must start at once; and the channel. Each log is printed whole at the end.
-# Each ngspice run of the channel holds about 1.5 GB, and eight runs for each would not fit in this machine's
-# 24 GB, so the three share ten runs at a time (about 16 GB).
+# Each ngspice run of the channel, and of the array's characterisation, holds about 1.5 GB, so the three
+# share eleven runs at a time (about 17 GB of this machine's 24 GB).
 ARRAY_CONFIG := signoff/array.toml
 MISMATCH_CONFIG := signoff/channel_mismatch.toml
 
@@ -75,7 +75,7 @@ signoff: build
 	mkdir -p build/logs
 	$(SIGNOFF) run -j 2 $(ARRAY_CONFIG) >build/logs/signoff_array.log 2>&1 & array=$$!; \
 	$(SIGNOFF) run -j 3 $(MISMATCH_CONFIG) >build/logs/signoff_mismatch.log 2>&1 & mismatch=$$!; \
-	$(SIGNOFF) run -j 5 $(CONFIG) >build/logs/signoff_channel.log 2>&1; channel=$$?; \
+	$(SIGNOFF) run -j 6 $(CONFIG) >build/logs/signoff_channel.log 2>&1; channel=$$?; \
 	wait $$array; array=$$?; wait $$mismatch; mismatch=$$?; \
 	cat build/logs/signoff_array.log build/logs/signoff_mismatch.log build/logs/signoff_channel.log; \
 	test $$array -eq 0 -a $$mismatch -eq 0 -a $$channel -eq 0

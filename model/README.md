@@ -55,7 +55,7 @@ with an error, and each cell needs its own pole or the common one. `k` runs from
 | comparator_delay_s_at_0p1, _0p35, _0p6 | s | the ramp's crossing of the trip level to COMP at the logic, at the same levels |
 | comparator_ramp_load_f | F | ramp-side capacitance that one comparator adds when it trips |
 | reference_ratio | | the divider's tap over VCAL (ideally 0.25) |
-| reference_bus_error_v | V | bus at VCAL/4 minus ratio times VCAL when the gates open, 32 cycles after they close and about 52 after the switch |
+| reference_bus_error_v | V | bus at VCAL/4 minus ratio times VCAL when the gates open, at least 32 cycles after they close, which is also the switch |
 
 A cell samples after the cells before it have left the line, so its pole is its own: at tt the lag at
 250 MHz falls from 89 ps at cell 0 to 26 ps at cell 15. A file may give one `sampler_pole_hz` for every
