@@ -3,20 +3,22 @@
 yellow-ramp is a 16-cell waveform-sampling channel in SKY130 for the readout of a large-area
 micro-channel-plate photodetector. It samples one end of a 50 ohm anode strip at 2.5 GSa/s into 16
 capacitors and converts all 16 at once with a shared ramp and one comparator per cell (a
-cell-parallel Wilkinson converter), 8 bits over 0.1 to 0.6 V. At start-up the channel converts a
-reference pin through its own cells and trims the ramp current until the reference lands on its target
-code, so the ramp slope is calibrated on chip. The input is terminated at the pin, so the far cell sees
-the same voltage and bandwidth as the near one.
+cell-parallel Wilkinson converter), 8 bits over 0.1 to 0.6 V. At start-up the channel converts two
+reference levels, VCAL and VCAL/4 from an on-chip divider, through its own cells and trims the ramp
+current by binary search until the code difference of the two lands on its target, so the conversion
+gain is calibrated on chip and offsets common to all cells leave it alone. The input is terminated at
+the pin, so the far cell sees the same voltage and bandwidth as the near one.
 
 The circuits are hand-written SPICE on the kit's nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po;
-the logic is synthesisable SystemVerilog; the readout and sine fitter are Python.
+the logic is synthesisable SystemVerilog, with a real-number SystemVerilog model of the analog blocks
+around it; the readout and sine fitter are Python.
 
 ```
           R_TERM 50 ohm to VSS, at the pin
  VIN ──┬──┴──────────── input line (met5, 2.6 ohm) ───────────────────────┐
        │        │cell 0          │cell 1     ...        │cell 15          │ dummy
        │      [TG]─┬─Cs        [TG]─┬─Cs              [TG]─┬─Cs
- VCAL ─┼── [calTG]─┤        [calTG]─┤              [calTG]─┤          calibration gates
+ bus ──┼── [calTG]─┤        [calTG]─┤              [calTG]─┤          calibration gates ◄── reference: VCAL or VCAL/4
        │      comparator      comparator     ...     comparator ◄── RAMP ◄── ramp: PMOS cascode,
        │        │                │                      │                    (30 + TRIM) units, 51 pF,
        │     COMP[0]          COMP[1]               COMP[15]                 reset to VSS, then VRAMP0
@@ -112,13 +114,13 @@ below the ramp start, the logic on transistors, and the run time.
 |---|---|---|---|
 | VDD, VSS | supply | 1.8 V, 1.62 to 1.98 V | |
 | VIN | analog in | 0.1 to 0.6 V | 50 ohm to VSS at the pin (R_TERM) |
-| VCAL | analog in | 0.55 V | calibration reference; 5 pF on chip |
-| VRAMP0 | analog in | 0.07 V | ramp start level, low-impedance source |
+| VCAL | analog in | 0.55 V | calibration reference, about 70 uA while calibrating; 5 pF on the bus |
+| VRAMP0 | analog in | 0.085 V | ramp start level, low-impedance source; set from the mean pedestal |
 | VCTRL | analog in | 0.7 V to VDD | delay-line control; about 1.0 V gives 400 ps at tt |
 | TRIGGER | digital in | CMOS | rising edge stops the delay line once armed |
 | CLK | digital in | 250 MHz | Gray counter and sequencer |
 | RST_N | digital in | CMOS | start-up: bias wait, ramp reset, calibration |
-| TARGET[7:0] | digital in | 218 for VCAL 0.55 V | code that VCAL must convert to |
+| SPAN[11:0] | digital in | 2997 | code difference of VCAL and VCAL/4 summed over the 16 cells (16 x 187.3) |
 | CODE[7:0], CELL[3:0], VALID | digital out | | one cell a clock during readout |
 | TRIM[4:0], CAL_DONE, CAL_FAIL | digital out | | calibration result |
 
@@ -134,6 +136,7 @@ Two commands, from the project's root:
 |---|---|
 | `make capture` | the main job: the whole channel at tt on transistors, with the logic in Icarus, through start-up calibration, a pedestal capture and a 250 MHz sine; prints the 16 codes and the fit, and writes `doc/capture_tt.png` |
 | `make check` | builds the logic and the array's layout, runs the Python and RTL tests, and runs the whole sign-off of the three configurations; this is what CI runs |
+| `make test-rtl` | the logic bench: the self-checking testbench around the model and the product RTL, with the Icarus reset test (about 12 s) |
 | `make layout` | draws the array in Magic from `layout/array.tcl` into `build/gds/array.gds` (a few seconds) |
 | `make crossings` | runs each block's shortest bench once at four crossings of the ranges, outside CI, and writes `doc/crossings.md` |
 
@@ -155,12 +158,13 @@ by KLayout's Python module (`$PYTHON_EXE tools/plot_layout.py build/gds/array.gd
 
 | Folder | Content |
 |---|---|
-| circuits/ | one block a file: bias, delay_line, ramp, comparator, sample_cell, array, channel |
+| circuits/ | one block a file: bias, delay_line, ramp, reference, comparator, sample_cell, array, channel |
 | layout/ | `array.tcl`, the Magic script that draws the array from the kit's generated devices |
 | rtl/ | gray_counter, capture, trim_search, sequencer, channel_logic |
+| model/ | the real-number model of the analog blocks (sampler, ramp, comparator, reference, channel_model) and its parameter table |
 | benches/ | ngspice decks and command benches, one for each row |
 | yellow_ramp/ | readout and sine fitter (product code) |
-| flow/, tools/ | synthesis script; the netlist-to-SPICE generator, the crossings table and the plot scripts |
+| flow/, tools/ | synthesis script; the netlist-to-SPICE generator, the crossings and datasheet tables and the plot scripts |
 | signoff/ | the three configurations and their shared channel part, the copy of the locked limits, and the pending list |
-| tests/ | pytest and the RTL testbench; tests/faults holds planted faults |
+| tests/ | pytest; tests/faults holds planted faults, tests/cases the inputs of the tests |
 | doc/ | design review table, design notes, crossings table, plots |
