@@ -280,6 +280,28 @@ at tt. Attempts, in order:
   were added and 700 CPU-s on a loaded one after. The model and agreement benches at one corner share
   it through a file keyed on the corner and a hash of the netlist, inside the run's own folder.
 
+## Flow
+
+- **Congestion after repair.** The first routed run of the logic with the two-point search stopped in
+  global routing (GRT-0116) after timing repair had added buffers. At 30 % utilisation, a placement
+  density of 0.45 and one site of padding a cell it routes with no routing DRC or antenna violation.
+- **Clock groups against maximum delays.** With `set_clock_groups -asynchronous` between CLK and the
+  comparator clocks, OpenSTA dropped every `set_max_delay` between them and reported no paths. The
+  groups now sit only among the comparator clocks; each crossing from CLK has a maximum delay (3 ns on
+  the Gray bus, so that skew, setup and hold stay within one 4 ns count; 2 ns could not be met at the
+  slow corner) and a hold false path.
+- **Setup not closed.** At the slow corner with the 5 % derate the logic misses 4 ns by 3.08 ns (flow
+  bench outside the sign-off, 2026-12-21). The worst path runs from the readout's timer through the
+  16:1 code mux, the Gray-to-binary conversion and the prefired select into the code registers, 5.6 to
+  6 ns; the search's sums and the timer increment miss by about 1.3 ns. A readout that registers the
+  selected Gray code first took those paths off the failing list in a trial copy of the logic. Not yet
+  in the product.
+- **Tool traps met on the way.** OpenROAD's SPEF reader drops nets whose names hold escaped brackets
+  (the comparator clock buffers), so the bench times with OpenSTA. OpenSTA gives a clock net its SDC
+  clock's rate rather than the activity file's, which counted the comparator trees at 250 MHz; the
+  power session removes the comparator clocks. Icarus matches neither escaped instance names nor bus
+  bits from an SDF file, so the gate-level run renames them and restores the names in its VCD.
+
 ## Power
 
 - **Logic on transistors.** The synthesised logic (1342 cells) on the kit's cell transistors took
