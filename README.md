@@ -137,6 +137,7 @@ Two commands, from the project's root:
 | `make capture` | the main job: the whole channel at tt on transistors, with the logic in Icarus, through start-up calibration, a pedestal capture and a 250 MHz sine; prints the 16 codes and the fit, and writes `doc/capture_tt.png` |
 | `make check` | builds the logic and the array's layout, runs the Python and RTL tests, and runs the whole sign-off of the three configurations; this is what CI runs |
 | `make test-rtl` | the logic bench: the self-checking testbench around the model and the product RTL, with the Icarus reset test (about 12 s) |
+| `sh flow/run.sh` | routes the logic through the kit's stock OpenROAD flow at its slow and fast corners into `build/flow` (16 to 22 CPU-minutes); `python3 benches/flow.py` prints the slacks. Not yet part of the sign-off, because the logic misses setup |
 | `make layout` | draws the array in Magic from `layout/array.tcl` into `build/gds/array.gds` (a few seconds) |
 | `make crossings` | runs each block's shortest bench once at four crossings of the ranges, outside CI, and writes `doc/crossings.md` |
 

@@ -298,8 +298,8 @@ at tt. Attempts, in order:
   in the product.
 - **Tool traps met on the way.** OpenROAD's SPEF reader drops nets whose names hold escaped brackets
   (the comparator clock buffers), so the bench times with OpenSTA. OpenSTA gives a clock net its SDC
-  clock's rate rather than the activity file's, which counted the comparator trees at 250 MHz; the
-  power session removes the comparator clocks. Icarus matches neither escaped instance names nor bus
+  clock's rate rather than the activity file's, which counted the comparator trees at 250 MHz; a
+  power run of the routed netlist must remove the comparator clocks first. Icarus matches neither escaped instance names nor bus
   bits from an SDF file, so the gate-level run renames them and restores the names in its VCD.
 
 ## Power
