@@ -831,13 +831,13 @@ def delayed_netlist(netlist, ports, timing, wire):
         if bit.startswith("'"):
             return f"1'b{bit[1]}"
         root = nets.find(bit)
-        return root if re.fullmatch(r"(in|out)_bits\[\d+\]", root) else f"\\{root} "
+        return root if PORT_BIT.fullmatch(root) else f"\\{root} "
 
-    lines = ["`timescale 1ns/1ps", "module channel_logic (in_bits, out_bits);", "  input [27:0] in_bits;",
-             "  output [24:0] out_bits;"]
+    lines = ["`timescale 1ns/1ps", f"module channel_logic ({', '.join(name for name, _width, _direction in PORTS)});"]
+    lines += [f"  {direction} {f'[{width - 1}:0] ' if width > 1 else ''}{name};" for name, width, direction in PORTS]
     roots = sorted({nets.find(bit) for _cell, _name, pins in netlist.instances for bit in pins.values()
                     if not bit.startswith("'")})
-    lines += [f"  wire {name_of(root)};" for root in roots if not name_of(root).startswith(("in_bits", "out_bits"))]
+    lines += [f"  wire {name_of(root)};" for root in roots if not PORT_BIT.fullmatch(root)]
     for cell, name, pins in netlist.instances:
         connections = [f".{pin}({name_of(pins[pin])})" for pin in ports[cell][0] if pin in pins]
         for pin in ports[cell][1]:
@@ -850,6 +850,15 @@ def delayed_netlist(netlist, ports, timing, wire):
         lines.append(f"  {cell} \\{name} ({', '.join(connections)});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n", longest, scale
+
+
+# The logic's top-level ports, as the synthesised netlist names them.
+PORTS = [("clk", 1, "input"), ("rst_n", 1, "input"), ("stopped", 1, "input"), ("line_ready", 1, "input"),
+         ("comp", 16, "input"), ("span", 12, "input"), ("arm", 1, "output"), ("hold", 1, "output"),
+         ("cal", 1, "output"), ("ramp_low", 1, "output"), ("ramp_ref", 1, "output"), ("ref_on", 1, "output"),
+         ("ref_low", 1, "output"), ("trim", 5, "output"), ("code", 8, "output"), ("cell_index", 4, "output"),
+         ("valid", 1, "output"), ("cal_done", 1, "output"), ("cal_fail", 1, "output")]
+PORT_BIT = re.compile("|".join(rf"{name}\[\d+\]" if width > 1 else name for name, width, _direction in PORTS))
 
 
 # RUNS

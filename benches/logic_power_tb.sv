@@ -5,7 +5,7 @@ module logic_power_tb;
   localparam real PERIOD           = 4.0;
   localparam real RELEASE          = 9.0;     // reset release, 1 ns before a rising edge
   localparam real COMPARATOR_DELAY = 1.3;     // comparator output after the ramp crossing
-  localparam int  TARGET           = 218;
+  localparam int  SPAN             = 2997;
   localparam int  FIRST_FIRING     = 150;     // counts after the conversion start
   localparam int  FIRING_STEP      = 5;
   localparam int  WINDOW_OFFSET    = 4;
@@ -16,20 +16,21 @@ module logic_power_tb;
   logic        rst_n = 1'b0;
   logic [15:0] comp = '0;
   logic        window = 1'b0;
-  logic [27:0] in_bits;
-  logic [24:0] out_bits;
+  wire         arm, hold, cal, ramp_low, ramp_ref, ref_on, ref_low, valid, cal_done, cal_fail;
+  wire  [4:0]  trim;
+  wire  [7:0]  code;
+  wire  [3:0]  cell_index;
   int          count = 0;
   string       vcd;
 
   // DUT
   // stopped and line_ready stay low: the line holds through calibration
-  assign in_bits = {8'(TARGET), comp, 1'b0, 1'b0, rst_n, clk};
-
-  channel_logic dut (.in_bits(in_bits), .out_bits(out_bits));
-
-  wire cal      = out_bits[2];
-  wire ramp_low = out_bits[3];
-  wire ramp_ref = out_bits[4];
+  channel_logic dut (
+    .clk (clk), .rst_n (rst_n), .stopped (1'b0), .line_ready (1'b0), .comp (comp), .span (12'(SPAN)),
+    .arm (arm), .hold (hold), .cal (cal), .ramp_low (ramp_low), .ramp_ref (ramp_ref), .ref_on (ref_on),
+    .ref_low (ref_low), .trim (trim), .code (code), .cell_index (cell_index), .valid (valid),
+    .cal_done (cal_done), .cal_fail (cal_fail)
+  );
 
   // CLOCK AND RESET
   always #(PERIOD / 2) clk = ~clk;

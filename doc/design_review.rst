@@ -237,19 +237,18 @@ run that the README records unless the entry names another run.
      - serious
      - The sign-off's CPU time and wall time grow past the budget.
      - The pedestal runs sweep only a window around the trips; the channel bench's control search
-       starts from a narrow bracket, its pedestal event follows the longest calibration closely, and
-       its time-base events run only in the mismatch samples; the slow supply ramp of the start-up
-       bench lasts 20 us. signoff takes a configuration's runs in the order of its rows, so the
-       capture under mismatch has a configuration of its own, and the configurations run at the same
-       time.
-     - ``.ci/run`` on a clean clone, the three configurations at once: 36.3 minutes of wall time and 239
-       CPU-minutes, over the budget (an earlier run with the mismatch runs still in the channel's
-       configuration: 45.7 minutes and 224 CPU-minutes); it stands in the pending list as
-       ``run_time``, and the README records it.
+       starts from a narrow bracket, its pedestal event follows the slowest calibration closely, its
+       time-base events run only in the mismatch samples, and ngspice bypasses the devices that do not
+       move; the calibration gates close at each finish, so the bus settles through the readout; the
+       model and agreement benches at one corner share one characterisation; the configurations run
+       at the same time.
+     - ``.ci/run`` on a clean clone of 2026-12-21, the three configurations at once: 65.2 minutes of
+       wall time and 341 CPU-minutes, far over the budget, with the model and agreement benches in
+       it; it stands in the pending list as ``run_time``, and the README records it.
    * - W5
      - moderate
      - With VRAMP0 at 0.07 V and a mean pedestal of -18 mV, a low cell reads 0 at 0.1 V.
      - VRAMP0 is set from the pedestal as measured: the codes sit 13 to 17 mV above the input at tt, the
        other sign than the plan's estimate, so VRAMP0 is 0.085 V, about 14 spare codes at each end.
-     - Model ``inl`` over 0.1 to 0.6 V at every corner; the agreement bench's second event, where cells
-       below VRAMP0 must read 0 (row ``capture_below_ramp_start``).
+     - Model ``inl`` over 0.1 to 0.6 V at every corner; the agreement bench's second event, which
+       prints ``below_ramp_code_max``, the largest code of the cells below VRAMP0 (0 expected).

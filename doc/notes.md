@@ -344,3 +344,16 @@ at tt. Attempts, in order:
   end of calibration (stop, option, resume) did not resume the transient. In the pedestal deck,
   reltol=2e-4 saved 14% but the switch part of the spread rose from 0.93 to 1.22 mV for the same seed,
   and Gear at reltol=1e-4 ran 30% longer.
+- **The two-point calibration and the model in the sign-off.** The clean-clone `.ci/run` of 2026-12-21
+  with the two-point calibration, the model and the agreement bench took 65.2 minutes and 341
+  CPU-minutes. Device bypass in the channel deck and the shorter calibration held the channel runs near
+  their earlier cost, but the array characterisation that the model and agreement benches share took
+  10 to 22 CPU-minutes a corner (the extracted array's netlist, three sampled levels at reltol 1e-4 and
+  each cell's pole), and the agreement bench's control search and transistor event about 6 more. The
+  mismatch runs took 33.7 minutes on three cores beside the other configurations. Still open: a cheaper
+  characterisation (fewer sampled levels, or the poles from one run), and the time-base events in a
+  deck of their own that runs beside the main one.
+- **Power bench left on the old ports.** The same run failed on `supply_current`: the power bench's
+  gate-level run of the logic still drove the two vectors that the logic had before its ports were
+  named, so no conversion started. The netlist writer and the testbench now use the named ports.
+
