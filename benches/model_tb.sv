@@ -111,7 +111,6 @@ module model_tb;
     int    number;
     int    events;
     int    fields;
-    int    cut;
 
     span_value        = 2997;
     event_trim_offset = 0;
@@ -164,11 +163,7 @@ module model_tb;
       if ($fgets(line, stimulus) == 0)
         break;
       number++;
-      cut = line.len();
-      for (int i = line.len() - 1; i >= 0; i--)
-        if (line[i] == "#" || line[i] == 8'd10 || line[i] == 8'd13)
-          cut = i;
-      line = line.substr(0, cut - 1);
+      line = analog_model::without_comment(line);
       kind = "";
       if ($sscanf(line, "%s", kind) != 1)
         continue;

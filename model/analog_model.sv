@@ -30,6 +30,15 @@ package analog_model;
 
   // FILE
   // A line is "name value" in SI units; '#' starts a comment.
+  // A line up to its first '#' or line end.
+  function automatic string without_comment(input string line);
+    int cut = line.len();
+    for (int i = line.len() - 1; i >= 0; i--)
+      if (line[i] == "#" || line[i] == 8'd10 || line[i] == 8'd13)
+        cut = i;
+    return line.substr(0, cut - 1);
+  endfunction
+
   function automatic void load();
     string path;
     string line;
@@ -39,7 +48,6 @@ package analog_model;
     int    file;
     int    number = 0;
     int    fields;
-    int    cut;
 
     if (!$value$plusargs("parameters=%s", path))
       $fatal(1, "model: no +parameters=PATH given");
@@ -52,11 +60,7 @@ package analog_model;
       if ($fgets(line, file) == 0)
         break;
       number++;
-      cut = line.len();
-      for (int i = line.len() - 1; i >= 0; i--)
-        if (line[i] == "#" || line[i] == 8'd10 || line[i] == 8'd13)
-          cut = i;
-      line = line.substr(0, cut - 1);
+      line = without_comment(line);
       name = "";
       rest = "";
       fields = $sscanf(line, "%s %f %s", name, value, rest);
