@@ -190,6 +190,15 @@ runs of the named bench.
   every step. With `bypass=1` the transient took a third less at tt and the residual moved from 0.520
   to 0.533 LSB. In the pedestal deck it moved the switch part of the spread from 0.93 to 0.65 mV for
   the same seed, so the pedestal deck keeps every device evaluated.
+- **Amplitude low at ff_cold after the two-point calibration.** The fitted amplitude reads low at every
+  corner (2.2 to 3.4 %) and 5.67 % low at ff_cold against the project row's 5 % (clean-clone run of
+  2026-12-21), where the one-point calibration gave 4.62 %. Not separated yet: the far cells' roll-off
+  at 250 MHz, the trim's half step, and a gain difference between the line path and the calibration
+  path. It stands in the pending list.
+- **Mismatch runs past their time-out.** In a whole sign-off run beside other work (load about 11 on
+  8 cores) two of the three mismatch runs of the channel bench passed 40 minutes and were stopped. The
+  channel and agreement benches now allow 60 minutes a run; on the clean-clone run the mismatch
+  configuration took 33.7 minutes.
 - **Control bracket too narrow with the drawn array.** The search's first bracket, 0.92 to 1.24 V, came
   from the schematic runs (0.95 to 1.21 V). With the array extracted, 400 ps needed 1.42 V at ss_cold and
   1.55 V at ss_hot, so the search first had to move its upper end to VDD and took five runs there. The
