@@ -39,10 +39,10 @@ class SineEvent(NamedTuple):
 # EVENTS
 # A pedestal event after the calibration (bias wait and ten conversions, VCAL and VCAL/4 for each of five
 # trials; CAL_DONE rose at 7.36 us at ff_hot and 7.91 us at ss_hot), then the sine event that the rows
-# judge, then two time-base events 90 degrees apart. A sine event re-arms 1.13 to 1.18 us after the one before (tt, three mismatch seeds), and a larger sine at
-# the pin (R_TERM at ss) adds up to 80 ns, so each time-base event has two pulses 40 ns apart from 1.3 us
-# after the one before; a pulse that comes before arming is ignored, and an event that misses its pulses
-# fails the bench.
+# judge, then two time-base events 90 degrees apart. A sine event re-arms 1.13 to 1.18 us after the one
+# before (tt, three mismatch seeds), and a larger sine at the pin (R_TERM at ss) adds up to 80 ns, so each
+# time-base event has two pulses 40 ns apart from 1.3 us after the one before; a pulse that comes before
+# arming is ignored, and an event that misses its pulses fails the bench.
 # The time-base events use a 500 MHz sine: twice the slope of the 250 MHz one halves the time error that a
 # code error of the same size gives each cell's offset.
 RESET_RELEASE = 200e-9
