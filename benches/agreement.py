@@ -1,6 +1,5 @@
 import math
 import os
-import resource
 import sys
 from pathlib import Path
 from typing import NamedTuple
@@ -12,7 +11,7 @@ import numpy as np  # noqa: E402
 
 import characterise  # noqa: E402
 from channel import (CHANNEL_PINS, SINE_AMPLITUDE, SINE_FREQUENCY, SINE_OFFSET, VCAL, VRAMP0,  # noqa: E402
-                     find_control, instant_nodes, upper_levels)
+                     instant_nodes, shared_control, upper_levels)
 from characterise import CharacterisationError, run_deck  # noqa: E402
 from model import ModelError, compile_model, run_model  # noqa: E402
 
@@ -254,12 +253,10 @@ def main():
         # CONTROL
         # The channel bench's search, on the whole channel: the line alone on its tap loads ran 18 % slow in
         # the channel, whose drawn array loads each tap with its wiring.
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        control = find_control(vdd)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        search_seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        control, search_seconds, searched = shared_control(vdd)
         print(f"vctrl_v = {control:.4f}")
         print(f"control_search_cpu_s = {search_seconds:.1f}")
+        print(f"control_searched_here = {int(searched)}")
 
         # TRANSISTORS
         times = schedule()

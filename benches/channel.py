@@ -1,4 +1,5 @@
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
+import shared  # noqa: E402
 from yellow_ramp.readout import load_wrdata, pedestal_table, read_events, subtract_pedestals  # noqa: E402
 from yellow_ramp.sinefit import fit_sine  # noqa: E402
 from yellow_ramp.timebase import fixed_pattern, measure_time_offsets  # noqa: E402
@@ -25,6 +27,7 @@ WEAKEST_CONTROL = 0.7
 FIRST_BRACKET = (0.98, 1.58)  # 400 ps needed 1.00 to 1.55 V over the corners (channel bench, extracted array)
 SEARCH_RUNS = 10
 SEARCH_TOLERANCE = 4e-12      # 1 % of the step; the fit takes the step from the capture, and each run costs half a minute
+SHARED_POLL_S = 5
 SEARCH_STOP = 70e-9           # a line slower than 3.8 ns a step does not finish, and counts as slow
 
 
@@ -249,6 +252,28 @@ def find_control(vdd):
     sys.exit(f"no step within {SEARCH_TOLERANCE * 1e12} ps of 400 ps after {SEARCH_RUNS} runs")
 
 
+def shared_control(vdd):
+    """find_control's VCTRL, the CPU seconds that found it, and whether this bench searched.
+
+    The channel and agreement benches search the same line at each corner, so the first to ask searches and
+    the other reads its result.
+    """
+    def search():
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        control = find_control(vdd)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return control, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    folder = shared.shared_folder("control", [
+        Path(os.environ["SIGNOFF_HEADER"]).read_bytes(), shared.without_comments(os.environ["SIGNOFF_NETLIST"]),
+        upper_levels().read_bytes(), f"{vdd}".encode()])
+    try:
+        (control, seconds), searched = shared.computed_once(folder, search, SHARED_POLL_S)
+    except shared.SharedError as error:
+        sys.exit(str(error))
+    return control, seconds, searched
+
+
 def train(event):
     return [event.first_pulse + pulse * TRAIN_PERIOD for pulse in range(event.pulses)]
 
@@ -390,8 +415,10 @@ wrdata readout.txt {" ".join(readout)}
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vctrl = find_control(vdd)
+    vctrl, seconds, searched = shared_control(vdd)
     print(f"vctrl_v = {vctrl:.4f}")
+    print(f"control_search_cpu_s = {seconds:.1f}")
+    print(f"control_searched_here = {int(searched)}")
 
     nodes = {"tap": [f"xchannel.tap{cell}" for cell in range(16)], "instant": instant_nodes()}
     deck, readout = channel_deck(vdd, vctrl, nodes)

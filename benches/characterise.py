@@ -1,11 +1,8 @@
-import hashlib
 import math
 import os
-import pickle
 import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
+import shared  # noqa: E402
 from channel import VCAL, VRAMP0, measured, netlist_subcircuits  # noqa: E402
 
 # MODEL PARAMETER NAMES
@@ -52,6 +50,11 @@ PIN_OHM = 5                   # VRAMP0 and VCAL, as the channel bench drives the
 TAP_STEP = 400e-12
 FIRST_TAP_DELAY = 1.5e-9      # the model's DC events do not depend on it; the agreement bench measures both
 BENCH_SLOPE = 0.55e6          # ramp of the array decks, V/s
+# Without mismatch every cell trips 0.25 to 0.66 mV below its level over the corners (model bench, clean-clone
+# .ci/run of 2026-12-21), and each point of the DC sweep costs about 5 CPU-seconds; a trip outside the window
+# leaves its measure unset, and the characterisation fails.
+STATIC_BELOW = 0.003
+STATIC_ABOVE = 0.0015
 LEVELS = (0.1, 0.35, 0.6)
 MIDDLE = 0.35
 CAPACITANCE_FREQUENCY = 1e6
@@ -287,7 +290,7 @@ def array_block(vdd, holds):
 
     With the cells tracking: the pin against the 50 ohm source (R_TERM follows its corner) and each cell's
     tracking gain; at each level, the ramp-side load with every input 0.1 V above the ramp, so that no
-    comparator has fired, the static trips from a DC sweep of the ramp 15 mV below the level to 25 mV above,
+    comparator has fired, the static trips from a DC sweep of the ramp 3 mV below the level to 1.5 mV above,
     and the far cell's pole. Then at each level one transient: the cells sample the level in turn with the ramp
     at VRAMP0, as in the converter, the ramp moves in 5 ns to 30 mV below the level and sweeps 100 mV at the
     bench slope. The held level is read before the ramp moves and again 10 ns into the sweep, which gives the
@@ -360,7 +363,7 @@ let pin_{index} = v(vin)
 print pin_{index}
 {chr(10).join(f"let tracked_{index}_{k} = v({node})" for k, node in enumerate(holds))}
 {chr(10).join(f"print tracked_{index}_{k}" for k in range(CELLS))}
-dc vprobe {level - 0.015:.4f} {level + 0.025:.4f} 0.5m
+dc vprobe {level - STATIC_BELOW:.4f} {level + STATIC_ABOVE:.4f} 0.5m
 {chr(10).join(f"meas dc static_{index}_{k} when v(comp{k})={half} rise=1" for k in range(CELLS))}
 alter vprobe dc = {VRAMP0}
 alter @vprobe[acmag] = 0
@@ -640,9 +643,7 @@ def write_parameters(parameters, path, changes=None):
 
 
 # SHARED CHARACTERISATION
-# The model and agreement benches of one signoff run need the same parameters at each corner. The first to ask
-# computes them and the other waits on the lock and reads the result, kept two levels above $SIGNOFF_DIR so that
-# it belongs to that run alone. The key hashes the header and the netlist, so a changed netlist recomputes.
+# The model and agreement benches of one signoff run need the same parameters at each corner, computed once.
 SHARED_POLL_S = 5
 CHARACTERISED = ("bias", "ramp", "reference", "array")
 
@@ -671,58 +672,23 @@ def characterised_text(path):
 
 
 def shared_folder():
-    digest = hashlib.sha256()
-    digest.update(Path(os.environ["SIGNOFF_HEADER"]).read_bytes())
-    digest.update(characterised_text(os.environ["SIGNOFF_NETLIST"]).encode())
-    digest.update((ROOT / "circuits" / "comparator.spice").read_bytes())
-    corner = os.environ.get("SIGNOFF_CORNER", "corner")
-    return directory().resolve().parent.parent / "characterisation" / f"{corner}_{digest.hexdigest()[:16]}"
-
-
-def running(pid):
-    try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return False
-    except PermissionError:
-        return True
-    return True
+    return shared.shared_folder("characterisation", [
+        Path(os.environ["SIGNOFF_HEADER"]).read_bytes(),
+        characterised_text(os.environ["SIGNOFF_NETLIST"]).encode(),
+        (ROOT / "circuits" / "comparator.spice").read_bytes()])
 
 
 def shared_characterisation():
     """Parameters, figures and the CPU seconds that computed them, and whether this bench computed them."""
-    folder = shared_folder()
-    folder.mkdir(parents=True, exist_ok=True)
-    result, failure, lock = folder / "result.pickle", folder / "failure.txt", folder / "lock"
-    try:
-        handle = os.open(lock, os.O_CREAT | os.O_EXCL | os.O_WRONLY)
-    except FileExistsError:
-        handle = None
-    if handle is not None:
-        os.write(handle, f"{os.getpid()}\n{directory()}\n".encode())
-        os.close(handle)
-        try:
-            parameters, figures = characterise()
-        except BaseException as error:
-            failure.write_text(f"{error} (in {directory()})\n")
-            raise
-        staged = folder / "result.pickle.part"
-        staged.write_bytes(pickle.dumps((parameters, figures, dict(CPU_SECONDS))))
-        staged.rename(result)
-        return parameters, figures, dict(CPU_SECONDS), True
+    def compute():
+        parameters, figures = characterise()
+        return parameters, figures, dict(CPU_SECONDS)
 
-    # WAIT FOR THE OTHER BENCH
-    while True:
-        if result.exists():
-            parameters, figures, seconds = pickle.loads(result.read_bytes())
-            return parameters, figures, seconds, False
-        if failure.exists():
-            reason = failure.read_text().strip()
-            raise CharacterisationError(f"the shared characterisation in {folder} failed: {reason}")
-        words = lock.read_text().split()
-        if words and not running(int(words[0])) and not result.exists() and not failure.exists():
-            raise CharacterisationError(f"the bench that held {lock} ended without a result")
-        time.sleep(SHARED_POLL_S)
+    try:
+        (parameters, figures, seconds), computed = shared.computed_once(shared_folder(), compute, SHARED_POLL_S)
+    except shared.SharedError as error:
+        raise CharacterisationError(str(error)) from None
+    return parameters, figures, seconds, computed
 
 
 def bench_cpu_seconds():

@@ -9,6 +9,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import channel  # noqa: E402
 import characterise  # noqa: E402
 from agreement import (  # noqa: E402
     AgreementError, code_difference, edge_code, event_codes, first_rise, load_columns)
@@ -222,3 +223,49 @@ def test_the_waiter_reads_a_result_that_comes_later(tmp_path, monkeypatch):
     late.join()
     assert (parameters, figures, seconds, computed) == ({"vcal": 0.5}, {"pin_gain": 0.49}, {"array": 12.0}, False)
     assert calls == []
+
+
+# SHARED CONTROL SEARCH
+def counting_search(monkeypatch, control=1.05):
+    calls = []
+
+    def search_once(vdd):
+        calls.append(vdd)
+        return control
+
+    monkeypatch.setattr(channel, "find_control", search_once)
+    return calls
+
+
+def test_the_channel_and_agreement_benches_search_the_line_once(tmp_path, monkeypatch):
+    calls = counting_search(monkeypatch)
+    folder = signoff_run(tmp_path, monkeypatch, "channel")
+    (folder / "cells.spice").write_text("* The cells of bench channel\n" + NETLIST.format(cell_width=3, line_width=1))
+    first = channel.shared_control(1.8)
+    folder = signoff_run(tmp_path, monkeypatch, "agreement")
+    (folder / "cells.spice").write_text("* The cells of bench agreement\n" + NETLIST.format(cell_width=3, line_width=1))
+    second = channel.shared_control(1.8)
+    assert calls == [1.8]
+    assert (first[0], first[2], second[0], second[2]) == (1.05, True, 1.05, False)
+
+
+def test_a_changed_delay_line_searches_again(tmp_path, monkeypatch):
+    calls = counting_search(monkeypatch)
+    signoff_run(tmp_path, monkeypatch, "channel")
+    channel.shared_control(1.8)
+    signoff_run(tmp_path, monkeypatch, "agreement", line_width=2)
+    channel.shared_control(1.8)
+    assert calls == [1.8, 1.8]
+
+
+def test_a_failed_search_fails_the_other_bench(tmp_path, monkeypatch):
+    def no_control(vdd):
+        sys.exit("400 ps is out of the control range")
+
+    monkeypatch.setattr(channel, "find_control", no_control)
+    signoff_run(tmp_path, monkeypatch, "channel")
+    with pytest.raises(SystemExit, match="out of the control range"):
+        channel.shared_control(1.8)
+    signoff_run(tmp_path, monkeypatch, "agreement")
+    with pytest.raises(SystemExit, match="failed"):
+        channel.shared_control(1.8)
