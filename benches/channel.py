@@ -11,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 import shared  # noqa: E402
-from yellow_ramp.readout import load_wrdata, pedestal_table, read_events, subtract_pedestals  # noqa: E402
+from yellow_ramp.readout import (ReadoutError, load_vcd, pedestal_table, read_events,  # noqa: E402
+                                 subtract_pedestals)
 from yellow_ramp.sinefit import fit_sine  # noqa: E402
 from yellow_ramp.timebase import fixed_pattern, measure_time_offsets  # noqa: E402
 
@@ -343,14 +344,18 @@ def pattern_ps(times):
 
 def channel_deck(vdd, vctrl, nodes):
     span_bits = "\n".join(
-        f"vspan{bit} span{bit} 0 {vdd if (SPAN >> bit) & 1 else 0}" for bit in range(12))
+        f"aspan{bit} span{bit}_d {'tie_high' if (SPAN >> bit) & 1 else 'tie_low'}" for bit in range(12)) + \
+        "\n.model tie_high d_pullup\n.model tie_low d_pulldown"
     logic_inputs = "clk_d rst_d stopped_d ready_d " + " ".join(f"comp{k}_d" for k in range(16)) + " " + \
         " ".join(f"span{bit}_d" for bit in range(12))
     outputs = ["arm", "hold", "cal", "ramp_low", "ramp_ref"] + [f"trim{bit}" for bit in range(5)] + \
         [f"code{bit}" for bit in range(8)] + [f"cell{bit}" for bit in range(4)] + \
         ["valid", "cal_done", "cal_fail", "ref_on", "ref_low"]
-    readout = ["valid"] + [f"cell{bit}" for bit in range(4)] + [f"code{bit}" for bit in range(8)] + \
-        [f"trim{bit}" for bit in range(5)] + ["cal_done", "cal_fail"]
+    digital_outputs = [f"code{bit}" for bit in range(8)] + [f"cell{bit}" for bit in range(4)] + \
+        ["valid", "cal_done", "cal_fail"]
+    analog_outputs = [name for name in outputs if name not in digital_outputs]
+    readout = [f"{name}_d" for name in ["valid"] + [f"cell{bit}" for bit in range(4)] +
+               [f"code{bit}" for bit in range(8)] + [f"trim{bit}" for bit in range(5)] + ["cal_done", "cal_fail"]]
     return header("channel: calibration, pedestal capture and a 250 MHz sine") + \
         pins_and_supply(f"pwl(0 0 100n {vdd})") + f"""
 vctrl vctrl 0 {vctrl:.5f}
@@ -362,8 +367,10 @@ vctrl vctrl 0 {vctrl:.5f}
 rsignal vin_open vin 50
 
 * CLOCK, RESET, TRIGGER AND SPAN
-* CLK reaches only the logic, so it is a digital source; its delay stands for the clock tree and the
-* registers' clock-to-output time. Every logic output reaches the analog with 100 ps edges.
+* CLK and SPAN reach only the logic, so they are digital sources; the clock's delay stands for the clock tree
+* and the registers' clock-to-output time. The logic outputs that drive the channel reach it with 100 ps
+* edges. The readout stays digital and is written as a value-change file: without its bridges the transient
+* at tt took 5 % fewer time points.
 vclock_control clock_control 0 0
 aclock clock_control clk_d clock_source
 .model clock_source d_osc cntl_array=[-1 1] freq_array=[{1 / PERIOD} {1 / PERIOD}] duty_cycle=0.5 init_phase=0
@@ -377,16 +384,15 @@ rtrigger trigger_open trigger 50
 xchannel {CHANNEL_PINS} channel
 
 * LOGIC
-ainputs [rst_n stopped line_ready {" ".join(f"comp{k}" for k in range(16))} {" ".join(f"span{b}" for b in range(12))}]
-+ [rst_d stopped_d ready_d {" ".join(f"comp{k}_d" for k in range(16))} {" ".join(f"span{b}_d" for b in range(12))}]
-+ input_bridge
+ainputs [rst_n stopped line_ready {" ".join(f"comp{k}" for k in range(16))}]
++ [rst_d stopped_d ready_d {" ".join(f"comp{k}_d" for k in range(16))}] input_bridge
 .model input_bridge adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=50p fall_delay=50p
 * d_cosim fills a Verilog vector from its most significant bit, so both lists run from the top bit down.
 alogic [{" ".join(reversed(logic_inputs.split()))}] [{" ".join(o + "_d" for o in reversed(outputs))}] channel_logic
 .model channel_logic d_cosim simulation="ivlng" sim_args=["{ROOT / 'build' / 'rtl' / 'channel_cosim.vvp'}"]
-aoutputs [{" ".join(o + "_d" for o in outputs)}] [{" ".join(outputs)}] output_bridge
+aoutputs [{" ".join(o + "_d" for o in analog_outputs)}] [{" ".join(analog_outputs)}] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-{chr(10).join(f"c{o} {o} 0 10f" for o in outputs)}
+{chr(10).join(f"c{o} {o} 0 10f" for o in analog_outputs)}
 
 * The logic outputs set the time step where it matters; elsewhere 4 ns steps carry the ramp. Trapezoidal
 * integration left a numerical scatter in the charge held on each Cs: at tt without mismatch the fit residual
@@ -395,7 +401,7 @@ aoutputs [{" ".join(o + "_d" for o in outputs)}] [{" ".join(outputs)}] output_br
 * moved the residual from 0.520 to 0.533 LSB.
 .options klu method=gear bypass=1
 .control
-save {" ".join(readout)} ramp_ref vin v(xchannel.ramp) {" ".join(f"v({n})" for k in nodes.values() for n in k)}
+save ramp_ref vin v(xchannel.ramp) {" ".join(f"v({n})" for k in nodes.values() for n in k)}
 tran 1n {STOP} 0 4n
 {chr(10).join(edge_measures(event.name, event.first_pulse, nodes) for event in EVENTS)}
 meas tran pin_baseline find v(vin) at={PEDESTAL_TRIGGER}
@@ -406,8 +412,7 @@ let ramp_release_first_mv = 1e3 * abs(release_ped - {VRAMP0})
 let ramp_release_second_mv = 1e3 * abs(release_sine - {VRAMP0})
 print ramp_release_first_mv
 print ramp_release_second_mv
-linearize {" ".join(readout)}
-wrdata readout.txt {" ".join(readout)}
+eprvcd {" ".join(readout)} > readout.vcd
 .endc
 .end
 """, readout
@@ -452,14 +457,16 @@ def main():
             for kind in nodes:
                 print(f"{kind}_pattern_ps = {pattern_ps(edges[kind]):.3f}")
 
-    time, columns = load_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "readout.txt", readout)
-    threshold = vdd / 2
-    events = read_events(time, columns["valid"], [columns[f"cell{b}"] for b in range(4)],
-                         [columns[f"code{b}"] for b in range(8)], PERIOD, threshold)
-    trim = sum(int(columns[f"trim{b}"][-1] > threshold) << b for b in range(5))
+    try:
+        time, columns = load_vcd(Path(os.environ["SIGNOFF_DIR"]) / "readout.vcd", readout, 1.0)
+        events = read_events(time, columns["valid_d"], [columns[f"cell{b}_d"] for b in range(4)],
+                             [columns[f"code{b}_d"] for b in range(8)], PERIOD, 0.5)
+    except ReadoutError as error:
+        sys.exit(str(error))
+    trim = sum(int(columns[f"trim{b}_d"][-1] > 0.5) << b for b in range(5))
     print(f"trim = {trim}")
-    print(f"cal_done = {int(columns['cal_done'][-1] > threshold)}")
-    print(f"cal_fail = {int(columns['cal_fail'][-1] > threshold)}")
+    print(f"cal_done = {int(columns['cal_done_d'][-1] > 0.5)}")
+    print(f"cal_fail = {int(columns['cal_fail_d'][-1] > 0.5)}")
     if len(events) != 1 + len(EVENTS):
         sys.exit(f"expected a pedestal readout and {len(EVENTS)} sine readouts, found {len(events)} readouts")
     baseline, captures = events[0], dict(zip((event.name for event in EVENTS), events[1:]))

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from yellow_ramp.readout import (
-    PEDESTAL_EVENTS, ReadoutError, bus_value, load_wrdata, pedestal_table, read_events, subtract_pedestals)
+    PEDESTAL_EVENTS, ReadoutError, bus_value, load_vcd, pedestal_table, read_events, subtract_pedestals)
 
 PERIOD = 4e-9
 VDD = 1.8
@@ -122,23 +122,59 @@ def test_garbled_capture_fails(capture):
         subtract_pedestals(capture, np.zeros(16))
 
 
-def test_wrdata_is_read(tmp_path):
-    path = tmp_path / "bus.txt"
-    path.write_text("0 0.0 0 1.8\n1e-9 1.8 1e-9 0.0\n")
-    time, columns = load_wrdata(path, ["a", "b"])
-    assert list(time) == [0.0, 1e-9]
-    assert list(columns["b"]) == [1.8, 0.0]
+VCD = """$timescale 1 ps $end
+$var wire 1 ! valid_d $end
+$var wire 1 " cell0_d $end
+$enddefinitions $end
+$dumpvars
+0!
+1"
+$end
+#4000
+1!
+#6000
+0"
+#6000
+1!
+"""
 
 
-@pytest.mark.parametrize("text", ["", "0 0.0 0\n1e-9 1.8 1e-9\n", "0 0.0 0 x\n1e-9 1 1e-9 1\n",
-                                  "1e-9 0 1e-9 0\n0 0 0 0\n"])
-def test_garbled_wrdata_fails(tmp_path, text):
-    path = tmp_path / "bus.txt"
-    path.write_text(text)
+def test_vcd_is_read_as_one_picosecond_edges(tmp_path):
+    path = tmp_path / "bus.vcd"
+    path.write_text(VCD)
+    time, columns = load_vcd(path, ["valid_d", "cell0_d"], 1.8)
+    assert np.allclose(time, [0, 4e-9, 4.001e-9, 6e-9, 6.001e-9], rtol=0, atol=1e-16)
+    assert list(columns["valid_d"]) == [0, 0, 1.8, 1.8, 1.8]
+    assert list(columns["cell0_d"]) == [1.8, 1.8, 1.8, 1.8, 0]
+    assert np.interp(5e-9, time, columns["valid_d"]) == 1.8
+    assert np.interp(3e-9, time, columns["valid_d"]) == 0
+
+
+def test_vcd_timescale_is_applied(tmp_path):
+    path = tmp_path / "bus.vcd"
+    path.write_text(VCD.replace("1 ps", "10 ns"))
+    time, _ = load_vcd(path, ["valid_d"], 1.0)
+    assert np.isclose(time[1], 40e-6)
+
+
+@pytest.mark.parametrize("change", [("1\"\n$end", "x\"\n$end"), ("#6000\n0", "#6000\nz"), ("#6000\n1!", "#3000\n1!"),
+                                    ("$dumpvars\n0!\n", "$dumpvars\n"), ("$enddefinitions", "$nodefinitions"),
+                                    ("1 ps", "1 parsec"), ("#4000", "#4k")])
+def test_garbled_vcd_fails(tmp_path, change):
+    path = tmp_path / "bus.vcd"
+    assert change[0] in VCD
+    path.write_text(VCD.replace(*change))
     with pytest.raises(ReadoutError):
-        load_wrdata(path, ["a", "b"])
+        load_vcd(path, ["valid_d", "cell0_d"], 1.8)
 
 
-def test_missing_wrdata_fails(tmp_path):
+def test_vcd_without_a_net_fails(tmp_path):
+    path = tmp_path / "bus.vcd"
+    path.write_text(VCD)
+    with pytest.raises(ReadoutError, match="code0_d"):
+        load_vcd(path, ["valid_d", "code0_d"], 1.8)
+
+
+def test_missing_vcd_fails(tmp_path):
     with pytest.raises(ReadoutError):
-        load_wrdata(tmp_path / "absent.txt", ["a"])
+        load_vcd(tmp_path / "absent.vcd", ["valid_d"], 1.8)

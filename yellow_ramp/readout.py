@@ -1,27 +1,88 @@
+from pathlib import Path
+
 import numpy as np
 
 CELLS = 16
 PEDESTAL_EVENTS = 64
+TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+EDGE = 1e-12
 
 
 class ReadoutError(ValueError):
     pass
 
 
-def load_wrdata(path, names):
-    """Columns written by ngspice's wrdata: time and value for each vector, in the order given."""
+def load_vcd(path, names, high):
+    """One-bit nets from a VCD file as waveforms between 0 and high, each change a 1 ps edge.
+
+    Every net must be given a level at time 0, and an unknown or floating level fails, as does time that
+    runs back.
+    """
     try:
-        rows = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
+        words = Path(path).read_text().split()
+    except OSError as error:
         raise ReadoutError(f"cannot read {path}: {error}") from error
-    if rows.shape[0] < 2 or rows.shape[1] != 2 * len(names):
-        raise ReadoutError(f"{path}: expected {2 * len(names)} columns of data, found {rows.shape}")
-    if not np.all(np.isfinite(rows)):
-        raise ReadoutError(f"{path}: non-finite values")
-    time = rows[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise ReadoutError(f"{path}: time does not increase")
-    return time, {name: rows[:, 2 * index + 1] for index, name in enumerate(names)}
+    if "$enddefinitions" not in words:
+        raise ReadoutError(f"{path}: no VCD header")
+    body = words.index("$enddefinitions")
+
+    # HEADER
+    scale, codes = None, {}
+    for index, word in enumerate(words[:body]):
+        if word == "$timescale":
+            text = "".join(words[index + 1:words.index("$end", index)])
+            number = text.rstrip("munpfs")
+            if not number.isdigit() or text[len(number):] not in TIME_UNITS:
+                raise ReadoutError(f"{path}: timescale {text!r} not understood")
+            scale = int(number) * TIME_UNITS[text[len(number):]]
+        elif word == "$var":
+            if words[index + 2] != "1":
+                raise ReadoutError(f"{path}: {words[index + 4]} is not one bit wide")
+            codes[words[index + 3]] = words[index + 4]
+    if scale is None:
+        raise ReadoutError(f"{path}: no timescale")
+    missing = [name for name in names if name not in codes.values()]
+    if missing:
+        raise ReadoutError(f"{path}: no net {', '.join(missing)}")
+
+    # CHANGES
+    now, changes = 0, {name: [] for name in names}
+    for word in words[body + 2:]:
+        if word.startswith("#"):
+            if not word[1:].isdigit() or int(word[1:]) < now:
+                raise ReadoutError(f"{path}: time {word} out of order")
+            now = int(word[1:])
+        elif word in ("$dumpvars", "$end"):
+            continue
+        elif word[0] in "01xXzZ" and word[1:] in codes:
+            if codes[word[1:]] not in changes:
+                continue
+            if word[0] not in "01":
+                raise ReadoutError(f"{path}: {codes[word[1:]]} is {word[0]} at {now * scale:.4e} s")
+            changes[codes[word[1:]]].append((now * scale, float(word[0]) * high))
+        else:
+            raise ReadoutError(f"{path}: {word!r} not understood")
+    for name, steps in changes.items():
+        if not steps or steps[0][0] != 0:
+            raise ReadoutError(f"{path}: {name} has no level at time 0")
+
+    # WAVEFORMS
+    times = sorted({time for steps in changes.values() for time, _ in steps if time > 0})
+    grid = np.array([0.0] + [point for time in times for point in (time, time + EDGE)])
+    columns = {}
+    for name, steps in changes.items():
+        start = [level for time, level in steps if time == 0]
+        levels, step, value = [start[-1]], len(start), start[-1]
+        for time in times:
+            before = value
+            while step < len(steps) and steps[step][0] <= time:
+                value = steps[step][1]
+                step += 1
+            levels += [before, value]
+        columns[name] = np.array(levels)
+    if len(grid) < 2:
+        raise ReadoutError(f"{path}: no change after time 0")
+    return grid, columns
 
 
 def bus_value(bits, threshold):
