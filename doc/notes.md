@@ -362,6 +362,25 @@ at tt. Attempts, in order:
   mismatch runs took 33.7 minutes on three cores beside the other configurations. Still open: a cheaper
   characterisation (fewer sampled levels, or the poles from one run), and the time-base events in a
   deck of their own that runs beside the main one.
+- **Static trips in a narrow window.** In the array characterisation at ff_cold the three DC sweeps
+  of the static trips took 1113 of the deck's 1367 CPU-seconds: 81 points of 0.5 mV over 40 mV, each
+  about 4.6 CPU-seconds with gmin stepping. Without mismatch every cell trips 0.25 to 0.66 mV below its
+  level over the corners, so each sweep now runs from 3 mV below the level to 1.5 mV above. At tt the
+  characterisation fell from 742 to 292 CPU-seconds with the same trim, full-scale error and INL (model
+  bench, tt, extracted array).
+- **One control search a corner.** The channel and agreement benches each searched the line's control
+  (2 to 4 CPU-minutes a corner). The first bench to ask now searches and the other reads its result,
+  as with the characterisation.
+- **Profile of the channel deck.** At tt the deck took 762 CPU-seconds on a shared machine: 14741 time
+  points (3467 rejected) and 48109 iterations, two thirds of the time in device evaluation. XSPICE stops
+  the transient at every digital event, so each clock edge is a time point: in the first 2.2 us the
+  deck took 1114 accepted points with the 250 MHz clock and 700 with a 1 MHz one. Keeping the readout
+  digital again (written as a value-change file) and tying SPAN off in the logic's domain took 5 % of
+  the time points and 3 % of the iterations off; two of the 16 sine codes moved by one and the typical
+  residual from 0.538 to 0.578 LSB. Eight runs of this deck (five corners and three seeds) cost about
+  100 CPU-minutes, half of the budget, before the model, the agreement, the block benches, the array and
+  the faults; the model fault alone reruns the characterisation at five corners (about 7 CPU-minutes
+  each).
 - **Power bench left on the old ports.** The same run failed on `supply_current`: the power bench's
   gate-level run of the logic still drove the two vectors that the logic had before its ports were
   named, so no conversion started. The netlist writer and the testbench now use the named ports.
