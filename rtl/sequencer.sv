@@ -3,7 +3,7 @@
 
 module sequencer (
   input  logic         clk,
-  input  logic         readout_clk,   // gated, runs only for event readouts
+  input  logic         readout_clk,   // gated, runs only in readouts
   input  logic         rst_n,
   input  logic         stopped,
   input  logic         line_ready,
@@ -36,9 +36,20 @@ module sequencer (
   output logic [3:0]   cell_index,
   output logic         valid
 );
-  typedef enum logic [3:0] {
-    BIAS, SETTLE, PREPARE, CONVERT, READ, DECIDE, REARM, TRACK, ARMED, WINDOW, CLOSE
-  } state_t;
+  // One-hot state, so that each step decision starts from a single flip-flop.
+  localparam int BIAS    = 0;
+  localparam int SETTLE  = 1;
+  localparam int PREPARE = 2;
+  localparam int CONVERT = 3;
+  localparam int READ    = 4;
+  localparam int DECIDE  = 5;
+  localparam int REARM   = 6;
+  localparam int TRACK   = 7;
+  localparam int ARMED   = 8;
+  localparam int WINDOW  = 9;
+  localparam int CLOSE   = 10;
+  localparam int STATES  = 11;
+
   typedef enum logic [1:0] {LOW, GAP, REF, RUN} ramp_phase_t;
 
   localparam int BIAS_CYCLES   = 256;
@@ -47,8 +58,10 @@ module sequencer (
   localparam int REF_CYCLES    = 32;
   localparam int READY_CYCLES  = 4;
   localparam int WINDOW_CYCLES = 4;
+  localparam int EVENT_READ    = 18;   // sixteen cells through the two readout stages
+  localparam int SEARCH_READ   = 21;   // and three more for the search's sum
 
-  (* fsm_encoding = "binary" *) state_t state;
+  logic [STATES-1:0] state;
   logic [7:0]  timer;
   ramp_phase_t ramp_phase;
   logic [5:0]  ramp_timer;
@@ -58,11 +71,12 @@ module sequencer (
   logic        settled;
   logic [1:0]  stopped_sync;
   logic [1:0]  ready_sync;
-  logic [3:0]  selected_cell;
-  logic        selected_valid;
-  logic [7:0]  selected_gray;
-  logic [7:0]  selected_binary;
-  logic [7:0]  selected_code;
+  logic        read_last;
+  logic        read_valid;
+  logic [3:0]  read_cell;
+  logic [7:0]  read_gray;
+  logic        read_prefired;
+  logic [7:0]  read_code;
 
   // INPUT SYNCHRONISERS
   always_ff @(posedge clk or negedge rst_n)
@@ -75,19 +89,27 @@ module sequencer (
     end
 
   // STEP DECISIONS
-  assign ramp_ready     = (ramp_phase == REF) && (ramp_timer >= 6'(REF_CYCLES - 1));
-  assign ramp_due       = (ramp_phase == REF) && (ramp_timer >= 6'(REF_CYCLES - 3));
+  // In PREPARE the timer only steps from 0 to 1, and in TRACK and WINDOW it counts no higher than 3, so those
+  // decisions read only the bits that can change there.
   assign settled        = settle_timer == 5'(SETTLE_CYCLES - 1);
-  assign start          = (state == PREPARE) && (timer != 8'd0) && ramp_ready;
-  assign finish         = (state == CONVERT) && (all_fired || count_full);
-  assign search_restart = (state == BIAS) && (timer == 8'(BIAS_CYCLES - 1));
-  assign measured       = (state == READ) && (timer == 8'd17) && !calibrated;
-  assign search_enable  = ((state == READ) && !calibrated) || (state == DECIDE) || search_restart;
-  assign readout_enable = (state == READ) && calibrated;
+  assign start          = state[PREPARE] && timer[0] && ramp_ready;
+  assign finish         = state[CONVERT] && (all_fired || count_full);
+  assign measured       = read_last && !calibrated;
+  assign search_enable  = (state[READ] && !calibrated) || state[DECIDE] || search_restart;
+  assign readout_enable = state[READ];
 
   // The comparator synchronisers need a few cycles of history before release, which SETTLE and WINDOW give.
-  assign sync_enable    = (state == SETTLE) || (state == WINDOW) || (state == CLOSE) || (state == PREPARE)
-                          || (state == CONVERT);
+  assign sync_enable    = state[SETTLE] || state[WINDOW] || state[CLOSE] || state[PREPARE] || state[CONVERT];
+
+  // Registered one cycle ahead, since the bias wait and the readout always count up from 0.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      search_restart <= 1'b0;
+      read_last      <= 1'b0;
+    end else begin
+      search_restart <= state[BIAS] && (timer == 8'(BIAS_CYCLES - 2));
+      read_last      <= state[READ] && (timer == (calibrated ? 8'(EVENT_READ - 2) : 8'(SEARCH_READ - 2)));
+    end
 
   // CALIBRATION BUS
   // The level for the next conversion is set at the finish of the previous one, where the gates close, so the
@@ -102,7 +124,7 @@ module sequencer (
       ref_low <= 1'b0;
     end else if (finish && ref_on)
       ref_low <= !ref_low;
-    else if (state == DECIDE && !search_busy && !search_more)
+    else if (state[DECIDE] && !search_busy && !search_more)
       ref_on <= 1'b0;
 
   // CELL SETTLING
@@ -115,20 +137,27 @@ module sequencer (
       settle_timer <= settle_timer + 5'd1;
 
   // RAMP RESET
-  // Low for 8 cycles, one cycle with both switches open, then tied to VRAMP0 until release.
+  // Low for 8 cycles, one cycle with both switches open, then tied to VRAMP0 until release. The ready flags
+  // are stored one cycle ahead of the timer that they decode.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       ramp_phase <= LOW;
       ramp_timer <= '0;
       ramp_low   <= 1'b1;
       ramp_ref   <= 1'b0;
+      ramp_ready <= 1'b0;
+      ramp_due   <= 1'b0;
     end else if (finish) begin
       ramp_phase <= LOW;
       ramp_timer <= '0;
       ramp_low   <= 1'b1;
+      ramp_ready <= 1'b0;
+      ramp_due   <= 1'b0;
     end else if (start) begin
       ramp_phase <= RUN;
       ramp_ref   <= 1'b0;
+      ramp_ready <= 1'b0;
+      ramp_due   <= 1'b0;
     end else begin
       case (ramp_phase)
         LOW:
@@ -142,9 +171,12 @@ module sequencer (
           ramp_timer <= '0;
           ramp_ref   <= 1'b1;
         end
-        REF:
+        REF: begin
           if (ramp_timer != 6'd63)
             ramp_timer <= ramp_timer + 6'd1;
+          ramp_ready <= ramp_timer >= 6'(REF_CYCLES - 2);
+          ramp_due   <= ramp_timer >= 6'(REF_CYCLES - 4);
+        end
         default: ;
       endcase
     end
@@ -152,7 +184,7 @@ module sequencer (
   // MAIN SEQUENCE
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state        <= BIAS;
+      state        <= STATES'(1) << BIAS;
       timer        <= '0;
       arm          <= 1'b0;
       hold         <= 1'b1;
@@ -160,10 +192,10 @@ module sequencer (
       preset       <= 1'b1;
       count_enable <= 1'b0;
     end else begin
-      case (state)
-        BIAS:
+      unique case (1'b1)
+        state[BIAS]:
           if (search_restart) begin
-            state <= SETTLE;
+            state <= STATES'(1) << SETTLE;
             timer <= '0;
             cal   <= 1'b1;
           end else
@@ -171,116 +203,127 @@ module sequencer (
 
         // Cells track the calibration bus with the line held low. The gates stay closed until two cycles
         // before the ramp is ready, so the cells hold for no longer than the synchronisers need.
-        SETTLE:
+        state[SETTLE]:
           if (settled && ramp_due) begin
-            state <= PREPARE;
+            state <= STATES'(1) << PREPARE;
             timer <= '0;
             cal   <= 1'b0;
           end
 
         // At least two cycles after the gates open, and the ramp at VRAMP0 long enough.
-        PREPARE:
+        state[PREPARE]:
           if (start) begin
-            state        <= CONVERT;
+            state        <= STATES'(1) << CONVERT;
             preset       <= 1'b0;
             count_enable <= 1'b1;
-          end else if (timer == 8'd0)
+          end else
             timer <= 8'd1;
 
-        CONVERT:
+        state[CONVERT]:
           if (finish) begin
-            state        <= READ;
+            state        <= STATES'(1) << READ;
             timer        <= '0;
             count_enable <= 1'b0;
             cal          <= ref_on;   // closed with the bus switch while calibrating
           end
 
-        // Sixteen cells, then one cycle for the last code to reach the sum.
-        READ:
-          if (timer == 8'd17) begin
+        // Sixteen cells through the readout's two stages, and in calibration three more cycles for the last
+        // code to reach the search's sum.
+        state[READ]:
+          if (read_last) begin
             timer  <= '0;
             preset <= 1'b1;
             if (calibrated)
-              state <= REARM;
+              state <= STATES'(1) << REARM;
             else
-              state <= DECIDE;
+              state <= STATES'(1) << DECIDE;
           end else
             timer <= timer + 8'd1;
 
-        DECIDE:
+        state[DECIDE]:
           if (!search_busy) begin
             timer <= '0;
             if (search_more)
-              state <= SETTLE;
+              state <= STATES'(1) << SETTLE;
             else begin
               cal <= 1'b0;
               if (calibrated)
-                state <= REARM;
+                state <= STATES'(1) << REARM;
               else
-                state <= BIAS;
+                state <= STATES'(1) << BIAS;
             end
           end
 
         // The line is released only after the readout and with the ramp at VRAMP0, so a trigger right after
         // re-arming still converts from a settled ramp.
-        REARM:
+        state[REARM]:
           if (ramp_ready) begin
-            state <= TRACK;
+            state <= STATES'(1) << TRACK;
             timer <= '0;
             hold  <= 1'b0;
           end
 
         // Armed only once the last tap has been high for four cycles. An earlier arm would let a trigger stop
         // a line that still holds the previous event.
-        TRACK:
+        state[TRACK]:
           if (!ready_sync[1])
             timer <= '0;
-          else if (timer == 8'(READY_CYCLES - 1)) begin
-            state <= ARMED;
+          else if (timer[1:0] == 2'(READY_CYCLES - 1)) begin
+            state <= STATES'(1) << ARMED;
             timer <= '0;
             arm   <= 1'b1;
           end else
             timer <= timer + 8'd1;
 
-        ARMED:
+        state[ARMED]:
           if (stopped_sync[1]) begin
-            state <= WINDOW;
+            state <= STATES'(1) << WINDOW;
             timer <= '0;
           end
 
-        WINDOW:
-          if (timer == 8'(WINDOW_CYCLES - 1)) begin
-            state <= CLOSE;
+        state[WINDOW]:
+          if (timer[1:0] == 2'(WINDOW_CYCLES - 1)) begin
+            state <= STATES'(1) << CLOSE;
             hold  <= 1'b1;
           end else
             timer <= timer + 8'd1;
 
         // Hold is already high, so clearing the latch cannot reopen the line.
-        CLOSE: begin
-          state <= PREPARE;
+        state[CLOSE]: begin
+          state <= STATES'(1) << PREPARE;
           timer <= '0;
           arm   <= 1'b0;
         end
 
         default: begin
-          state <= BIAS;
+          state <= STATES'(1) << BIAS;
           timer <= '0;
         end
       endcase
     end
 
   // READOUT
-  assign selected_cell  = timer[3:0];
-  assign selected_valid = (state == READ) && (timer < 8'd16);
-  assign selected_gray  = codes[{selected_cell, 3'b000} +: 8];
+  // The selected cell's Gray code and pre-fired flag are stored first, and converted and stored again in the
+  // next cycle, so VALID, CELL_INDEX and CODE leave together two cycles after the cell is selected.
+  always_ff @(posedge readout_clk or negedge rst_n)
+    if (!rst_n) begin
+      read_valid    <= 1'b0;
+      read_cell     <= '0;
+      read_gray     <= '0;
+      read_prefired <= 1'b0;
+    end else begin
+      read_valid    <= timer < 8'd16;
+      read_cell     <= timer[3:0];
+      read_gray     <= codes[{timer[3:0], 3'b000} +: 8];
+      read_prefired <= prefired[timer[3:0]];
+    end
 
   always_comb
     for (int i = 0; i < 8; i++)
-      selected_binary[i] = ^(selected_gray >> i);
+      read_code[i] = !read_prefired && ^(read_gray >> i);
 
-  assign selected_code = prefired[selected_cell] ? 8'd0 : selected_binary;
-  assign sample_valid  = selected_valid && !calibrated;
-  assign sample_code   = selected_code;
+  assign sample_valid = read_valid && !calibrated;
+  assign sample_code  = read_code;
 
   always_ff @(posedge readout_clk or negedge rst_n)
     if (!rst_n) begin
@@ -288,10 +331,10 @@ module sequencer (
       cell_index <= '0;
       valid      <= 1'b0;
     end else begin
-      valid <= selected_valid;
-      if (selected_valid) begin
-        code       <= selected_code;
-        cell_index <= selected_cell;
+      valid <= read_valid && calibrated;
+      if (read_valid && calibrated) begin
+        code       <= read_code;
+        cell_index <= read_cell;
       end
     end
 endmodule

@@ -16,7 +16,7 @@ module trim_search (
   output logic        cal_done,
   output logic        cal_fail
 );
-  typedef enum logic [1:0] {IDLE, TRIAL, PAIR, FINAL} phase_t;
+  typedef enum logic [2:0] {IDLE, TRIAL, PAIR, PAIR_HIGH, NEAREST, FINAL} phase_t;
 
   localparam logic [4:0] FIRST_TRIAL = 5'b10000;
 
@@ -26,28 +26,34 @@ module trim_search (
   logic [4:0]         result;             // R, the kept bits
   logic [7:0]         code;
   logic               code_valid;
-  logic [11:0]        sum;
-  logic               extreme;            // a code of 0 or 255 in this conversion
-  logic [11:0]        full_sum;           // VCAL conversion of this trial
-  logic               full_extreme;
+  logic [12:0]        addend;
+  logic [3:0]         total_low;          // sum(VCAL) - sum(VCAL/4), carry-save in three parts
+  logic [3:0]         total_middle;
+  logic [4:0]         total_high;
+  logic               carry_low;
+  logic               carry_middle;
+  logic               extreme;            // a code of 0 or 255 in this trial
   logic signed [12:0] difference;         // sum(VCAL) - sum(VCAL/4) of this trial
   logic               trial_extreme;
+  logic               keep;
   logic signed [12:0] low_difference;     // R
   logic               low_extreme;
   logic signed [12:0] high_difference;    // R + 1
   logic               high_extreme;
   logic               bracket;
+  logic               pair_carry;
   logic signed [14:0] pair_sum;
+  logic               nearer;             // R + 1
   logic [4:0]         bit_mask;
   logic [4:0]         kept;
-  logic               keep;
 
-  // Codes too high mean the ramp is too slow, so a bit is kept when the difference is at or above SPAN.
-  assign keep     = difference >= $signed({1'b0, span});
   assign bit_mask = FIRST_TRIAL >> step;
   assign kept     = keep ? result | bit_mask : result;
 
   // CODE SUM
+  // Codes of the VCAL conversion are added and those of the VCAL/4 conversion subtracted, so the trial's
+  // difference is ready when the second conversion is in. The carries between the three parts are stored
+  // and added one cycle later, and two cycles after the last code the sum is whole.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       code       <= '0;
@@ -57,6 +63,8 @@ module trim_search (
       code_valid <= sample_valid;
     end
 
+  assign addend = !code_valid ? 13'd0 : quarter ? ~{5'd0, code} : {5'd0, code};
+
   // SEARCH
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -64,51 +72,63 @@ module trim_search (
       step            <= '0;
       zero_trial      <= 1'b0;
       result          <= '0;
-      sum             <= '0;
+      total_low       <= '0;
+      total_middle    <= '0;
+      total_high      <= '0;
+      carry_low       <= 1'b0;
+      carry_middle    <= 1'b0;
       extreme         <= 1'b0;
-      full_sum        <= '0;
-      full_extreme    <= 1'b0;
       difference      <= '0;
       trial_extreme   <= 1'b0;
+      keep            <= 1'b0;
       low_difference  <= '0;
       low_extreme     <= 1'b0;
       high_difference <= '0;
       high_extreme    <= 1'b0;
       bracket         <= 1'b0;
+      pair_carry      <= 1'b0;
       pair_sum        <= '0;
+      nearer          <= 1'b0;
       trim            <= FIRST_TRIAL;
       busy            <= 1'b0;
       more            <= 1'b0;
       cal_done        <= 1'b0;
       cal_fail        <= 1'b0;
     end else if (restart) begin
-      phase      <= IDLE;
-      step       <= '0;
-      zero_trial <= 1'b0;
-      result     <= '0;
-      sum        <= '0;
-      extreme    <= 1'b0;
-      trim       <= FIRST_TRIAL;
-      busy       <= 1'b0;
-      more       <= 1'b1;
+      phase        <= IDLE;
+      step         <= '0;
+      zero_trial   <= 1'b0;
+      result       <= '0;
+      total_low    <= '0;
+      total_middle <= '0;
+      total_high   <= '0;
+      carry_low    <= 1'b0;
+      carry_middle <= 1'b0;
+      extreme      <= 1'b0;
+      trim         <= FIRST_TRIAL;
+      busy         <= 1'b0;
+      more         <= 1'b1;
     end else begin
       case (phase)
+        // Codes too high mean the ramp is too slow, so a bit is kept when the difference is at or above SPAN.
         IDLE:
           if (measured) begin
-            sum     <= '0;
-            extreme <= 1'b0;
             if (quarter) begin
               phase         <= TRIAL;
               busy          <= 1'b1;
-              difference    <= $signed({1'b0, full_sum}) - $signed({1'b0, sum});
-              trial_extreme <= full_extreme | extreme;
-            end else begin
-              full_sum     <= sum;
-              full_extreme <= extreme;
+              difference    <= $signed({total_high, total_middle, total_low});
+              trial_extreme <= extreme;
+              keep          <= $signed({total_high, total_middle, total_low}) >= $signed({1'b0, span});
+              total_low     <= '0;
+              total_middle  <= '0;
+              total_high    <= '0;
+              extreme       <= 1'b0;
             end
-          end else if (code_valid) begin
-            sum     <= sum + {4'b0000, code};
-            extreme <= extreme | (code == 8'd0) | (code == 8'd255);
+          end else begin
+            {carry_low, total_low}       <= {1'b0, total_low} + {1'b0, addend[3:0]} + {4'd0, code_valid && quarter};
+            {carry_middle, total_middle} <= {1'b0, total_middle} + {1'b0, addend[7:4]} + {4'd0, carry_low};
+            total_high                   <= total_high + addend[12:8] + {4'd0, carry_middle};
+            extreme                      <= extreme | (code_valid && (code == 8'd0 || code == 8'd255));
           end
 
         // The latest kept trial is R. The latest cleared one is R + 1, because every bit below it was kept,
@@ -147,19 +167,32 @@ module trim_search (
               phase <= PAIR;
           end
 
+        // The pair's sum is formed in two halves on consecutive cycles.
         PAIR: begin
-          bracket  <= (low_difference >= $signed({1'b0, span})) && (high_difference < $signed({1'b0, span}));
-          pair_sum <= 15'(low_difference) + 15'(high_difference);
-          phase    <= FINAL;
+          bracket                  <= (low_difference >= $signed({1'b0, span}))
+                                      && (high_difference < $signed({1'b0, span}));
+          {pair_carry, pair_sum[6:0]} <= {1'b0, low_difference[6:0]} + {1'b0, high_difference[6:0]};
+          phase                    <= PAIR_HIGH;
+        end
+
+        PAIR_HIGH: begin
+          pair_sum[14:7] <= 8'($signed(low_difference[12:7])) + 8'($signed(high_difference[12:7]))
+                            + {7'd0, pair_carry};
+          phase          <= NEAREST;
         end
 
         // R + 1 is nearer when diff(R) + diff(R + 1) exceeds twice SPAN; ties go to R.
+        NEAREST: begin
+          nearer <= pair_sum > $signed({2'b00, span, 1'b0});
+          phase  <= FINAL;
+        end
+
         FINAL: begin
           phase <= IDLE;
           busy  <= 1'b0;
           more  <= 1'b0;
           if (bracket && !low_extreme && !high_extreme) begin
-            trim     <= (pair_sum > $signed({2'b00, span, 1'b0})) ? result + 5'd1 : result;
+            trim     <= nearer ? result + 5'd1 : result;
             cal_done <= 1'b1;
             cal_fail <= 1'b0;
           end else begin
@@ -167,6 +200,9 @@ module trim_search (
             cal_fail <= 1'b1;
           end
         end
+
+        default:
+          phase <= IDLE;
       endcase
     end
 endmodule
