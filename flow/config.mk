@@ -8,7 +8,10 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(sort $(wildcard $(RTL_DIR)/*.sv))
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
-export ABC_CLOCK_PERIOD_IN_PS = 4000
+
+# ABC maps with the typical Liberty file, where the cells are about twice as fast as at the slow corner that
+# the flow closes, so it is given half the period.
+export ABC_CLOCK_PERIOD_IN_PS = 2000
 
 # Adders mapped onto the kit's full-adder cells form ripple chains of about 1 ns a bit at the slow corner, which
 # repair cannot shorten, so they are left to ABC.

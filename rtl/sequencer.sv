@@ -59,7 +59,7 @@ module sequencer (
   localparam int READY_CYCLES  = 4;
   localparam int WINDOW_CYCLES = 4;
   localparam int EVENT_READ    = 18;   // sixteen cells through the two readout stages
-  localparam int SEARCH_READ   = 21;   // and three more for the search's sum
+  localparam int SEARCH_READ   = 22;   // and four more for the search's sum
 
   logic [STATES-1:0] state;
   logic [7:0]  timer;
@@ -72,6 +72,9 @@ module sequencer (
   logic [1:0]  stopped_sync;
   logic [1:0]  ready_sync;
   logic        read_last;
+  logic [15:0] read_select;      // one-hot, the cell to be read in this cycle
+  logic [7:0]  selected_gray;
+  logic        selected_prefired;
   logic        read_valid;
   logic [3:0]  read_cell;
   logic [7:0]  read_gray;
@@ -210,10 +213,12 @@ module sequencer (
             cal   <= 1'b0;
           end
 
-        // At least two cycles after the gates open, and the ramp at VRAMP0 long enough.
+        // At least two cycles after the gates open, and the ramp at VRAMP0 long enough. The timer is cleared
+        // here for the readout, which keeps the finish out of its logic.
         state[PREPARE]:
           if (start) begin
             state        <= STATES'(1) << CONVERT;
+            timer        <= '0;
             preset       <= 1'b0;
             count_enable <= 1'b1;
           end else
@@ -222,12 +227,11 @@ module sequencer (
         state[CONVERT]:
           if (finish) begin
             state        <= STATES'(1) << READ;
-            timer        <= '0;
             count_enable <= 1'b0;
             cal          <= ref_on;   // closed with the bus switch while calibrating
           end
 
-        // Sixteen cells through the readout's two stages, and in calibration three more cycles for the last
+        // Sixteen cells through the readout's two stages, and in calibration four more cycles for the last
         // code to reach the search's sum.
         state[READ]:
           if (read_last) begin
@@ -304,19 +308,32 @@ module sequencer (
 
   // READOUT
   // The selected cell's Gray code and pre-fired flag are stored first, and converted and stored again in the
-  // next cycle, so VALID, CELL_INDEX and CODE leave together two cycles after the cell is selected.
+  // next cycle, so VALID, CELL_INDEX and CODE leave together two cycles after the cell is selected. The
+  // selection walks a one-hot register, set again at the end of each readout, rather than decoding the timer
+  // into every bit of the multiplexer.
   always_ff @(posedge readout_clk or negedge rst_n)
     if (!rst_n) begin
+      read_select   <= 16'd1;
       read_valid    <= 1'b0;
       read_cell     <= '0;
       read_gray     <= '0;
       read_prefired <= 1'b0;
     end else begin
-      read_valid    <= timer < 8'd16;
+      read_select   <= read_last ? 16'd1 : read_select << 1;
+      read_valid    <= read_select != 16'd0;
       read_cell     <= timer[3:0];
-      read_gray     <= codes[{timer[3:0], 3'b000} +: 8];
-      read_prefired <= prefired[timer[3:0]];
+      read_gray     <= selected_gray;
+      read_prefired <= selected_prefired;
     end
+
+  always_comb begin
+    selected_gray     = '0;
+    selected_prefired = 1'b0;
+    for (int k = 0; k < 16; k++) begin
+      selected_gray     = selected_gray | (codes[8*k +: 8] & {8{read_select[k]}});
+      selected_prefired = selected_prefired | (prefired[k] & read_select[k]);
+    end
+  end
 
   always_comb
     for (int i = 0; i < 8; i++)

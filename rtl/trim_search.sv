@@ -24,9 +24,12 @@ module trim_search (
   logic [2:0]         step;               // bit trials done
   logic               zero_trial;         // TRIM 0, when no bit was kept
   logic [4:0]         result;             // R, the kept bits
+  logic [11:0]        span_held;          // static, stored so that no compare starts at the port
   logic [7:0]         code;
   logic               code_valid;
-  logic [12:0]        addend;
+  logic [7:0]         addend;             // the code, inverted for a VCAL/4 conversion
+  logic               subtract;
+  logic               addend_extreme;
   logic [3:0]         total_low;          // sum(VCAL) - sum(VCAL/4), carry-save in three parts
   logic [3:0]         total_middle;
   logic [4:0]         total_high;
@@ -52,18 +55,25 @@ module trim_search (
 
   // CODE SUM
   // Codes of the VCAL conversion are added and those of the VCAL/4 conversion subtracted, so the trial's
-  // difference is ready when the second conversion is in. The carries between the three parts are stored
-  // and added one cycle later, and two cycles after the last code the sum is whole.
+  // difference is ready when the second conversion is in. A code is inverted in the cycle after it arrives,
+  // and added in the next. The carries between the sum's three parts are stored and added one cycle later,
+  // so two cycles after the last code the sum is whole.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      code       <= '0;
-      code_valid <= 1'b0;
+      span_held      <= '0;
+      code           <= '0;
+      code_valid     <= 1'b0;
+      addend         <= '0;
+      subtract       <= 1'b0;
+      addend_extreme <= 1'b0;
     end else begin
-      code       <= sample_code;
-      code_valid <= sample_valid;
+      span_held      <= span;
+      code           <= sample_code;
+      code_valid     <= sample_valid;
+      addend         <= !code_valid ? 8'd0 : quarter ? ~code : code;
+      subtract       <= code_valid && quarter;
+      addend_extreme <= code_valid && (code == 8'd0 || code == 8'd255);
     end
-
-  assign addend = !code_valid ? 13'd0 : quarter ? ~{5'd0, code} : {5'd0, code};
 
   // SEARCH
   always_ff @(posedge clk or negedge rst_n)
@@ -118,17 +128,17 @@ module trim_search (
               busy          <= 1'b1;
               difference    <= $signed({total_high, total_middle, total_low});
               trial_extreme <= extreme;
-              keep          <= $signed({total_high, total_middle, total_low}) >= $signed({1'b0, span});
+              keep          <= $signed({total_high, total_middle, total_low}) >= $signed({1'b0, span_held});
               total_low     <= '0;
               total_middle  <= '0;
               total_high    <= '0;
               extreme       <= 1'b0;
             end
           end else begin
-            {carry_low, total_low}       <= {1'b0, total_low} + {1'b0, addend[3:0]} + {4'd0, code_valid && quarter};
+            {carry_low, total_low}       <= {1'b0, total_low} + {1'b0, addend[3:0]} + {4'd0, subtract};
             {carry_middle, total_middle} <= {1'b0, total_middle} + {1'b0, addend[7:4]} + {4'd0, carry_low};
-            total_high                   <= total_high + addend[12:8] + {4'd0, carry_middle};
-            extreme                      <= extreme | (code_valid && (code == 8'd0 || code == 8'd255));
+            total_high                   <= total_high + {5{subtract}} + {4'd0, carry_middle};
+            extreme                      <= extreme | addend_extreme;
           end
 
         // The latest kept trial is R. The latest cleared one is R + 1, because every bit below it was kept,
@@ -169,8 +179,8 @@ module trim_search (
 
         // The pair's sum is formed in two halves on consecutive cycles.
         PAIR: begin
-          bracket                  <= (low_difference >= $signed({1'b0, span}))
-                                      && (high_difference < $signed({1'b0, span}));
+          bracket                  <= (low_difference >= $signed({1'b0, span_held}))
+                                      && (high_difference < $signed({1'b0, span_held}));
           {pair_carry, pair_sum[6:0]} <= {1'b0, low_difference[6:0]} + {1'b0, high_difference[6:0]};
           phase                    <= PAIR_HIGH;
         end
@@ -183,7 +193,7 @@ module trim_search (
 
         // R + 1 is nearer when diff(R) + diff(R + 1) exceeds twice SPAN; ties go to R.
         NEAREST: begin
-          nearer <= pair_sum > $signed({2'b00, span, 1'b0});
+          nearer <= pair_sum > $signed({2'b00, span_held, 1'b0});
           phase  <= FINAL;
         end
 
