@@ -342,14 +342,15 @@ module logic_tb;
     after_calibration_finish = 1'b0;
 
   // SEARCH MONITOR
-  // The RTL's trial differences, printed beside the predicted ones.
+  // The RTL's trial differences, printed beside the predicted ones. The search keeps each difference less
+  // SPAN, so the bench's SPAN is added back.
   int observed_differences [8];
   int difference_count = 0;
 
   always @(posedge model.logic_top.search.busy) begin
     @(negedge clk);
     if (model.logic_top.search.phase == 2'd1 && difference_count < 8) begin
-      observed_differences[difference_count] = model.logic_top.search.difference;
+      observed_differences[difference_count] = int'(model.logic_top.search.excess) + int'(span);
       difference_count++;
     end
   end

@@ -59,7 +59,7 @@ module sequencer (
   localparam int READY_CYCLES  = 4;
   localparam int WINDOW_CYCLES = 4;
   localparam int EVENT_READ    = 18;   // sixteen cells through the two readout stages
-  localparam int SEARCH_READ   = 22;   // and four more for the search's sum
+  localparam int SEARCH_READ   = 26;   // and eight more for the search's sum
 
   logic [STATES-1:0] state;
   logic [7:0]  timer;
@@ -231,7 +231,7 @@ module sequencer (
             cal          <= ref_on;   // closed with the bus switch while calibrating
           end
 
-        // Sixteen cells through the readout's two stages, and in calibration four more cycles for the last
+        // Sixteen cells through the readout's two stages, and in calibration eight more cycles for the last
         // code to reach the search's sum.
         state[READ]:
           if (read_last) begin

@@ -16,9 +16,11 @@ module trim_search (
   output logic        cal_done,
   output logic        cal_fail
 );
-  typedef enum logic [2:0] {IDLE, TRIAL, PAIR, PAIR_HIGH, NEAREST, FINAL} phase_t;
+  typedef enum logic [1:0] {IDLE, TRIAL, PAIR, FINAL} phase_t;
 
   localparam logic [4:0] FIRST_TRIAL = 5'b10000;
+  localparam int         PARTS       = 7;         // of two bits, in the sum
+  localparam int         PAIR_BITS   = 15;
 
   phase_t             phase;
   logic [2:0]         step;               // bit trials done
@@ -30,34 +32,40 @@ module trim_search (
   logic [7:0]         addend;             // the code, inverted for a VCAL/4 conversion
   logic               subtract;
   logic               addend_extreme;
-  logic [3:0]         total_low;          // sum(VCAL) - sum(VCAL/4), carry-save in three parts
-  logic [3:0]         total_middle;
-  logic [4:0]         total_high;
-  logic               carry_low;
-  logic               carry_middle;
+  logic [13:0]        total;              // sum(VCAL) - sum(VCAL/4) - SPAN, carry-save in two-bit parts
+  logic [PARTS-2:0]   carries;
+  logic               span_one;           // the 1 of -SPAN, still to be added
+  logic [13:0]        addend_wide;
   logic               extreme;            // a code of 0 or 255 in this trial
-  logic signed [12:0] difference;         // sum(VCAL) - sum(VCAL/4) of this trial
+  logic signed [13:0] excess;             // difference - SPAN of this trial
   logic               trial_extreme;
-  logic               keep;
-  logic signed [12:0] low_difference;     // R
+  logic signed [13:0] low_excess;         // R
   logic               low_extreme;
-  logic signed [12:0] high_difference;    // R + 1
+  logic signed [13:0] high_excess;        // R + 1
   logic               high_extreme;
-  logic               bracket;
+  logic [3:0]         bit_count;
   logic               pair_carry;
-  logic signed [14:0] pair_sum;
+  logic               pair_bit;
+  logic               pair_sign;          // of excess(R) + excess(R + 1)
+  logic               pair_zero;
+  logic               keep;
+  logic               bracket;
   logic               nearer;             // R + 1
   logic [4:0]         bit_mask;
   logic [4:0]         kept;
 
+  // Codes too high mean the ramp is too slow, so a bit is kept when the difference is at or above SPAN.
+  assign keep     = !excess[13];
+  assign bracket  = !low_excess[13] && high_excess[13];
+  assign nearer   = !pair_sign && !pair_zero;
   assign bit_mask = FIRST_TRIAL >> step;
   assign kept     = keep ? result | bit_mask : result;
 
   // CODE SUM
-  // Codes of the VCAL conversion are added and those of the VCAL/4 conversion subtracted, so the trial's
-  // difference is ready when the second conversion is in. A code is inverted in the cycle after it arrives,
-  // and added in the next. The carries between the sum's three parts are stored and added one cycle later,
-  // so two cycles after the last code the sum is whole.
+  // The sum starts each trial at -SPAN. Codes of the VCAL conversion are added and those of the VCAL/4
+  // conversion subtracted, so the difference less SPAN is ready when the second conversion is in, and its sign
+  // decides the bit. A code is inverted in the cycle after it arrives, and added in the next. The carry out of
+  // each two-bit part is stored and added one cycle later, so six cycles after the last code the sum is whole.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       span_held      <= '0;
@@ -75,86 +83,91 @@ module trim_search (
       addend_extreme <= code_valid && (code == 8'd0 || code == 8'd255);
     end
 
+  assign addend_wide = {{6{subtract}}, addend};
+
+  // The pair's sum is taken a bit a cycle from the lowest, so no carry runs through more than one bit in a
+  // cycle; its last bit is the sign.
+  assign pair_bit = low_excess[0] ^ high_excess[0] ^ pair_carry;
+
   // SEARCH
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      phase           <= IDLE;
-      step            <= '0;
-      zero_trial      <= 1'b0;
-      result          <= '0;
-      total_low       <= '0;
-      total_middle    <= '0;
-      total_high      <= '0;
-      carry_low       <= 1'b0;
-      carry_middle    <= 1'b0;
-      extreme         <= 1'b0;
-      difference      <= '0;
-      trial_extreme   <= 1'b0;
-      keep            <= 1'b0;
-      low_difference  <= '0;
-      low_extreme     <= 1'b0;
-      high_difference <= '0;
-      high_extreme    <= 1'b0;
-      bracket         <= 1'b0;
-      pair_carry      <= 1'b0;
-      pair_sum        <= '0;
-      nearer          <= 1'b0;
-      trim            <= FIRST_TRIAL;
-      busy            <= 1'b0;
-      more            <= 1'b0;
-      cal_done        <= 1'b0;
-      cal_fail        <= 1'b0;
+      phase         <= IDLE;
+      step          <= '0;
+      zero_trial    <= 1'b0;
+      result        <= '0;
+      total         <= '0;
+      carries       <= '0;
+      span_one      <= 1'b0;
+      extreme       <= 1'b0;
+      excess        <= '0;
+      trial_extreme <= 1'b0;
+      low_excess    <= '0;
+      low_extreme   <= 1'b0;
+      high_excess   <= '0;
+      high_extreme  <= 1'b0;
+      bit_count     <= '0;
+      pair_carry    <= 1'b0;
+      pair_sign     <= 1'b0;
+      pair_zero     <= 1'b0;
+      trim          <= FIRST_TRIAL;
+      busy          <= 1'b0;
+      more          <= 1'b0;
+      cal_done      <= 1'b0;
+      cal_fail      <= 1'b0;
     end else if (restart) begin
-      phase        <= IDLE;
-      step         <= '0;
-      zero_trial   <= 1'b0;
-      result       <= '0;
-      total_low    <= '0;
-      total_middle <= '0;
-      total_high   <= '0;
-      carry_low    <= 1'b0;
-      carry_middle <= 1'b0;
-      extreme      <= 1'b0;
-      trim         <= FIRST_TRIAL;
-      busy         <= 1'b0;
-      more         <= 1'b1;
+      phase      <= IDLE;
+      step       <= '0;
+      zero_trial <= 1'b0;
+      result     <= '0;
+      total      <= {2'b11, ~span};   // span_held is not loaded before the first restart
+      carries    <= '0;
+      span_one   <= 1'b1;
+      extreme    <= 1'b0;
+      trim       <= FIRST_TRIAL;
+      busy       <= 1'b0;
+      more       <= 1'b1;
     end else begin
       case (phase)
-        // Codes too high mean the ramp is too slow, so a bit is kept when the difference is at or above SPAN.
+        // The 1 of -SPAN goes in with the first step, which always falls in a VCAL readout, where no code
+        // brings a 1 of its own.
         IDLE:
           if (measured) begin
             if (quarter) begin
               phase         <= TRIAL;
               busy          <= 1'b1;
-              difference    <= $signed({total_high, total_middle, total_low});
+              excess        <= total;
               trial_extreme <= extreme;
-              keep          <= $signed({total_high, total_middle, total_low}) >= $signed({1'b0, span_held});
-              total_low     <= '0;
-              total_middle  <= '0;
-              total_high    <= '0;
+              total         <= {2'b11, ~span_held};
+              span_one      <= 1'b1;
               extreme       <= 1'b0;
             end
           end else begin
-            {carry_low, total_low}       <= {1'b0, total_low} + {1'b0, addend[3:0]} + {4'd0, subtract};
-            {carry_middle, total_middle} <= {1'b0, total_middle} + {1'b0, addend[7:4]} + {4'd0, carry_low};
-            total_high                   <= total_high + {5{subtract}} + {4'd0, carry_middle};
-            extreme                      <= extreme | addend_extreme;
+            for (int i = 0; i < PARTS; i++)
+              {carries[i], total[2*i +: 2]} <= {1'b0, total[2*i +: 2]} + {1'b0, addend_wide[2*i +: 2]}
+                                                + {2'd0, i == 0 ? subtract | span_one : carries[i - 1]};
+            span_one <= 1'b0;
+            extreme  <= extreme | addend_extreme;
           end
 
         // The latest kept trial is R. The latest cleared one is R + 1, because every bit below it was kept,
         // so only TRIM 0 can be missing from the final pair, when no bit was kept.
-        TRIAL:
+        TRIAL: begin
+          bit_count  <= '0;
+          pair_carry <= 1'b0;
+          pair_zero  <= 1'b1;
+
           if (zero_trial) begin
-            phase          <= PAIR;
-            low_difference <= difference;
-            low_extreme    <= trial_extreme;
+            phase       <= PAIR;
+            low_excess  <= excess;
+            low_extreme <= trial_extreme;
           end else begin
             if (keep) begin
-              low_difference <= difference;
-              low_extreme    <= trial_extreme;
+              low_excess  <= excess;
+              low_extreme <= trial_extreme;
             end else begin
-              high_difference <= difference;
-              high_extreme    <= trial_extreme;
+              high_excess  <= excess;
+              high_extreme <= trial_extreme;
             end
             result <= kept;
             step   <= step + 3'd1;
@@ -176,25 +189,19 @@ module trim_search (
             end else
               phase <= PAIR;
           end
+        end
 
-        // The pair's sum is formed in two halves on consecutive cycles.
+        // R + 1 is nearer when diff(R) + diff(R + 1) exceeds twice SPAN, that is when the two excesses add up
+        // to more than 0; ties go to R.
         PAIR: begin
-          bracket                  <= (low_difference >= $signed({1'b0, span_held}))
-                                      && (high_difference < $signed({1'b0, span_held}));
-          {pair_carry, pair_sum[6:0]} <= {1'b0, low_difference[6:0]} + {1'b0, high_difference[6:0]};
-          phase                    <= PAIR_HIGH;
-        end
-
-        PAIR_HIGH: begin
-          pair_sum[14:7] <= 8'($signed(low_difference[12:7])) + 8'($signed(high_difference[12:7]))
-                            + {7'd0, pair_carry};
-          phase          <= NEAREST;
-        end
-
-        // R + 1 is nearer when diff(R) + diff(R + 1) exceeds twice SPAN; ties go to R.
-        NEAREST: begin
-          nearer <= pair_sum > $signed({2'b00, span_held, 1'b0});
-          phase  <= FINAL;
+          pair_sign   <= pair_bit;
+          pair_zero   <= pair_zero && !pair_bit;
+          pair_carry  <= (low_excess[0] & high_excess[0]) | ((low_excess[0] | high_excess[0]) & pair_carry);
+          low_excess  <= {low_excess[13], low_excess[13:1]};
+          high_excess <= {high_excess[13], high_excess[13:1]};
+          bit_count   <= bit_count + 4'd1;
+          if (bit_count == 4'(PAIR_BITS - 1))
+            phase <= FINAL;
         end
 
         FINAL: begin
@@ -210,9 +217,6 @@ module trim_search (
             cal_fail <= 1'b1;
           end
         end
-
-        default:
-          phase <= IDLE;
       endcase
     end
 endmodule
