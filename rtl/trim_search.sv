@@ -23,7 +23,6 @@ module trim_search (
   localparam int         PAIR_BITS   = 15;
 
   phase_t             phase;
-  logic [2:0]         step;               // bit trials done
   logic               zero_trial;         // TRIM 0, when no bit was kept
   logic [4:0]         result;             // R, the kept bits
   logic [11:0]        span_held;          // static, stored so that no compare starts at the port
@@ -51,14 +50,13 @@ module trim_search (
   logic               keep;
   logic               bracket;
   logic               nearer;             // R + 1
-  logic [4:0]         bit_mask;
+  logic [4:0]         bit_mask;           // the bit on trial, one-hot
   logic [4:0]         kept;
 
   // Codes too high mean the ramp is too slow, so a bit is kept when the difference is at or above SPAN.
   assign keep     = !excess[13];
   assign bracket  = !low_excess[13] && high_excess[13];
   assign nearer   = !pair_sign && !pair_zero;
-  assign bit_mask = FIRST_TRIAL >> step;
   assign kept     = keep ? result | bit_mask : result;
 
   // CODE SUM
@@ -93,7 +91,7 @@ module trim_search (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase         <= IDLE;
-      step          <= '0;
+      bit_mask      <= FIRST_TRIAL;
       zero_trial    <= 1'b0;
       result        <= '0;
       total         <= '0;
@@ -117,7 +115,7 @@ module trim_search (
       cal_fail      <= 1'b0;
     end else if (restart) begin
       phase      <= IDLE;
-      step       <= '0;
+      bit_mask   <= FIRST_TRIAL;
       zero_trial <= 1'b0;
       result     <= '0;
       total      <= {2'b11, ~span};   // span_held is not loaded before the first restart
@@ -169,10 +167,10 @@ module trim_search (
               high_excess  <= excess;
               high_extreme <= trial_extreme;
             end
-            result <= kept;
-            step   <= step + 3'd1;
+            result   <= kept;
+            bit_mask <= bit_mask >> 1;
 
-            if (step != 3'd4) begin
+            if (!bit_mask[0]) begin
               trim  <= kept | (bit_mask >> 1);
               phase <= IDLE;
               busy  <= 1'b0;
