@@ -13,6 +13,14 @@ export SYNTH_HDL_FRONTEND = slang
 # the flow closes, so it is given half the period.
 export ABC_CLOCK_PERIOD_IN_PS = 2000
 
+# Wide OR and NOR gates, and the gates that put three or four p-channel devices in series, take 0.7 to 1.2 ns
+# at the slow corner, where ABC, which sees only the typical corner, takes them for fast ones.
+export DONT_USE_CELLS += sky130_fd_sc_hd__or3_* sky130_fd_sc_hd__or3b_* sky130_fd_sc_hd__or4_* \
+  sky130_fd_sc_hd__or4b_* sky130_fd_sc_hd__or4bb_* sky130_fd_sc_hd__nor3_* sky130_fd_sc_hd__nor3b_* \
+  sky130_fd_sc_hd__nor4_* sky130_fd_sc_hd__nor4b_* sky130_fd_sc_hd__nor4bb_* sky130_fd_sc_hd__o41ai_* \
+  sky130_fd_sc_hd__o41a_* sky130_fd_sc_hd__a2111oi_* sky130_fd_sc_hd__a2111o_* sky130_fd_sc_hd__o311ai_* \
+  sky130_fd_sc_hd__o311a_* sky130_fd_sc_hd__maj3_*
+
 # Adders mapped onto the kit's full-adder cells form ripple chains of about 1 ns a bit at the slow corner, which
 # repair cannot shorten, so they are left to ABC.
 export ADDER_MAP_FILE :=
@@ -22,7 +30,8 @@ export ADDER_MAP_FILE :=
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(CELL_LIBRARY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(CELL_LIBRARY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export SETUP_SLACK_MARGIN = 0.05
+# Repair aims 0.2 ns above the setup limit, which routing took back in earlier runs.
+export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN = 0.05
 
 # FLOORPLAN

@@ -91,7 +91,7 @@ module trim_search (
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase         <= IDLE;
-      bit_mask      <= FIRST_TRIAL;
+      bit_mask      <= '0;   // loaded at restart; a reset to 1 would need a slow set flip-flop
       zero_trial    <= 1'b0;
       result        <= '0;
       total         <= '0;
