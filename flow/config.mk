@@ -43,6 +43,10 @@ export PLACE_DENSITY = 0.45
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
+# Pins on the right edge met the supply grid's met3 there, in spacing violations that the detailed router could
+# not clear, so that edge takes no pins, and the pins stand at least 4 um apart.
+export PLACE_PINS_ARGS = -min_distance 4 -exclude right:*
+
 # CLOCK TREE
 # The tree runs at 250 MHz through every event, so it is built of small buffers and without the dummy loads
 # that balance it, which drew about a third of the clock power.
@@ -51,4 +55,4 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_loa
 
 # ROUTING
 # The global router has found every pin's access already, so the detailed router reuses it.
-export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -drc_report_iter_step 1 -verbose 1
