@@ -1,17 +1,20 @@
 array aperture spread from 0.1 to 0.6 V, far cell from a 50 ohm source
 .include ../circuits/array.spice
 
-.param tap_fall=0.3n tcenter=0.55n slope_window=250p
-.param source_start=0.7 source_end=0.7 source_step=0.7 step_time=1.0n
+.param tap_fall=0.3n slope_window=250p step_time=1.0n
+.csparam slope_window={slope_window}
+.csparam step_time={step_time}
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 iicomp icomp 0 4u $ bias block sink
 
 * INPUT FROM A 50 OHM SOURCE
-* The source ramps from source_start to source_end across tcenter and then steps to source_step.
-vsource source 0 dc {source_start} ac 1 pwl(0 {source_start} {tcenter-slope_window} {source_start}
-+ {tcenter+slope_window} {source_end} {step_time} {source_end} {step_time+50p} {source_step} 20n {source_step})
+* Each transient gives the source its shape with alter: a ramp from a start to an end level across a
+* centre, then a step to a third level after the sample. The operating point takes the DC value, which
+* is set to the start level. alter keeps the circuit, where alterparam needs a reset that parses and
+* expands the whole netlist again.
+vsource source 0 dc 0.7 ac 1 pwl(0 0.7 20n 0.7)
 rsource source vin 50
 
 * REFERENCE AND RAMP
@@ -34,7 +37,8 @@ xarray vdd 0 vin vcal ramp cal icomp
 + comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14 comp15
 + array
 
-.option noinit
+* Every operating point here needs gmin stepping, so the direct attempt is skipped.
+.option noinit noopiter
 .options klu
 
 .control
@@ -58,6 +62,9 @@ let pin_offset=$pin_at_zero_value
 * reference and the gate edge of cell 15. A 0.4 V/ns ramp from level - 0.1 V to level + 0.1 V centred
 * on that edge then gives the sampling instant from the difference of the two held values.
 set instants = ( )
+let step_end=step_time+50e-12
+set step_time_value="$&step_time"
+set step_end_value="$&step_end"
 foreach level 100 600
   let flat=($level/1000-pin_offset)/pin_gain
   let lower=($level/1000-0.1-pin_offset)/pin_gain
@@ -65,21 +72,20 @@ foreach level 100 600
   set flat_source="$&flat"
   set lower_source="$&lower"
   set upper_source="$&upper"
-  alterparam tcenter=0.55n
-  alterparam source_start=$flat_source
-  alterparam source_end=$flat_source
-  alterparam source_step=$upper_source
-  reset
+  alter vsource dc=$flat_source
+  alter @vsource[pwl]=[ 0 $flat_source $step_time_value $flat_source $step_end_value $upper_source 20e-9 $upper_source ]
   tran 2p 1.4n
   meas tran gate_edge when v(xarray.xcell15.gate_n)=0.9 fall=1
   meas tran held_flat find v(xarray.xcell15.hold) at=1.35n
   let center=gate_edge-20e-12
+  let ramp_start=center-slope_window
+  let ramp_end=center+slope_window
   set center_time="$&center"
+  set ramp_start_time="$&ramp_start"
+  set ramp_end_time="$&ramp_end"
   set flat_value="$&held_flat"
-  alterparam tcenter=$center_time
-  alterparam source_start=$lower_source
-  alterparam source_end=$upper_source
-  reset
+  alter vsource dc=$lower_source
+  alter @vsource[pwl]=[ 0 $lower_source $ramp_start_time $lower_source $ramp_end_time $upper_source $step_time_value $upper_source $step_end_value $upper_source 20e-9 $upper_source ]
   tran 2p 1.4n
   meas tran held_ramp find v(xarray.xcell15.hold) at=1.35n
   let instant=$center_time+(held_ramp-$flat_value)/0.4e9

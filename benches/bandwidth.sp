@@ -27,7 +27,9 @@ xarray vdd 0 vin vcal ramp cal icomp
 + comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14 comp15
 + array
 
-.option noinit
+* Every operating point here needs gmin stepping, so the direct attempt is skipped. keepopinfo
+* keeps each AC run's operating point as a plot, so the far cell's DC level needs no op of its own.
+.option noinit noopiter keepopinfo
 .options klu
 
 .control
@@ -49,16 +51,9 @@ setplot const
 let pin_gain=$division_value
 let pin_offset=$pin_at_zero_value
 
-* FAR CELL AT DC
-let source_top=(0.6-pin_offset)/pin_gain
-alter vsource dc=$&source_top
-op
-let far_dc_error_pct=100*abs(v(xarray.xcell15.hold)/v(xarray.xcell0.hold)-1)
-print far_dc_error_pct
-
-* FAR-CELL BANDWIDTH
-* Gain -3 dB below its value at 1 MHz at each pin level; the worst level gives the figure.
-setplot const
+* FAR-CELL BANDWIDTH AND DC LEVEL
+* Gain -3 dB below its value at 1 MHz at each pin level; the worst level gives the figure. The far
+* cell's DC level against the near cell's comes from the operating point at 0.6 V, one plot back.
 let far_cell_mhz=1e6
 foreach level 100 350 600
   let source_level=($level/1000-pin_offset)/pin_gain
@@ -68,6 +63,11 @@ foreach level 100 350 600
   let far_limit=far_db[0]-3
   meas ac far_cell_hz when far_db=$&far_limit fall=1
   set bandwidth_value="$&far_cell_hz"
+  if $level = 600
+    setplot previous
+    let far_dc_error_pct=100*abs(v(xarray.xcell15.hold)/v(xarray.xcell0.hold)-1)
+    print far_dc_error_pct
+  end
   setplot const
   let bandwidth_mhz=$bandwidth_value/1e6
   echo far_cell_{$level}mv_mhz = $&bandwidth_mhz

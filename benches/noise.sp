@@ -9,7 +9,9 @@ array input-referred noise estimate from .noise, with the ramp block
 * its reset leaves kT/C. Pedestal subtraction removes only the fixed part of each pedestal, so every
 * term stays, and the table adds its own noise. KLU breaks .noise: sparse solver.
 .option sparse
-.option noinit
+* Every operating point here needs gmin stepping, so the direct attempt is skipped. keepopinfo
+* keeps each analysis's operating point as a plot, which saves solving it again with op.
+.option noinit noopiter keepopinfo
 .csparam supply={vdd}
 
 * SUPPLIES, BIAS AND CONTROL
@@ -74,8 +76,9 @@ set sampled_value="$&sampled_mv"
 * Integrated at the first-stage output from 1 kHz up and divided by that stage's gain at 1 kHz,
 * which is the noise inside the comparator's own bandwidth. The ramp sits 3 mV below the held
 * level, where the first stage is linear and the operating point converges; at the trip point
-* itself it does not.
-op
+* itself it does not. The held level comes from the sampled run's operating point, two plots back.
+setplot previous
+setplot previous
 let below_trip=v(xarray.xcell15.hold)-0.003
 alter vhold dc=$&below_trip
 noise v(xarray.xcell15.xcomparator.first) vhold dec 10 1k 100g
@@ -92,13 +95,13 @@ set comparator_value="$&comparator_mv"
 * 30 base units and the node's capacitance at 1 MHz.
 alter vsource dc=1.2
 alter vhold dc=0.35
-op
-let base_current=abs(i(vhold))
-set base_value="$&base_current"
 ac lin 1 1meg 1meg
 let capacitance=abs(imag(i(vhold)))/(2*pi*1e6)
 set capacitance_value="$&capacitance"
-let units=0.55e6*capacitance/($base_value/30)
+setplot previous
+let base_current=abs(i(vhold))
+set base_value="$&base_current"
+let units=0.55e6*$capacitance_value/($base_value/30)
 let trim=floor(units-30+0.5)
 if trim < 0
   let trim=0
@@ -114,12 +117,6 @@ foreach bit 0 1 2 3 4
   alter vtrim{$bit} dc=$&level
   let place=place*2
 end
-op
-let slope=abs(i(vhold))/$capacitance_value
-let lsb_mv=slope*4e-9*1000
-let ramp_capacitance_pf=$capacitance_value*1e12
-print lsb_mv ramp_capacitance_pf
-set lsb_value="$&lsb_mv"
 
 * RAMP CURRENT NOISE
 * The ramp voltage after T is the current integrated on C, so its variance is the integral of
@@ -142,6 +139,15 @@ let areas=(integrand[1,points-1]+integrand[0,points-2])/2*steps
 let ramp_current_mv=sqrt(mean(areas)*(points-1))*1000
 print ramp_current_mv
 set ramp_current_value="$&ramp_current_mv"
+
+* SLOPE AT THE TRIM
+* From the operating point of the current noise run, one plot back.
+setplot previous
+let slope=abs(i(vhold))/$capacitance_value
+let lsb_mv=slope*4e-9*1000
+let ramp_capacitance_pf=$capacitance_value*1e12
+print lsb_mv ramp_capacitance_pf
+set lsb_value="$&lsb_mv"
 
 * RAMP RESET
 * The reset switch to VRAMP0 holds the node alone, and the noise left on it is the reset's kT/C.

@@ -61,6 +61,8 @@ berror error 0 v=abs(v(ramp_far) - 0.07)
 
 .control
 set num_threads=1
+* The run ends once the second reset has had its 32 cycles to VRAMP0, not at the upper bound above.
+stop when v(second) > 170n
 run
 
 * SLOPES
