@@ -50,7 +50,8 @@ alter vctrl dc=0.7
 delete all
 save v(xchannel.tap1) v(xchannel.tap15)
 stop when v(xchannel.tap15) < $&half
-* The weak control's edges take nanoseconds: a 0.2 ns step moved the step by 0.04 % against 0.1 ns.
+* The weak control's edges take nanoseconds: a 0.2 ns step moved the step by under 0.1 % against
+* 0.1 ns at tt, ss_cold and ff_hot.
 tran 0.2n 400n
 meas tran first_weak when v(xchannel.tap1)=$&half fall=1
 meas tran last_weak when v(xchannel.tap15)=$&half fall=1

@@ -98,6 +98,7 @@ alter vhold dc=0.35
 ac lin 1 1meg 1meg
 let capacitance=abs(imag(i(vhold)))/(2*pi*1e6)
 set capacitance_value="$&capacitance"
+* base current at the AC run's operating point
 setplot previous
 let base_current=abs(i(vhold))
 set base_value="$&base_current"

@@ -17,7 +17,8 @@ array pedestal spread and its comparator and switch parts, one DC level into 16 
 * The charge that each switch leaves on Cs is only resolved with a tight tolerance: at the
 * default, numerical scatter of a few mV from cell to cell looks like mismatch.
 .option reltol=1e-4
-.option noinit
+* The operating point needs gmin stepping, so the direct attempt is skipped.
+.option noinit noopiter
 .options klu
 
 * SUPPLIES AND BIAS

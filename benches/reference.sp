@@ -37,7 +37,8 @@ xarray vdd 0 vin bus ramp cal icomp
 + comp0 comp1 comp2 comp3 comp4 comp5 comp6 comp7 comp8 comp9 comp10 comp11 comp12 comp13 comp14 comp15
 + array
 
-.options klu
+* The operating point needs gmin stepping, so the direct attempt is skipped.
+.options klu noopiter
 .control
 set num_threads=1
 save bus vcal i(vvcal)
