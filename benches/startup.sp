@@ -26,9 +26,9 @@ set num_threads=1
 save i(vcomp) v(vdd) v(vbp)
 
 * FAST SUPPLY
-* One circuit takes both ramps, one run after the other, as two circuits in one run cost twice the
-* points of the slow ramp. The fast run takes its final values at 3 us, over four times the slowest
-* settle (the gate line's 0.65 us at ss_hot).
+* Both ramps run one after the other on one circuit, which halves the cost of the slow ramp's points
+* against two circuits in one run. The fast run takes its final values at 3 us, over four times the
+* slowest settle (the gate line's 0.65 us at ss_hot).
 tran 10n 4u
 meas tran final_fast find i(vcomp) at=3u
 meas tran gate_fast find v(vbp) at=3u
