@@ -60,6 +60,8 @@ foreach level 100 350 600
   alter vsource dc=$&source_level
   ac dec 20 1meg 20g
   let far_db=db(v(xarray.xcell15.hold))
+  let near_db=db(v(xarray.xcell0.hold))
+  wrdata response_{$level}.txt far_db near_db
   let far_limit=far_db[0]-3
   meas ac far_cell_hz when far_db=$&far_limit fall=1
   set bandwidth_value="$&far_cell_hz"

@@ -36,9 +36,9 @@ def main():
     axes.set_ylim(-12, 2)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("held node against DC (dB)")
-    axes.set_title(f"Tracking response of the near and far cells ({sys.argv[3]})", fontsize=9)
+    axes.set_title(f"Tracking response of the near and far cells\n{sys.argv[3]}", fontsize=9)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=6, ncol=2)
+    axes.legend(fontsize=6, ncol=2, loc="lower left")
     figure.tight_layout()
     figure.savefig(sys.argv[2], dpi=100)
 

@@ -299,12 +299,31 @@ at tt. Attempts, in order:
   groups now sit only among the comparator clocks; each crossing from CLK has a maximum delay (3 ns on
   the Gray bus, so that skew, setup and hold stay within one 4 ns count; 2 ns could not be met at the
   slow corner) and a hold false path.
-- **Setup not closed.** At the slow corner with the 5 % derate the logic misses 4 ns by 3.08 ns (flow
-  bench outside the sign-off, 2026-12-21). The worst path runs from the readout's timer through the
-  16:1 code mux, the Gray-to-binary conversion and the prefired select into the code registers, 5.6 to
-  6 ns; the search's sums and the timer increment miss by about 1.3 ns. A readout that registers the
-  selected Gray code first took those paths off the failing list in a trial copy of the logic. Not yet
-  in the product.
+- **Logic depth at the slow corner.** At first the logic missed 4 ns by 3.08 ns at the slow corner with
+  the 5 % derate, and not only on the readout: decodes of the timer (restart, measured, finish) fed every
+  register of the search, and at ss a register's clock-to-output time of 0.8 to 1.2 ns leaves about
+  2.3 ns of logic a cycle. The sequencer's state is now one-hot, its decisions are stored a cycle
+  ahead, the timer is cleared at the start, and the readout stores the selected Gray code and its
+  prefired flag before the conversion to binary (VALID, CELL_INDEX and CODE one cycle later, still
+  together). The Gray counter steps by parity, without an adder.
+- **Ripple arithmetic.** The search's 4-bit and 7-bit sums mapped onto majority-gate chains of 0.7 ns
+  a bit. The sum now starts each trial at -SPAN, so that its sign keeps or drops the bit; the codes are
+  summed carry-save in two-bit parts, and the final pair's sum is taken a bit a cycle once, at the end
+  (2060 cycles of calibration instead of 2038, the same trims). A serial comparison between
+  conversions had first delayed the next calibration conversion, which the logic bench caught.
+- **A slow set register.** The trial mask, reset to 10000, became a set flip-flop with 1.27 ns of
+  clock-to-output time; it now resets to 0 and the restart loads it.
+- **Synthesis at the wrong corner.** ABC maps with the typical Liberty, and at a 4 ns target it chose
+  wide OR and NOR gates and majority gates of 0.7 to 1.2 ns at ss, which repair cannot swap because it
+  keeps the footprint. ABC now aims at 2 ns, those gates are on the don't-use list, and repair aims
+  0.2 ns above the setup limit.
+- **Routing stuck on the right edge.** The detailed router stalled at 6 to 10 met3 spacing violations,
+  about 5 minutes an iteration. Its report placed them at the right edge's pins against the supply
+  grid's met3. The pins now keep off that edge, 4 um apart, and the route is clean after 4 iterations.
+- **Closed.** Routed, the logic meets setup by 0.138 ns at the slow corner and hold by 0.081 ns at the
+  fast one, with no violation (flow bench, signoff sim of the flow and power benches at tt). The flow
+  takes 12 CPU-minutes. The margin is thin: a small change of the logic can move ABC's mapping by
+  0.3 ns, so the flow runs again after every change of the logic.
 - **Tool traps met on the way.** OpenROAD's SPEF reader drops nets whose names hold escaped brackets
   (the comparator clock buffers), so the bench times with OpenSTA. OpenSTA gives a clock net its SDC
   clock's rate rather than the activity file's, which counted the comparator trees at 250 MHz; a
@@ -314,14 +333,14 @@ at tt. Attempts, in order:
 ## Power
 
 - **Logic on transistors.** The synthesised logic (1342 cells) on the kit's cell transistors took
-  31 minutes and 9.6 GB for 240 ns, too long for a 100-count window in CI. The power bench now runs
-  the gate-level netlist in Icarus on the kit's cell models over 225 counts, and takes the energy of
-  each input step of each cell from a transistor run of that cell in that state, the charge of each
-  net from its pin and wire capacitance, and the leakage of every cell (0.38 mA at tt). The whole
-  transistor run over 100 counts stands in the pending list.
-- **Delays for the activity.** From the tt Liberty tables the unbuffered netlist has a 6.6 ns path
-  against the 4 ns clock, so the gate-level run scales every delay by 0.55 to keep the activity of a
-  working design. Timing closure belongs to the flow.
+  31 minutes and 9.6 GB for 240 ns, too long for a 100-count window in CI. A per-cell energy estimate
+  from a gate-level run stood in first.
+- **OpenSTA.** The logic's part now comes from OpenSTA's `report_power` at tt on the routed netlist
+  with its parasitics, with the activity of an Icarus gate-level run with the flow's delays over one
+  event after calibration. The comparator clocks are removed first, so that their trees are not
+  counted at 250 MHz. At tt the channel draws 1.660 mA: 0.427 mA analog and 1.234 mA logic, of which
+  0.512 mA is the free-running clock tree (power bench, signoff sim at tt). The routed logic before
+  timing closure gave 1.128 mA through the same path; closing added about 13 registers on the clock.
 
 ## Run time
 
@@ -381,6 +400,18 @@ at tt. Attempts, in order:
   100 CPU-minutes, half of the budget, before the model, the agreement, the block benches, the array and
   the faults; the model fault alone reruns the characterisation at five corners (about 7 CPU-minutes
   each).
+- **Block benches.** The delay and aperture decks no longer reset between runs (a reset reads and
+  expands the netlist again), the ramp run ends 32 cycles after its second reset, the start-up ramps run
+  one after the other in one circuit, and the noise and bandwidth decks keep each analysis's operating
+  point (`keepopinfo`) and skip the direct attempt at it (`noopiter`), which ended in gmin stepping
+  anyway. Every figure moved by less than 1 %; the whole sign-off saves about 8.5 CPU-minutes. The
+  pedestal deck, 40 runs, saved only 2 %: its 6.8 ns sampling event takes 496 of its 844 time points.
+  What did not help: a 50 ns maximum step in the start-up bench (settling 0.392 to 0.245 us), a 4 ps
+  step or an earlier tap fall in the aperture bench (spread 12.41 to 12.29 or 13.05 ps), a 4 ns maximum
+  step in the pedestal bench (switch part 0.790 to 0.804 mV for 4.5 % fewer iterations), a 0.5 ns step
+  in the delay bench's weak run (step -0.75 %), a larger gmin factor (37 % more iterations in the
+  bandwidth bench), and source stepping, with which the bandwidth bench found another operating point
+  at 0.35 V (1800.8 instead of 1789.5 MHz): the array has more than one DC solution there.
 - **Power bench left on the old ports.** The same run failed on `supply_current`: the power bench's
   gate-level run of the logic still drove the two vectors that the logic had before its ports were
   named, so no conversion started. The netlist writer and the testbench now use the named ports.
