@@ -27,6 +27,7 @@ SECOND_LEVELS = [0.0] * 4 + [0.1] * 11 + [0.6]
 CHANGES = (3, 14)             # the source changes after these cells' instants
 ALONE_LEVEL = 0.7             # above the ramp's top, so that such a cell never fires
 SETTLED = 2e-3                # pin level before each cell's instant against its target, under an LSB
+AFTER_SAMPLING = 20e-9         # from the first trigger, the pin leaves the sine for the second event's first level
 
 
 class AgreementError(RuntimeError):
@@ -121,9 +122,15 @@ def logic(initial, changes, vdd):
     return pwl(points)
 
 
+def held_nodes(gates):
+    """Each cell's held node, named as its switch gate is."""
+    return [node[:-len("gate_n")] + "hold" for node in gates]
+
+
 def transistor_deck(vdd, trim, control, division, times):
     pin_gain, pin_offset = division
     nodes = instant_nodes()
+    holds = held_nodes(nodes)
 
     def source(pin):
         return (pin - pin_offset) / pin_gain
@@ -141,7 +148,9 @@ def transistor_deck(vdd, trim, control, division, times):
         f"rchange{k} change{k}_drive change{k}_line 50\n"
         f"tchange{k} change{k}_line 0 change{k} 0 z0=50 td={STEP / 2:.4e}\n"
         f"rchange{k}_end change{k} 0 50" for k in CHANGES)
-    after_sampling = times.trigger_first + 20e-9
+    after_sampling = times.trigger_first + AFTER_SAMPLING
+    saved = " ".join(f"v({node})" for node in ["vin", "trigger", "ramp_ref", "xchannel.ramp"] +
+                     [f"comp{k}" for k in range(CELLS)] + nodes + holds)
     return characterise.header("channel's analog blocks at the model's trim: a 250 MHz sine, then 15 early cells "
                                "and one late") + f""".include {upper_levels()}
 
@@ -194,13 +203,13 @@ cready_load line_ready 0 5f
 .options klu method=gear
 .control
 set num_threads=1
-save v(vin) v(trigger) v(ramp_ref) {" ".join(f"v(comp{k})" for k in range(CELLS))} {" ".join(f"v({node})" for node in nodes)}
+save {saved}
 tran 1n {times.stop:.7e} 0 {PERIOD}
-wrdata transistor.txt v(vin) v(trigger) v(ramp_ref) {" ".join(f"v(comp{k})" for k in range(CELLS))} {" ".join(f"v({node})" for node in nodes)}
+wrdata transistor.txt {saved}
 .endc
 .end
-""", ["vin", "trigger", "ramp_ref"] + [f"comp{k}" for k in range(CELLS)] + \
-        [f"instant{k}" for k in range(CELLS)]
+""", ["vin", "trigger", "ramp_ref", "ramp"] + [f"comp{k}" for k in range(CELLS)] + \
+        [f"instant{k}" for k in range(CELLS)] + [f"held{k}" for k in range(CELLS)]
 
 
 def load_columns(path, names):
@@ -292,6 +301,16 @@ def main():
         unsettled = np.max(np.abs(pins - np.array(SECOND_LEVELS))[settled_cells])
     except AgreementError as error:
         sys.exit(str(error))
+    # HELD LEVELS
+    # Each cell's held node once the line has closed and again at the release, in mV, to tell a held level that
+    # moves after sampling from a late comparator.
+    for name, instant in (("sine", times.trigger_first + 12e-9), ("F12", times.hold_second)):
+        release = release_first if name == "sine" else release_second
+        for label, at in (("closed", instant), ("release", release - 1e-9)):
+            held = [1e3 * level_at(time, columns[f"held{k}"], at) for k in range(CELLS)]
+            print(f"transistor {name} held at {label}, mV: " + " ".join(f"{level:.2f}" for level in held))
+    ramp_start = [1e3 * level_at(time, columns["ramp"], release_second + delay) for delay in (0, 20e-9, 40e-9, 80e-9)]
+    print("transistor F12 ramp 0, 20, 40, 80 ns after release, mV: " + " ".join(f"{level:.2f}" for level in ramp_start))
     print(f"tap_step_ps = {fit[0] * 1e12:.2f}")
     print(f"first_tap_delay_ps = {fit[1] * 1e12:.2f}")
     print(f"instant_residual_ps = {np.sqrt(np.mean(residual ** 2)) * 1e12:.2f}")
@@ -310,9 +329,12 @@ def main():
         time, columns["trigger"], half, times.trigger_second - 1e-9), 1)
     names = characterise.PARAMETER_NAMES
     amplitude, offset = 2 * SINE_AMPLITUDE * pin_gain, 2 * SINE_OFFSET * pin_gain + pin_offset
+    # The held levels follow the pin's later travel, so the model's pin leaves the sine as the transistors' does,
+    # halfway through its 1 ns ramp to the second event's first level.
+    sine_end = times.trigger_first + AFTER_SAMPLING + 0.5e-9 - trigger
     sine = f"sine {SINE_FREQUENCY:.6g} {amplitude:.6f} {offset:.6f}"
     runs = {
-        "sine": ([f"{sine} {phase:.6f}"], fit),
+        "sine": ([f"{sine} {phase:.6f} {sine_end:.6e} {SECOND_LEVELS[0]:.4f}"], fit),
         "levels": (["levels " + " ".join(f"{level:.4f}" for level in SECOND_LEVELS),
                     "levels " + " ".join(f"{level:.4f}" for level in [ALONE_LEVEL] * 15 + [SECOND_LEVELS[15]])],
                    second_fit),

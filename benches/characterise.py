@@ -35,6 +35,9 @@ PARAMETER_NAMES = {
     "pedestal_curvature": "sampler_pedestal_curvature",  # V/V^2
     "sampler_pole": "sampler_pole_hz_{cell}",           # from the 50 ohm source with the cells before it holding,
                                                         # from the phase at 250 MHz
+    "sampler_aperture": "sampler_aperture_s",           # switch gate at VDD/2 to the instant that the held level
+                                                        # of a 250 MHz sine stands for
+    "sampler_feedthrough": "sampler_feedthrough_{cell}",  # held level change over the pin's while holding
     "comparator_offset": "comparator_offset_v_at_{level}",  # static trip, ramp less held, at held levels
     "comparator_delay": "comparator_delay_s_at_{level}",    # ramp crossing the trip level to COMP at VDD/2
     "ramp_load": "comparator_ramp_load_f",              # ramp-side capacitance added when a comparator fires
@@ -59,6 +62,10 @@ LEVELS = (0.1, 0.35, 0.6)
 MIDDLE = 0.35
 CAPACITANCE_FREQUENCY = 1e6
 SINE_FREQUENCY = 250e6
+APERTURE_AMPLITUDE = 0.22     # at the pin, as in the channel's sine
+APERTURE_MAX_STEP = 20e-12
+APERTURE_RESIDUAL = 0.05      # of the amplitude, rms, above which the held levels do not follow the sine
+FEED_STEP = 0.2               # at the source, 0.1 V at the pin
 TRIMS = (0, 1, 2, 4, 8, 16)
 
 
@@ -297,18 +304,28 @@ def array_block(vdd, holds):
     share of the ramp's travel that reaches the held node through the comparator input.
     """
     half = vdd / 2
+    gates = array_nodes("gate_n")
     first_fall = 1e-9
     held_at = first_fall + CELLS * TAP_STEP + 2e-9
-    sweep_start = held_at + 5.5e-9
+    ramp_moves = held_at + 3.5e-9
+    sweep_start = ramp_moves + 5e-9
     coupled_at = sweep_start + 10e-9
     window_low, window_high = 0.03, 0.07
+    # FEEDTHROUGH
+    # Once every cell holds, the source steps up for 2.5 ns and back before the ramp moves, and each held level
+    # follows the pin by the share that passes the open switch.
+    step_up, fed_at, step_down = held_at + 0.5e-9, held_at + 2.5e-9, held_at + 3e-9
+    step_points = " ".join(f"{time:.4e} {level}" for time, level in (
+        (0, 0), (step_up, 0), (step_up + 100e-12, FEED_STEP), (step_down, FEED_STEP), (step_down + 100e-12, 0)))
     stop = sweep_start + (window_low + window_high) / BENCH_SLOPE
     taps = "\n".join(
         f"vtap{k} tap{k}_source 0 dc {vdd} pwl(0 {vdd} {first_fall + k * TAP_STEP:.4e} {vdd} "
         f"{first_fall + k * TAP_STEP + 200e-12:.4e} 0)\nrtap{k} tap{k}_source tap{k} 500" for k in range(CELLS))
     deck = header("array: tracking, ramp-side load, static trips, pole, and each level sampled and converted") + \
         bias_lines(vdd) + f"""
-vsource source 0 dc 0.2 ac 0
+vsource source_dc 0 dc 0.2 ac 0
+vstep source_step source_dc dc 0 pwl(0 0 1 0)
+vsine source source_step dc 0 sin(0 0 {SINE_FREQUENCY:.6g} 0 0 0)
 rsource source vin 50
 vcal_pin vcal_open 0 {VCAL}
 rcal_pin vcal_open vcal {PIN_OHM}
@@ -345,6 +362,7 @@ set num_threads=1
             # carried as text into the next operating point's plot
             deck += "set pin_low = \"$&pin_low\"\n"
     deck += "let pin_gain = (v(vin) - $pin_low) / 1.1\nlet pin_offset = $pin_low - 0.2 * pin_gain\n"
+    deck += f"let sine_source = {APERTURE_AMPLITUDE} / pin_gain\nset sine_source = \"$&sine_source\"\n"
     for index, level in enumerate(LEVELS):
         for name, pin in ((f"source_{index}", level), (f"source_up_{index}", level + 0.1)):
             deck += f"let {name} = ({pin} - pin_offset) / pin_gain\nset {name} = \"$&{name}\"\n"
@@ -381,19 +399,42 @@ alter @vsource[acmag] = 0
         deck += f"""
 * LEVEL {level} V, SAMPLED AND CONVERTED
 alter vsource dc = $source_{index}
-alter @vprobe[pwl] = [ 0 {VRAMP0} {held_at + 0.5e-9:.4e} {VRAMP0} {sweep_start:.4e} {start:.4f} {stop:.4e} {level + window_high:.4f} ]
+alter @vprobe[pwl] = [ 0 {VRAMP0} {ramp_moves:.4e} {VRAMP0} {sweep_start:.4e} {start:.4f} {stop:.4e} {level + window_high:.4f} ]
+alter @vstep[pwl] = [ {step_points} ]
 save v(ramp) v(vin) {" ".join(f"v({node})" for node in holds)} {" ".join(f"v(comp{k})" for k in range(CELLS))}
 tran 0.2n {stop:.6e} 0 2n
 meas tran sampled_pin_{index} find v(vin) at={first_fall / 2:.4e}
 meas tran coupled_ramp_{index} find v(ramp) at={coupled_at:.4e}
+meas tran held_pin_{index} find v(vin) at={held_at:.4e}
+meas tran fed_pin_{index} find v(vin) at={fed_at:.4e}
 {chr(10).join(f"meas tran held_{index}_{k} find v({node}) at={held_at:.4e}" for k, node in enumerate(holds))}
+{chr(10).join(f"meas tran fed_{index}_{k} find v({node}) at={fed_at:.4e}" for k, node in enumerate(holds))}
 {chr(10).join(f"meas tran coupled_{index}_{k} find v({node}) at={coupled_at:.4e}" for k, node in enumerate(holds))}
 {chr(10).join(f"meas tran trip_{index}_{k} find v(ramp) when v(comp{k})={half} rise=1 td={sweep_start:.4e}" for k in range(CELLS))}
 """
+    # APERTURE
+    # A 250 MHz sine of the channel's amplitude about the middle level, sampled by the cells in turn with the ramp
+    # at VRAMP0: each cell's held level against its switch gate's fall gives the instant at which the switch opens.
+    # The sine goes on after each cell holds, so its held level is read with the pin's later travel.
+    middle = LEVELS.index(MIDDLE)
+    deck += f"""
+* APERTURE
+alter vsource dc = $source_{middle}
+alter @vprobe[pwl] = [ 0 {VRAMP0} 1 {VRAMP0} ]
+alter @vstep[pwl] = [ 0 0 1 0 ]
+alter @vsine[sin] = [ 0 $sine_source {SINE_FREQUENCY:.6g} 0 0 0 ]
+save v(vin) {" ".join(f"v({node})" for node in holds + gates)}
+tran 0.02n {held_at:.6e} 0 {APERTURE_MAX_STEP:.4e}
+meas tran sine_pin_end find v(vin) at={held_at:.4e}
+{chr(10).join(f"meas tran gate_fall_{k} when v({node})={half} fall=1" for k, node in enumerate(gates))}
+{chr(10).join(f"meas tran sine_pin_{k} find v(vin) when v({node})={half} fall=1" for k, node in enumerate(gates))}
+{chr(10).join(f"meas tran sine_held_{k} find v({node}) at={held_at:.4e}" for k, node in enumerate(holds))}
+alter @vsine[sin] = [ 0 0 {SINE_FREQUENCY:.6g} 0 0 0 ]
+"""
+
     # POLE OF EACH CELL
     # At 250 MHz the lag fell from 89 ps at cell 0 to 26 ps at cell 15, since the cells before a cell hold and
     # leave the line when it samples. Each cell's pole is taken from its phase with the taps before it low.
-    middle = LEVELS.index(MIDDLE)
     deck += f"""
 * POLE OF EACH CELL
 alter vsource dc = $source_{middle}
@@ -438,6 +479,9 @@ meas tran quarter_read find v(bus) at={read:.4e}
         names += [f"{kind}_{index}_{k}" for kind in ("tracked", "static", "held", "coupled", "trip")
                   for k in range(CELLS)]
     names += ["quarter", "quarter_read"] + [f"cell_phase_{k}" for k in range(CELLS)]
+    names += [f"{kind}_{k}" for kind in ("gate_fall", "sine_held", "sine_pin") for k in range(CELLS)]
+    names += ["sine_pin_end"] + [f"{kind}_{index}" for kind in ("held_pin", "fed_pin") for index in range(len(LEVELS))]
+    names += [f"fed_{index}_{k}" for index in range(len(LEVELS)) for k in range(CELLS)]
     found = values(output, names, "array")
 
     def cells(kind, index):
@@ -448,7 +492,11 @@ meas tran quarter_read find v(bus) at={read:.4e}
     pin_gain = (found["pin_high"] - found["pin_low"]) / 1.1
     results = {"tracking_gain": tracking_gain, "division": (pin_gain, found["pin_low"] - 0.2 * pin_gain),
                "reference_ratio": found["quarter"] / VCAL, "reference_error": found["quarter_read"] - found["quarter"],
-               "cell_poles": SINE_FREQUENCY / np.tan(-np.array([found[f"cell_phase_{k}"] for k in range(CELLS)]))}
+               "cell_poles": SINE_FREQUENCY / np.tan(-np.array([found[f"cell_phase_{k}"] for k in range(CELLS)])),
+               "gate_falls": np.array([found[f"gate_fall_{k}"] for k in range(CELLS)]),
+               "sine_held": np.array([found[f"sine_held_{k}"] for k in range(CELLS)]),
+               "sine_pin": np.array([found[f"sine_pin_{k}"] for k in range(CELLS)]),
+               "sine_pin_end": found["sine_pin_end"]}
     if np.any(~np.isfinite(results["cell_poles"])) or np.any(results["cell_poles"] <= 0):
         raise CharacterisationError("a cell's phase at 250 MHz gave no pole: see array.log")
     for index, level in enumerate(LEVELS):
@@ -465,6 +513,8 @@ meas tran quarter_read find v(bus) at={read:.4e}
             "held": cells("held", index),
             "coupled": cells("coupled", index),
             "coupled_ramp": found[f"coupled_ramp_{index}"],
+            "fed": cells("fed", index),
+            "fed_pin": found[f"fed_pin_{index}"] - found[f"held_pin_{index}"],
             "trip": trips,
         }
     return results
@@ -507,6 +557,72 @@ print {state}_{index}
             raise CharacterisationError(f"the comparator did not change state at {level} V: see comparator_load.log")
         changes[level] = found[f"fired_{index}"] - found[f"unfired_{index}"]
     return changes
+
+
+# APERTURE
+def held_on_sine(times, gains, pedestals, pedestal_slope, pedestal_curvature, poles, level, amplitude,
+                 frequency=SINE_FREQUENCY):
+    """Each cell's held level in the model, for a pin at level + amplitude sin(2 pi f t) held at the given times.
+
+    Each cell follows the pin through its own pole in steady state, and the pedestal is that of the sampler.
+    """
+    omega = 2 * math.pi * frequency
+    lag = np.arctan(frequency / np.asarray(poles))
+    pin = level + amplitude * np.cos(lag) * np.sin(omega * np.asarray(times) - lag)
+    distance = pin - MIDDLE
+    return np.asarray(gains) * pin + pedestals + pedestal_slope * distance + pedestal_curvature * distance ** 2
+
+
+def sampler_aperture(gate_falls, held, gains, pedestals, pedestal_slope, pedestal_curvature, poles, level, amplitude,
+                     frequency=SINE_FREQUENCY):
+    """Time from each switch gate's half-supply crossing to the instant at which the model's sampler must hold to
+    give the held levels of a sine, one time for every cell by least squares, with each cell's residual.
+
+    A cell near a peak of the sine carries little weight, since its level hardly moves with the instant.
+    """
+    arrays = [np.asarray(item, dtype=float) for item in (gate_falls, held, gains, pedestals, poles)]
+    if any(item.shape != (CELLS,) for item in arrays) or not all(np.all(np.isfinite(item)) for item in arrays):
+        raise CharacterisationError("the aperture needs a finite gate fall, held level, gain, pedestal and pole "
+                                    f"for each of {CELLS} cells")
+    gate_falls, held, gains, pedestals, poles = arrays
+    if np.any(poles <= 0) or not amplitude > 0 or not frequency > 0:
+        raise CharacterisationError("the aperture needs positive poles, amplitude and frequency")
+
+    def model(aperture):
+        return held_on_sine(gate_falls + aperture, gains, pedestals, pedestal_slope, pedestal_curvature, poles,
+                            level, amplitude, frequency)
+
+    aperture, nudge = 0.0, 1e-13
+    for _ in range(20):
+        rate = (model(aperture + nudge) - model(aperture - nudge)) / (2 * nudge)
+        weight = np.sum(rate ** 2)
+        if weight < CELLS * (0.1 * amplitude * 2 * math.pi * frequency) ** 2:
+            raise CharacterisationError("the cells sampled the sine too near its peaks to give an aperture")
+        correction = float(np.sum(rate * (held - model(aperture))) / weight)
+        aperture += correction
+        if abs(aperture) > 0.25 / frequency:
+            raise CharacterisationError(f"the aperture left a quarter period ({aperture * 1e12:.0f} ps): the held "
+                                        "levels do not follow the sine")
+        if abs(correction) < 1e-16:
+            break
+    residual = held - model(aperture)
+    if np.sqrt(np.mean(residual ** 2)) > APERTURE_RESIDUAL * amplitude:
+        raise CharacterisationError(f"the held levels of the sine missed the model's by {np.max(np.abs(residual)):.4f} V "
+                                    "at the best aperture")
+    return aperture, residual
+
+
+def feedthrough(held, fed, pin_step):
+    """Each cell's held level change over the pin's step while it holds, from its held levels before and during
+    the step with the ramp still."""
+    held, fed = np.asarray(held, dtype=float), np.asarray(fed, dtype=float)
+    if held.shape != (CELLS,) or fed.shape != held.shape:
+        raise CharacterisationError(f"the feedthrough needs {CELLS} held levels before and during the step")
+    if not (np.all(np.isfinite(held)) and np.all(np.isfinite(fed)) and math.isfinite(pin_step)):
+        raise CharacterisationError("the feedthrough needs finite levels")
+    if not abs(pin_step) > 0.01:
+        raise CharacterisationError(f"the pin stepped by {pin_step:.4f} V, too little for the feedthrough")
+    return (fed - held) / pin_step
 
 
 # PARAMETERS
@@ -562,6 +678,21 @@ def characterise():
     pedestal_curvature, pedestal_slope = float(np.mean(quadratic[0])), float(np.mean(quadratic[1]))
     shape = pedestal_curvature * distance ** 2 + pedestal_slope * distance
     cell_pedestals = np.mean(pedestals - shape[:, None], axis=0)
+
+    # FEEDTHROUGH
+    # The pin's travel after a cell holds reaches its held node through the open switch and the wiring.
+    fed = np.mean([feedthrough(array[level]["held"], array[level]["fed"], array[level]["fed_pin"]) for level in LEVELS],
+                  axis=0)
+
+    # APERTURE
+    # The sine's held levels are taken back to each cell's instant through the feedthrough, and to the equivalent
+    # threshold like the static ones, before the comparator offsets join the pedestals.
+    sine_held = array["sine_held"] - fed * (array["sine_pin_end"] - array["sine_pin"])
+    sine_held = (sine_held - share * VRAMP0) / (1 - share)
+    aperture, aperture_residual = sampler_aperture(
+        array["gate_falls"], sine_held, gain, cell_pedestals, pedestal_slope, pedestal_curvature, array["cell_poles"],
+        MIDDLE, APERTURE_AMPLITUDE)
+
     cell_pedestals += offsets[MIDDLE] - np.mean(offsets[MIDDLE])
     bow = pedestal_curvature * np.max(np.abs(distance)) ** 2
 
@@ -582,6 +713,8 @@ def characterise():
         "pedestal_slope": pedestal_slope,
         "pedestal_curvature": pedestal_curvature,
         "sampler_pole": [float(pole) for pole in array["cell_poles"]],
+        "sampler_aperture": aperture,
+        "sampler_feedthrough": [float(item) for item in fed / (1 - share)],
         "comparator_offset": at_held_levels(offsets),
         "comparator_delay": at_held_levels(delays),
         "ramp_load": float(np.mean(list(load_change.values()))),
@@ -606,6 +739,10 @@ def characterise():
         "pole_from_phase_mhz": SINE_FREQUENCY / math.tan(-array[MIDDLE]["phase"]) / 1e6,
         "pole_cell0_mhz": array["cell_poles"][0] / 1e6,
         "pole_cell15_mhz": array["cell_poles"][-1] / 1e6,
+        "aperture_ps": 1e12 * aperture,
+        "aperture_residual_mv": 1e3 * float(np.sqrt(np.mean(aperture_residual ** 2))),
+        "feedthrough_pct": 100 * float(np.mean(fed)),
+        "feedthrough_spread_pct": 100 * float(np.ptp(fed)),
         "ramp_load_0p1_ff": load_change[0.1] * 1e15,
         "ramp_load_0p6_ff": load_change[0.6] * 1e15,
     }

@@ -54,6 +54,7 @@ module model_tb;
   real first_tap;
   real tap_step;
   real values [16];   // of the present stimulus line
+  bit  sine_ends;      // the sine line gives the time after TRIGGER at which VIN steps to a level
 
   // One event: the input settles for five clock cycles, TRIGGER rises TRIGGER_PHASE after a clock edge, and the
   // 16 codes are read out.
@@ -87,6 +88,10 @@ module model_tb;
           #(trigger_ns + first_tap + (k - 0.5) * tap_step - $realtime);
           vin = pin(values[k]);
         end
+      if (kind == "sine" && sine_ends) begin
+        #(trigger_ns + values[4] * 1e9 - $realtime);
+        vin = pin(values[5]);
+      end
     join
 
     deadline = $realtime + EVENT_TIMEOUT;
@@ -171,15 +176,19 @@ module model_tb;
       if (kind == "dc")
         fields = $sscanf(line, "%s %f %s", kind, values[0], extra);
       else if (kind == "sine")
-        fields = $sscanf(line, "%s %f %f %f %f %s", kind, values[0], values[1], values[2], values[3], extra);
+        fields = $sscanf(line, "%s %f %f %f %f %f %f %s", kind, values[0], values[1], values[2], values[3],
+                         values[4], values[5], extra);
       else if (kind == "levels")
         fields = $sscanf(line, "%s %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %s", kind, values[0],
                          values[1], values[2], values[3], values[4], values[5], values[6], values[7], values[8],
                          values[9], values[10], values[11], values[12], values[13], values[14], values[15], extra);
       else
         $fatal(1, "model_tb: %s line %0d: unknown stimulus %s", stimulus_path, number, kind);
-      if (fields != (kind == "dc" ? 2 : kind == "sine" ? 5 : 17))
+      sine_ends = kind == "sine" && fields == 7;
+      if (!(fields == (kind == "dc" ? 2 : kind == "sine" ? 5 : 17) || sine_ends))
         $fatal(1, "model_tb: %s line %0d: wrong number of values for %s", stimulus_path, number, kind);
+      if (sine_ends && !(values[4] > 0.0))
+        $fatal(1, "model_tb: %s line %0d: the sine must end after TRIGGER", stimulus_path, number);
 
       convert(kind);
       for (int k = 0; k < 16; k++)

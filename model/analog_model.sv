@@ -11,7 +11,7 @@ package analog_model;
     string fixed [] = '{
       "clock_period_s", "vcal_v", "vramp0_v", "tap_step_s", "first_tap_delay_s", "units_n0",
       "ramp_capacitance_f", "ramp_unit_current_a", "ramp_reset_error_v", "ramp_curvature",
-      "sampler_pedestal_slope", "sampler_pedestal_curvature", "sampler_pole_hz",
+      "sampler_pedestal_slope", "sampler_pedestal_curvature", "sampler_pole_hz", "sampler_aperture_s",
       "comparator_offset_v_at_0p1", "comparator_offset_v_at_0p35", "comparator_offset_v_at_0p6",
       "comparator_delay_s_at_0p1", "comparator_delay_s_at_0p35", "comparator_delay_s_at_0p6",
       "comparator_ramp_load_f", "reference_ratio", "reference_bus_error_v"};
@@ -23,7 +23,7 @@ package analog_model;
         return 1'b1;
     for (int k = 0; k < 16; k++)
       if (name == $sformatf("sampler_gain_%0d", k) || name == $sformatf("sampler_pedestal_v_%0d", k) ||
-          name == $sformatf("sampler_pole_hz_%0d", k))
+          name == $sformatf("sampler_pole_hz_%0d", k) || name == $sformatf("sampler_feedthrough_%0d", k))
         return 1'b1;
     return 1'b0;
   endfunction

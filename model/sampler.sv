@@ -19,6 +19,10 @@ module sampler #(
   real          pedestal_slope;
   real          pedestal_curvature;
   real          tau;
+  real          aperture;            // switch open against the tap's fall, s
+  real          feedthrough;         // held level change over the pin's while holding
+  real          held_level = 0.0;    // at the hold
+  real          pin_held = 0.0;      // pin at the hold
   real          node = 0.0;          // capacitor, followed through the pole while tracking
   real          node_time = 0.0;
   real          source [5];          // what the switches connect, as the pin's five terms
@@ -42,6 +46,10 @@ module sampler #(
       tau = 1.0 / (2.0 * PI * parameter_value($sformatf("sampler_pole_hz_%0d", INDEX)));
     else
       tau = 1.0 / (2.0 * PI * parameter_value("sampler_pole_hz"));
+    // A file without an aperture holds at the tap's fall, and one without a feedthrough keeps the held level.
+    aperture = given("sampler_aperture_s") ? parameter_value("sampler_aperture_s") : 0.0;
+    feedthrough = given($sformatf("sampler_feedthrough_%0d", INDEX)) ?
+                  parameter_value($sformatf("sampler_feedthrough_%0d", INDEX)) : 0.0;
     for (int i = 0; i < 5; i++) begin
       source[i]    = 0.0;
       vin_terms[i] = 0.0;
@@ -61,6 +69,13 @@ module sampler #(
                      * $sin(omega * elapsed + source[pin_phase] - $atan(omega * tau)));
   endfunction
 
+  function real pin_at(input real time_s);
+    real elapsed;
+    elapsed = time_s - vin_time;
+    return vin_terms[pin_level] + vin_terms[pin_slope] * elapsed
+           + vin_terms[pin_amplitude] * $sin(2.0 * PI * vin_terms[pin_frequency] * elapsed + vin_terms[pin_phase]);
+  endfunction
+
   function real tracked(input real time_s);
     return steady(time_s) + (node - steady(node_time)) * $exp(-(time_s - node_time) / tau);
   endfunction
@@ -73,9 +88,17 @@ module sampler #(
   endfunction
 
   // TRACK AND HOLD
+  // At a hold the level is the one tracked an aperture away from the tap's fall, through the source that stood
+  // at the fall; a source change inside the aperture is not seen. While the cell holds, its level follows the
+  // pin's travel since the hold by the feedthrough, at each change of VIN: a sine on VIN during the hold is seen
+  // only where VIN changes.
   always @(track_line or track_bus or vin or bus or settled) begin
     real time_s;
-    time_s = $realtime * 1e-9;
+    real opened;
+    real pin_opened;
+    time_s     = $realtime * 1e-9;
+    opened     = tracked(time_s + aperture);
+    pin_opened = pin_at(time_s + aperture);
     if (tracking)
       node = tracked(time_s);
     node_time = time_s;
@@ -96,8 +119,12 @@ module sampler #(
       source[pin_level] = bus_level;
     source_time = track_bus ? time_s : vin_time;
 
-    if (tracking && !(track_line || track_bus))
-      node = held(node);
+    if (tracking && !(track_line || track_bus)) begin
+      node       = held(opened);
+      held_level = node;
+      pin_held   = pin_opened;
+    end else if (!(track_line || track_bus))
+      node = held_level + feedthrough * (pin_at(time_s) - pin_held);
     tracking    = track_line || track_bus;
     level       = $realtobits(node);
     last_change = time_s;

@@ -184,3 +184,66 @@ def test_a_pole_for_no_cell_or_no_pole_at_all_fails(compiled):
         sine_codes(compiled, lines + ["sampler_pole_hz_16 1e9"], "pole_16")
     with pytest.raises(ModelError):
         sine_codes(compiled, [line for line in lines if not line.startswith("sampler_pole_hz")], "no_pole")
+
+
+# APERTURE AND FEEDTHROUGH
+# Cell 15 holds on the sine's rising edge, where the pin climbs 0.22 V x 2 pi x 250 MHz = 0.35 mV/ps, so 100 ps
+# of aperture moves its level by 35 mV, 16 codes of 2.2 mV.
+def test_an_early_aperture_reads_a_rising_edge_low(compiled):
+    lines = (CASES / "model_parameters_tt.txt").read_text().splitlines()
+    at_tap = sine_codes(compiled, lines, "aperture_none")
+    early = sine_codes(compiled, lines + ["sampler_aperture_s -100e-12"], "aperture_early")
+    late = sine_codes(compiled, lines + ["sampler_aperture_s 100e-12"], "aperture_late")
+    assert 12 <= at_tap[15] - early[15] <= 20
+    assert 12 <= late[15] - at_tap[15] <= 20
+
+
+def level_codes(vvp, lines, name, stimulus):
+    parameters = vvp.parent / f"{name}.txt"
+    parameters.write_text("".join(line + "\n" for line in lines))
+    return run_model(vvp, parameters, stimulus, name).codes[0]
+
+
+# Cells 0 to 14 hold 0.3 V, and the pin then steps to 0.6 V for cell 15: a feedthrough of 2 % lifts each held
+# level by 6 mV, nearly 3 codes.
+LEVELS_EVENT = ["levels " + " ".join(["0.3"] * 15 + ["0.6"])]
+
+
+def test_a_feedthrough_lifts_the_cells_that_held_before_the_step(compiled):
+    lines = (CASES / "model_parameters_tt.txt").read_text().splitlines()
+    plain = level_codes(compiled, lines, "feed_none", LEVELS_EVENT)
+    fed = level_codes(compiled, lines + [f"sampler_feedthrough_{k} 0.02" for k in range(16)], "feed_all",
+                      LEVELS_EVENT)
+    assert all(2 <= shift <= 4 for shift in fed[:15] - plain[:15])
+    assert fed[15] == plain[15]
+    own = level_codes(compiled, lines + ["sampler_feedthrough_3 -0.02"], "feed_own", LEVELS_EVENT)
+    assert -4 <= own[3] - plain[3] <= -2
+    assert list(np.delete(own, 3)) == list(np.delete(plain, 3))
+
+
+def test_a_sine_that_ends_on_a_level_moves_each_cell_by_its_distance(compiled):
+    # The pin goes to 0 V 20 ns after TRIGGER: a cell that held v falls by 0.02 v, 5 mV or 2 codes at 0.57 V.
+    lines = (CASES / "model_parameters_tt.txt").read_text().splitlines() + \
+        [f"sampler_feedthrough_{k} 0.02" for k in range(16)]
+    parameters = compiled.parent / "sine_end.txt"
+    parameters.write_text("".join(line + "\n" for line in lines))
+    going_on = run_model(compiled, parameters, SINE, "sine_on").codes[0]
+    ending = run_model(compiled, parameters, [SINE[0] + " 20e-9 0.0"], "sine_end").codes[0]
+    shift = ending - going_on
+    assert np.all(shift <= 0)
+    assert shift[np.argmax(going_on)] <= -2
+    assert shift[np.argmin(going_on)] >= -1
+
+
+@pytest.mark.parametrize("line", [SINE[0] + " 20e-9", SINE[0] + " -5e-9 0.0", SINE[0] + " 20e-9 0.0 1"])
+def test_a_garbled_sine_end_fails(compiled, line):
+    parameters = compiled.parent / "sine_garbled.txt"
+    parameters.write_text((CASES / "model_parameters_tt.txt").read_text())
+    with pytest.raises(ModelError):
+        run_model(compiled, parameters, [line], "sine_garbled")
+
+
+def test_a_feedthrough_for_no_cell_fails(compiled):
+    lines = (CASES / "model_parameters_tt.txt").read_text().splitlines()
+    with pytest.raises(ModelError):
+        level_codes(compiled, lines + ["sampler_feedthrough_16 0.01"], "feed_16", LEVELS_EVENT)
