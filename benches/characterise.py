@@ -299,9 +299,11 @@ def array_block(vdd, holds):
     tracking gain; at each level, the ramp-side load with every input 0.1 V above the ramp, so that no
     comparator has fired, the static trips from a DC sweep of the ramp 3 mV below the level to 1.5 mV above,
     and the far cell's pole. Then at each level one transient: the cells sample the level in turn with the ramp
-    at VRAMP0, as in the converter, the ramp moves in 5 ns to 30 mV below the level and sweeps 100 mV at the
-    bench slope. The held level is read before the ramp moves and again 10 ns into the sweep, which gives the
-    share of the ramp's travel that reaches the held node through the comparator input.
+    at VRAMP0, as in the converter, the pin steps up by 0.1 V for 2.5 ns and back, the ramp moves in 5 ns to
+    30 mV below the level and sweeps 100 mV at the bench slope. The held level is read before the step, during
+    it, and again 10 ns into the sweep, which gives the share of the pin's step and of the ramp's travel that
+    reach the held node. Then the cells sample a 250 MHz sine, for the aperture, and each cell's pole is taken
+    with the cells before it holding.
     """
     half = vdd / 2
     gates = array_nodes("gate_n")
@@ -311,13 +313,10 @@ def array_block(vdd, holds):
     sweep_start = ramp_moves + 5e-9
     coupled_at = sweep_start + 10e-9
     window_low, window_high = 0.03, 0.07
-    # FEEDTHROUGH
-    # Once every cell holds, the source steps up for 2.5 ns and back before the ramp moves, and each held level
-    # follows the pin by the share that passes the open switch.
+    stop = sweep_start + (window_low + window_high) / BENCH_SLOPE
     step_up, fed_at, step_down = held_at + 0.5e-9, held_at + 2.5e-9, held_at + 3e-9
     step_points = " ".join(f"{time:.4e} {level}" for time, level in (
         (0, 0), (step_up, 0), (step_up + 100e-12, FEED_STEP), (step_down, FEED_STEP), (step_down + 100e-12, 0)))
-    stop = sweep_start + (window_low + window_high) / BENCH_SLOPE
     taps = "\n".join(
         f"vtap{k} tap{k}_source 0 dc {vdd} pwl(0 {vdd} {first_fall + k * TAP_STEP:.4e} {vdd} "
         f"{first_fall + k * TAP_STEP + 200e-12:.4e} 0)\nrtap{k} tap{k}_source tap{k} 500" for k in range(CELLS))
@@ -417,6 +416,7 @@ meas tran fed_pin_{index} find v(vin) at={fed_at:.4e}
     # at VRAMP0: each cell's held level against its switch gate's fall gives the instant at which the switch opens.
     # The sine goes on after each cell holds, so its held level is read with the pin's later travel.
     middle = LEVELS.index(MIDDLE)
+    sine_end = first_fall + CELLS * TAP_STEP + 1e-9
     deck += f"""
 * APERTURE
 alter vsource dc = $source_{middle}
@@ -424,11 +424,11 @@ alter @vprobe[pwl] = [ 0 {VRAMP0} 1 {VRAMP0} ]
 alter @vstep[pwl] = [ 0 0 1 0 ]
 alter @vsine[sin] = [ 0 $sine_source {SINE_FREQUENCY:.6g} 0 0 0 ]
 save v(vin) {" ".join(f"v({node})" for node in holds + gates)}
-tran 0.02n {held_at:.6e} 0 {APERTURE_MAX_STEP:.4e}
-meas tran sine_pin_end find v(vin) at={held_at:.4e}
+tran 0.02n {sine_end:.6e} 0 {APERTURE_MAX_STEP:.4e}
+meas tran sine_pin_end find v(vin) at={sine_end:.4e}
 {chr(10).join(f"meas tran gate_fall_{k} when v({node})={half} fall=1" for k, node in enumerate(gates))}
 {chr(10).join(f"meas tran sine_pin_{k} find v(vin) when v({node})={half} fall=1" for k, node in enumerate(gates))}
-{chr(10).join(f"meas tran sine_held_{k} find v({node}) at={held_at:.4e}" for k, node in enumerate(holds))}
+{chr(10).join(f"meas tran sine_held_{k} find v({node}) at={sine_end:.4e}" for k, node in enumerate(holds))}
 alter @vsine[sin] = [ 0 0 {SINE_FREQUENCY:.6g} 0 0 0 ]
 """
 

@@ -8,7 +8,7 @@ trim one step off) are taken on it. Real values cross module boundaries as 64-bi
 
 | Module | File | Equation |
 |---|---|---|
-| sampler | sampler.sv | the capacitor follows gain times VIN (or the calibration bus) through one pole while its tap or the calibration gate is high; at the hold it keeps that level plus a pedestal that depends on the level |
+| sampler | sampler.sv | the capacitor follows gain times VIN (or the calibration bus) through one pole while its tap or the calibration gate is high; at the hold it keeps the level of one aperture after the tap's fall plus a pedestal that depends on the level, and then follows VIN's later travel by its feedthrough |
 | ramp | ramp.sv | C dV/dt = I (1 + curvature t / 256 T), with I from N0 units and the five trim bits and C grown by each tripped comparator; reset to 0 V, then to VRAMP0 plus the reset error, and released when both switches open |
 | comparator | comparator.sv | trips when the ramp passes the held level plus an offset, and raises COMP one delay later; offset and delay are quadratic in the level through their values at 0.1, 0.35 and 0.6 V |
 | reference | reference.sv | VCAL on the bus, or ratio times VCAL plus the bus error while the divider is on and selected |
@@ -51,6 +51,8 @@ with an error, and each cell needs its own pole or the common one. `k` runs from
 | sampler_pedestal_curvature | V/V^2 | the pedestal's second-order term in the input's distance from 0.35 V |
 | sampler_pole_hz_k | Hz | cell k's tracking pole from the 50 ohm source, with cells 0 to k - 1 holding, from its phase at 250 MHz |
 | sampler_pole_hz | Hz | the pole of every cell that has no pole of its own |
+| sampler_aperture_s | s | the instant whose tracked level a cell holds, after its switch gate crosses half the supply (negative: before), from the held levels of a 250 MHz sine; 0 if not given |
+| sampler_feedthrough_k | | cell k's held level change over the pin's while it holds, from a 0.1 V step of the pin; 0 if not given |
 | comparator_offset_v_at_0p1, _0p35, _0p6 | V | trip level minus held level, at held levels of 0.1, 0.35 and 0.6 V |
 | comparator_delay_s_at_0p1, _0p35, _0p6 | s | the ramp's crossing of the trip level to COMP at the logic, at the same levels |
 | comparator_ramp_load_f | F | ramp-side capacitance that one comparator adds when it trips |
@@ -64,6 +66,14 @@ cell instead, and a cell's own pole takes precedence over it.
 The held level of cell k at a DC input v is then
 gain_k v + pedestal_k + slope (v - 0.35) + curvature (v - 0.35)^2. The calibration gates are the size
 of the line switches, so the bus is sampled with the same gain and pedestal.
+
+The switch opens 11 ps before its gate crosses half the supply at tt, so a cell holds the level that it
+tracked one aperture from its tap's fall. The tracked level comes from the source that stood at the fall,
+so an input change inside the aperture is not seen. Once a cell holds, about 0.9 % of the pin's travel
+still reaches its held node through the open switch and the wiring (extracted array, tt), and the model
+adds feedthrough times the pin's change since the hold. The held level is brought up to date at each
+change of VIN, so a sine that goes on while the cells hold is seen only where VIN changes; a sine event
+that ends on a level gives the held levels that the ramp meets.
 
 ## Driver testbench
 
@@ -83,6 +93,7 @@ start-up calibration, and converts one event for each line of the stimulus file.
 | `dc V` | VIN held at V |
 | `levels v0 ... v15` | VIN at vk at cell k's sampling instant, stepping halfway between two instants |
 | `sine FREQ_HZ AMPLITUDE_V OFFSET_V PHASE_RAD` | VIN = offset + amplitude sin(2 pi f (t - t_trigger) + phase) |
+| `sine FREQ_HZ AMPLITUDE_V OFFSET_V PHASE_RAD END_S LEVEL_V` | the same sine, and VIN at LEVEL_V from END_S after TRIGGER |
 
 The input is set at least five clock periods before TRIGGER, which rises 1 ns after a clock edge. The
 codes file begins with `trim T`, `cal_done D` and `cal_fail F`. A calibration that ends without
