@@ -607,8 +607,9 @@ def sampler_aperture(gate_falls, held, gains, pedestals, pedestal_slope, pedesta
             break
     residual = held - model(aperture)
     if np.sqrt(np.mean(residual ** 2)) > APERTURE_RESIDUAL * amplitude:
-        raise CharacterisationError(f"the held levels of the sine missed the model's by {np.max(np.abs(residual)):.4f} V "
-                                    "at the best aperture")
+        worst = np.max(np.abs(residual))
+        raise CharacterisationError(f"the held levels of the sine missed the model's by {worst:.4f} V at the best "
+                                    "aperture")
     return aperture, residual
 
 
@@ -681,8 +682,8 @@ def characterise():
 
     # FEEDTHROUGH
     # The pin's travel after a cell holds reaches its held node through the open switch and the wiring.
-    fed = np.mean([feedthrough(array[level]["held"], array[level]["fed"], array[level]["fed_pin"]) for level in LEVELS],
-                  axis=0)
+    fed = np.mean([feedthrough(array[level]["held"], array[level]["fed"], array[level]["fed_pin"])
+                   for level in LEVELS], axis=0)
 
     # APERTURE
     # The sine's held levels are taken back to each cell's instant through the feedthrough, and to the equivalent

@@ -67,13 +67,14 @@ The held level of cell k at a DC input v is then
 gain_k v + pedestal_k + slope (v - 0.35) + curvature (v - 0.35)^2. The calibration gates are the size
 of the line switches, so the bus is sampled with the same gain and pedestal.
 
-The switch opens 11 ps before its gate crosses half the supply at tt, so a cell holds the level that it
-tracked one aperture from its tap's fall. The tracked level comes from the source that stood at the fall,
-so an input change inside the aperture is not seen. Once a cell holds, about 0.9 % of the pin's travel
-still reaches its held node through the open switch and the wiring (extracted array, tt), and the model
-adds feedthrough times the pin's change since the hold. The held level is brought up to date at each
-change of VIN, so a sine that goes on while the cells hold is seen only where VIN changes; a sine event
-that ends on a level gives the held levels that the ramp meets.
+The switch opens 11 ps before its gate crosses half the supply at tt (14 ps at ss_hot, 9 ps at ff_cold),
+so a cell holds the level that it tracked one aperture from its tap's fall. The tracked level comes from
+the source that stood at the fall, so an input change inside the aperture is not seen. Once a cell holds,
+0.93 % of the pin's later travel still reaches its held node through the open switch and the wiring
+(extracted array, tt; 0.85 % at ss_hot, 1.01 % at ff_cold), and the model adds feedthrough times the
+pin's change since the hold. The held level is brought up to date at each change of VIN, so a sine that
+goes on while the cells hold is seen only where VIN changes; a sine event that ends on a level gives the
+held levels that the ramp meets.
 
 ## Driver testbench
 
