@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import channel  # noqa: E402
 import characterise  # noqa: E402
 from agreement import (  # noqa: E402
-    AgreementError, code_difference, edge_code, event_codes, first_rise, load_columns)
+    AgreementError, code_difference, edge_code, event_codes, first_rise, held_nodes, load_columns)
 from characterise import CharacterisationError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -269,3 +269,8 @@ def test_a_failed_search_fails_the_other_bench(tmp_path, monkeypatch):
     signoff_run(tmp_path, monkeypatch, "agreement")
     with pytest.raises(SystemExit, match="failed"):
         channel.shared_control(1.8)
+
+
+def test_held_nodes_follow_the_switch_gates_in_either_hierarchy():
+    gates = ["xchannel.xarray.xcell3.gate_n", "xchannel.xarray.xcell12_gate_n"]
+    assert held_nodes(gates) == ["xchannel.xarray.xcell3.hold", "xchannel.xarray.xcell12_hold"]
