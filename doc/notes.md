@@ -282,12 +282,38 @@ at tt. Attempts, in order:
 - **Agreement, second build.** 7 LSB at tt and 8 LSB at ss_hot remain (agreement bench, extracted
   array). The model samples about 21 ps late at tt (25 ps at ss_hot), because its instants are taken
   where the switch gate crosses half the supply, while the switch opens earlier; and the cells at
-  0.1 V in the second event read 12 to 17 on transistors against 10 in the model. Neither is mended
-  yet, and the row stands in the pending list.
+  0.1 V in the second event read 12 to 17 on transistors against 10 in the model. Both are followed
+  up in the third build.
+- **Agreement, third build.** 2 LSB at tt, ff_cold and ff_hot and 3 LSB at ss_hot and ss_cold
+  (agreement bench, signoff sim at each corner, extracted array), from 7 at tt. Three causes were
+  mended, and the second build's two open causes turned out to be parts of them.
+  - **Loose tolerance in the transistor events.** They ran at the default reltol of 1e-3, where the
+    cells' instants scattered by 4.4 ps about their line (0.7 ps at 1e-4) and the held levels of the
+    cells at 0.1 V in the early-firing event by 10 mV (103 to 113 mV at tt); the sine's codes moved by
+    up to 7 against a run at 1e-4. The transistor deck now runs at reltol 1e-4, as the characterisation
+    does, at 1.8 times the time.
+  - **Aperture.** The switch opens 11 ps before its gate crosses half the supply at tt (14 ps at
+    ss_hot, 9 ps at ff_cold). The array deck has the cells sample a 250 MHz sine of the channel's
+    amplitude, and the aperture is the shift of the gate crossings that gives the held levels through
+    the model's own sampler and poles, fitted over the cells; 1.2 mV rms is left at tt. The earlier
+    21 ps held the feedthrough and the scatter above as well.
+  - **Feedthrough.** Once a cell holds, 0.93 % of the pin's later travel still reaches its held node
+    (tt; 0.85 % at ss_hot, 1.01 % at ff_cold). In the early-firing event the pin steps from 0.1 to
+    0.6 V after cells 4 to 14 hold, which lifts them by about 5 mV. The array deck steps the pin by
+    0.1 V for 2.5 ns once every cell holds, before the ramp moves, and the model adds the feedthrough
+    times the pin's change since the hold.
+  - **Not the comparator or the ramp's load.** The held levels at line close and at release differ by
+    under 0.4 mV, and the transistors' codes follow the held levels cell by cell.
+  - **Left: the late cell at the slow corners.** Cell 15, stepped 0.5 V 200 ps before its instant,
+    reads 232 on transistors against 235 in the model at ss_hot. Its tracking pole falls with the level
+    (4.88 GHz at 0.1 V, 4.21 GHz at 0.35 V, 2.57 GHz at 0.6 V with the cells before it holding, ss_hot),
+    and the model's single pole is taken at 0.35 V. A pole that follows the level would need each
+    cell's phase at two more levels and a tracking law solved step by step in the sampler.
 - **Run time of the characterisation.** One array deck (static analyses, three sampled levels at
   reltol 1e-4 with Gear, each cell's pole) took 250 CPU-s at tt on a quiet machine before the poles
   were added and 700 CPU-s on a loaded one after. The model and agreement benches at one corner share
-  it through a file keyed on the corner and a hash of the netlist, inside the run's own folder.
+  it through a file keyed on the corner and a hash of the netlist, inside the run's own folder. The
+  aperture's sine transient adds about 40 CPU-seconds a corner.
 
 ## Flow
 
