@@ -192,7 +192,8 @@ run that the README records unless the entry names another run.
      - The logic's supply current comes from an estimator written in the project.
      - OpenSTA's report_power on the flow's routed netlist, with the activity of a gate-level run of
        one sampling and conversion event; the estimator is retired.
-     - Power bench at tt, ``logic_current_ma``.
+     - Power bench at tt, ``logic_current_ma``: 1.23 of 1.66 mA in the clean-clone ``.ci/run`` of
+       2026-12-21 at commit 41b310d.
    * - V6
      - minor
      - R_TERM spans 42.6 to 58.0 ohm over the corners.
@@ -240,11 +241,13 @@ run that the README records unless the entry names another run.
        starts from a narrow bracket, its pedestal event follows the slowest calibration closely, its
        time-base events run only in the mismatch samples, and ngspice bypasses the devices that do not
        move; the calibration gates close at each finish, so the bus settles through the readout; the
-       model and agreement benches at one corner share one characterisation; the configurations run
-       at the same time.
-     - ``.ci/run`` on a clean clone of 2026-12-21, the three configurations at once: 65.2 minutes of
-       wall time and 341 CPU-minutes, far over the budget, with the model and agreement benches in
-       it; it stands in the pending list as ``run_time``, and the README records it.
+       model and agreement benches at one corner share one characterisation, whose static trips are
+       swept through a 4.5 mV window, and one control search; the block benches keep their operating
+       points and skip the runs that no row reads; the configurations run at the same time.
+     - ``.ci/run`` on a clean clone of 2026-12-21 at commit 41b310d, the three configurations at once:
+       60.0 minutes of wall time and 300 CPU-minutes, over the budget, with the flow, the model fault
+       and the agreement bench in it (65.2 minutes and 341 CPU-minutes before, without the flow and
+       the model fault); it stands in the pending list as ``run_time``, and the README records it.
    * - W5
      - moderate
      - With VRAMP0 at 0.07 V and a mean pedestal of -18 mV, a low cell reads 0 at 0.1 V.

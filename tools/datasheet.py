@@ -23,6 +23,12 @@ VIEWS = {
     "flow": "routed layout of the logic",
 }
 
+# Benches that simulate no analog corner, where signoff records their one run under tt.
+PLACES = {
+    "flow": "the flow's slow and fast corners",
+    "logic": "no analog corner",
+}
+
 
 def spec_rows(config):
     """Every [[spec]] row of a configuration, through its includes, in order."""
@@ -86,6 +92,7 @@ def table(configurations):
             places = sorted({where for where, _, _ in records})
             kind = "samples" if all("sample" in place for place in places) else "corners"
             where = places[0] if len(places) == 1 else f"{len(places)} {kind}"
+            where = PLACES.get(row["figure"].split(".")[0], where)
             lines.append(f"| {label} | {limit(row)} | {min(numbers):.4g} {unit} | "
                          f"{'' if typical is None else f'{typical:.4g} {unit}'} | {max(numbers):.4g} {unit} | "
                          f"{where} | {view} |")

@@ -438,6 +438,15 @@ at tt. Attempts, in order:
   in the delay bench's weak run (step -0.75 %), a larger gmin factor (37 % more iterations in the
   bandwidth bench), and source stepping, with which the bandwidth bench found another operating point
   at 0.35 V (1800.8 instead of 1789.5 MHz): the array has more than one DC solution there.
+- **Third round, whole run.** The clean-clone `.ci/run` of 2026-12-21 at commit 41b310d, with the
+  cuts above, the flow, the model fault and the agreement's transistor events at reltol 1e-4, took 60.0
+  minutes and 300 CPU-minutes. The channel's rows took 38 minutes and its faults 21 more: the model
+  fault reruns the characterisation and the model at five corners (37 CPU-minutes), and signoff started
+  those corners a few minutes apart. The characterisation cost 5.5 to 8 CPU-minutes a corner (12 to 23
+  before), the capture under mismatch 25 minutes on three cores (34 before). The channel deck's eight
+  runs, the model fault, the pedestal's 40 runs and the flow are now most of what is left, and none of
+  them can be cut without moving a figure or dropping a row, sample or fault; the budget stays in the
+  pending list.
 - **Power bench left on the old ports.** The same run failed on `supply_current`: the power bench's
   gate-level run of the logic still drove the two vectors that the logic had before its ports were
   named, so no conversion started. The netlist writer and the testbench now use the named ports.
