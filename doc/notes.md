@@ -309,6 +309,14 @@ at tt. Attempts, in order:
     (4.88 GHz at 0.1 V, 4.21 GHz at 0.35 V, 2.57 GHz at 0.6 V with the cells before it holding, ss_hot),
     and the model's single pole is taken at 0.35 V. A pole that follows the level would need each
     cell's phase at two more levels and a tracking law solved step by step in the sampler.
+- **INL at ss_cold and the sweep's spacing.** The model's INL reads 1.055 LSB at ss_cold against 1 LSB
+  (clean-clone `.ci/run` of 2026-12-21). The bench places each code transition half way between two DC
+  levels 0.5 mV apart, within 0.11 LSB, and the line through the end transitions carries the same
+  error. The same model at ss_cold with levels 0.1 mV apart gave 0.879 LSB and a full-scale error of
+  0.523 % instead of 0.602 % (signoff sim of the model bench in a scratch copy, not in the sign-off), so
+  the miss is mostly the measurement's own step. The finer sweep cost 6 more CPU-minutes a corner (477
+  against 104 CPU-seconds for the model runs), ten runs in all with the model fault, so the bench keeps
+  0.5 mV until the transitions are found more cheaply, for example by a second, local sweep.
 - **Run time of the characterisation.** One array deck (static analyses, three sampled levels at
   reltol 1e-4 with Gear, each cell's pole) took 250 CPU-s at tt on a quiet machine before the poles
   were added and 700 CPU-s on a loaded one after. The model and agreement benches at one corner share
