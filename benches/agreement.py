@@ -201,7 +201,7 @@ cready_load line_ready 0 5f
 
 * The held charge needs Gear's integration and a tight tolerance, as in the characterisation; the ramp runs at
 * steps of up to 4 ns. At reltol=1e-3 the held levels of the cells at 0.1 V scattered by 10 mV and the sine's
-* codes moved by up to 7 against reltol=1e-4 (tt), for 2.5 times less time.
+* codes moved by up to 7 against reltol=1e-4 (tt), for 1.8 times less time.
 .options klu method=gear reltol=1e-4
 .control
 set num_threads=1

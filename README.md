@@ -119,9 +119,9 @@ the termination's spread, the logic on transistors, and the run time.
 |---|---|---|---|
 | VDD, VSS | supply | 1.8 V, 1.62 to 1.98 V | |
 | VIN | analog in | 0.1 to 0.6 V | 50 ohm to VSS at the pin (R_TERM) |
-| VCAL | analog in | 0.55 V | calibration reference, about 70 uA while calibrating; 5 pF on the bus |
+| VCAL | analog in | 0.55 V | calibration reference, 70.7 uA while calibrating at ss_hot (reference bench, schematic, run of the results table); 5 pF on the bus |
 | VRAMP0 | analog in | 0.085 V | ramp start level, low-impedance source; set from the mean pedestal |
-| VCTRL | analog in | 0.7 V to VDD | delay-line control; about 1.0 V gives 400 ps at tt |
+| VCTRL | analog in | 0.7 V to VDD | delay-line control, 1.00 to 1.54 V for 400 ps over the corners (channel bench, extracted array, run of the results table) |
 | TRIGGER | digital in | CMOS | rising edge stops the delay line once armed |
 | CLK | digital in | 250 MHz | Gray counter and sequencer |
 | RST_N | digital in | CMOS | start-up: bias wait, ramp reset, calibration |

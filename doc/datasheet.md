@@ -46,9 +46,9 @@ from two captures of a 500 MHz sine and given to the sine fitter.
 |---|---|---|---|
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V) | |
 | VIN | analog in | 0.1 to 0.6 V | terminated in 50 ohm to VSS at the pin |
-| VCAL | analog in | 0.55 V | calibration reference, about 90 uA while calibrating |
+| VCAL | analog in | 0.55 V | calibration reference, 70.7 uA while calibrating at ss_hot (reference bench, schematic, run of the results table) |
 | VRAMP0 | analog in | 0.085 V | ramp start level, low-impedance source |
-| VCTRL | analog in | 0.7 V to VDD | delay-line control, 1.0 to 1.55 V for 400 ps over the corners |
+| VCTRL | analog in | 0.7 V to VDD | delay-line control, 1.00 to 1.54 V for 400 ps over the corners (channel bench, extracted array, run of the results table) |
 | TRIGGER | digital in | CMOS | rising edge stops the sampling once armed |
 | CLK | digital in | 250 MHz | counter and sequencer |
 | RST_N | digital in | CMOS | calibration starts on release |
