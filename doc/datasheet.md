@@ -4,10 +4,11 @@ yellow-ramp is one channel of a waveform-sampling readout for a large-area micro
 photodetector, in SKY130. It samples one end of a 50 ohm anode strip into 16 capacitors, 400 ps apart
 (2.5 GSa/s), and converts all 16 at once with a shared ramp and one comparator a cell, 8 bits over 0.1
 to 0.6 V (about 2.2 mV a code). At start-up the channel converts an on-chip reference pair, VCAL and
-VCAL/4, through its own cells and trims the ramp current by binary search until the code difference
-of the two lands on its target, so the conversion gain is calibrated on chip and the common offsets of
-the cells leave it alone. The input is terminated at the pin, so the far cell sees the same voltage and
-bandwidth as the near one.
+VCAL/4, through its own cells and trims the ramp current by binary search until the code difference of
+the two lands on its target, so the calibration path's gain is calibrated on chip. The line's gain
+differs from it. With the array extracted with resistance the calibration fails at ff_cold, and at tt
+and ss_hot the line then misses the specification's full-scale error. The input is terminated at the
+pin, so the far cell sees the same voltage and bandwidth as the near one.
 
 ## Block diagram
 
@@ -109,6 +110,10 @@ Figures from the clean-clone .ci/run of 2026-12-21 (commit 41b310d; array and mi
 | sine_capture_mismatch | at most 1 LSB rms | 0.5623 LSB rms | 0.7378 LSB rms | 0.811 LSB rms | 3 samples | extracted array, other blocks schematic |
 
 <!-- end of generated table -->
+
+full_scale_error is the model's, and the channel on transistors misses it after its own calibration.
+calibration_done holds with the array extracted with capacitance only, and fails at ff_cold with
+resistance.
 
 ## Curves
 

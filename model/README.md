@@ -63,9 +63,9 @@ A cell samples after the cells before it have left the line, so its pole is its 
 250 MHz falls from 89 ps at cell 0 to 26 ps at cell 15. A file may give one `sampler_pole_hz` for every
 cell instead, and a cell's own pole takes precedence over it.
 
-The held level of cell k at a DC input v is then
-gain_k v + pedestal_k + slope (v - 0.35) + curvature (v - 0.35)^2. The calibration gates are the size
-of the line switches, so the bus is sampled with the same gain and pedestal.
+The held level of cell k at a DC input v is then gain_k v + pedestal_k + slope (v - 0.35) + curvature
+(v - 0.35)^2. The model samples the bus with the line's gain and pedestal. The transistors do not, so
+the model's full-scale error is not the channel's.
 
 The switch opens 11 ps before its gate crosses half the supply at tt (14 ps at ss_hot, 9 ps at ff_cold),
 so a cell holds the level that it tracked one aperture from its tap's fall. The tracked level comes from
