@@ -43,10 +43,4 @@ xdummy1 vdd vss vin vcal ramp vss vss icomp dummy_comp1 sample_cell
 * COMPARATOR BIAS
 xreference icomp icomp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 uA in weak inversion, same L as the tails
 xdecouple icomp vdd sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7 $ 0.5 pF
-
-* CALIBRATION REFERENCE
-* All 16 cells release onto this bus at once. Without a local reservoir the bus dips while
-* the switches open, and at tt the cells convert VCAL 12 mV lower than the same level on
-* the line; with it, 2.2 mV higher.
-xvcal_decouple vcal vss sky130_fd_pr__cap_mim_m3_1 w=49.85 l=49.85 $ 5 pF
 .ends array

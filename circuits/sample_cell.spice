@@ -42,6 +42,14 @@ xcalp vcal cal_p hold vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xcaldummyn hold cal_dummy hold vss sky130_fd_pr__nfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 xcaldummyp hold cal_n hold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* BUS RESERVOIR
+* All 16 calibration gates open at once, so each one needs its own charge on the bus, as the line gives
+* a line switch that opens alone, and its driver its own supply: with the bus's 5 pF at the pin end the
+* far cells held VCAL/4 up to 87 mV below the bus, and with the reservoir alone the drivers ran 30 % slow.
+xreservoir_left vcal vss sky130_fd_pr__cap_mim_m3_1 w=8.8 l=38   $ 1.0 pF with the right one
+xreservoir_right vcal vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=38
+xdecap vss vdd vss vss sky130_fd_pr__nfet_01v8 w=68 l=5 ad=19.72 as=19.72 pd=136.58 ps=136.58   $ 2.9 pF under the reservoir
+
 * HOLD CAPACITOR
 xhold hold vss sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33 $ 60 fF, top plate on the held node
 

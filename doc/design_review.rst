@@ -136,8 +136,9 @@ does not yet.
 Review of the first whole channel, and of the plan's change
 -----------------------------------------------------------
 
-V1 to V7 were found by a review of the first whole channel, and W1 to W5 by the review of the plan's
-change that brought the drawn array and the two-point calibration. Figures are from the whole sign-off
+V1 to V7 were found by a review of the first whole channel, W1 to W5 by the review of the plan's
+change that brought the drawn array and the two-point calibration, and X1 by the review of the drawn
+array. Figures are from the whole sign-off
 run that the README records unless the entry names another run.
 
 .. list-table::
@@ -255,3 +256,9 @@ run that the README records unless the entry names another run.
        other sign than the plan's estimate, so VRAMP0 is 0.085 V, about 14 spare codes at each end.
      - Model ``inl`` over 0.1 to 0.6 V at every corner; the agreement bench's second event, which
        prints ``below_ramp_code_max``, the largest code of the cells below VRAMP0 (0 expected).
+   * - X1
+     - serious
+     - Calibration gates all open on one bus: after calibration the line converted 4 to 6 % low; far
+       cells read VCAL/4 as 0.
+     - 1 pF bus reservoir and 2.9 pF supply decap per cell.
+     - Rows ``calibrated_full_scale``, ``calibration_above_ramp``.

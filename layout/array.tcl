@@ -10,14 +10,14 @@ set driver {
 set switch {14 4 4 1}            ;# line and calibration TG: N width, fingers, P width, fingers
 set switch_dummy {5.6 2 2 1}     ;# half-charge dummies beside each TG
 set hold_side 5.33               ;# MIM of 60 fF
+set reservoir {8.8 4.4 38}       ;# calibration bus reservoir MIMs: left w, right w, common l
+set decap {17 5 2 2}             ;# supply decap under them: finger w, l, fingers, rows
 set pitch 24.0                   ;# cell pitch along the row
 set ncells 16
 set line_width 4.0               ;# met5 input line
 set term_count 10                ;# R_TERM segments in parallel
 set term_size {2.85 3.13}        ;# res_high_po w, l of one segment
 set load_segment 22.3            ;# ten 0.35 um segments that extract as l = 220
-set vcal_units 4                 ;# VCAL decoupling, 5 pF
-set vcal_side 24.83
 set icomp_side 15.7              ;# icomp decoupling, 0.5 pF
 set reference {6 0.5 4}          ;# comparator bias reference PMOS: finger w, l, fingers
 set pair {8 4}                   ;# comparator input pair: finger w, fingers (ABBA)
@@ -435,9 +435,52 @@ proc zone_y {name} {
     expr {$::zone + ($y0+$y1)/2.0}
 }
 
+# BUS RESERVOIR
+# Between the hold capacitor and the calibration half, where only the supply tracks cross on
+# met3 and hold on met4. Two MIMs either side of hold share one bottom plate, joined to the vss
+# track, and met5 joins their top plates; the cell draws the rail from there to its vcal bus.
+# The supply decap lies under them.
+proc reservoir {y0} {
+    lassign $::reservoir wl wr l
+    set margin 0.93              ;# the generator's met3 beyond capm, each side
+    set xl [expr {[tx vss] + 0.19 + $margin + $wl/2.0}]
+    set xr [expr {[tx vdd] - 0.19 - 1.2 - $margin - $wr/2.0}]
+    set yc [expr {$y0 + 1.2 + $l/2.0}]
+    place [gencell sky130_fd_pr__cap_mim_m3_1 w $wl l $l] $xl $yc 180
+    place [gencell sky130_fd_pr__cap_mim_m3_1 w $wr l $l] $xr $yc 180
+    set ybot [expr {$yc - $l/2.0 - 0.2}]
+    set ytop [expr {$yc + $l/2.0 + 0.2}]
+    rect m3 [tx vss] $ybot [expr {$xr + $wr/2.0 + $margin}] $ytop
+
+    # top plates to the vcal bus
+    set xa [expr {$xl + 0.73}]
+    set xb [expr {$xr + 0.73}]
+    foreach dy {-0.4 0 0.4} {
+        set yb [expr {$yc + $dy*$l}]
+        foreach x [list $xa $xb] {
+            pad via4 $x $yb 1.18 1.18
+            pad m4 $x $yb 1.6 1.6
+        }
+        rect m5 [expr {$xa-0.8}] [expr {$yb-0.8}] [expr {$xb+0.8}] [expr {$yb+0.8}]
+    }
+    set ::vcal_rail [list $xb [expr {$yc - 0.4*$l - 0.8}]]
+
+    # supply decap: gates on vdd, diffusion on vss
+    lassign $::decap fw fl fnf rows
+    set pitch_y [expr {($ytop - $ybot) / $rows}]
+    for {set i 0} {$i < $rows} {incr i} {
+        set dev [mos nfet $fw $fl $fnf 8.8 [expr {$ybot + ($i + 0.5)*$pitch_y}] top 0 1]
+        sd $dev [lrepeat [expr {$fnf+1}] vss] {vss {0 vss}}
+        gate $dev vdd
+    }
+    tap_on_track p vss [expr {$ybot+0.3}] [expr {$ytop-0.3}]
+    return [expr {$ytop + 1.2}]
+}
+
 # SAMPLE CELL
 # From the bottom: vss bus and the tap entry, the line half with the met5 line, the hold MIM,
-# the calibration half, the bus zone, the comparator, and the vdd bus with the comp exit.
+# the calibration half, the bus reservoir, the bus zone, the comparator, and the vdd bus with
+# the comp exit.
 set xc [expr {$pitch/2.0}]
 proc sample_cell {} {
     global xc xvss xvdd hold_side pitch zone zone_rows line_y cell_height
@@ -474,8 +517,9 @@ proc sample_cell {} {
     pad via3 [tx hold] $ym 0.8 0.8
     tp hold [tx hold] $ym
 
-    # calibration half
-    set y [switch_half [expr {$ym + 4.7}] {cal cal_b cal_bb cal_p cal_n cal_dummy vcal} hold_upper]
+    # bus reservoir and calibration half
+    set y [reservoir [expr {$ym + 3.5}]]
+    set y [switch_half $y {cal cal_b cal_bb cal_p cal_n cal_dummy vcal} hold_upper]
 
     # Past the calibration driver, hold rises from the MIM on met4. On met3 it crossed the
     # driver's bars, which coupled the calibration gates to hold by 0.2 to 0.4 fF more than
@@ -493,6 +537,10 @@ proc sample_cell {} {
 
     # bus zone
     set zone $y
+    lassign $::vcal_rail xr yr
+    rect m5 [expr {$xr-0.8}] $yr [expr {$xr+0.8}] [expr {[zone_y vcal]+0.8}]
+    pad via4 $xr [zone_y vcal] 1.18 1.18
+    pad m4 $xr [zone_y vcal] 1.6 1.6
     track ramp 12.9
     track vbp 6.3
     dict for {name rows} $zone_rows {
@@ -712,7 +760,7 @@ proc mim {side x y} {
 # ARRAY
 proc array_top {} {
     global pitch ncells cell_height zone zone_rows line_y block cell_tracks
-    global vcal_units vcal_side icomp_side reference
+    global icomp_side reference
     cellname create array
     load array
     set x0 $block
@@ -754,31 +802,6 @@ proc array_top {} {
 
     # TERMINATION at the pin end
     termination [expr {$x0 - 17.5}]
-
-    # VCAL DECOUPLING: bottom plates on the vss rail, top plates on m5 rails down to the vcal bus
-    rect m3 1.0 0.5 2.0 [expr {$z+24.5+12.6}]
-    via3 1.5 1.1
-    via3 1.5 [zone_y vss]
-    set columns [list 16.85 45.05]
-    set rows [list [expr {$z-13}] [expr {$z+24.5}]]
-    set n 0
-    foreach yc $rows {
-        foreach xcol $columns {
-            if {$n >= $vcal_units} break
-            set xt [mim $vcal_side $xcol $yc]
-            incr n
-            rect m3 1.5 [expr {$yc-3}] [expr {$xcol-12}] [expr {$yc+3}]
-            for {set dy -9} {$dy <= 9} {incr dy 3} {pad via4 $xt [expr {$yc+$dy}] 1.18 1.18}
-        }
-    }
-    rect m3 [expr {16.85+13}] [expr {$z-16}] [expr {45.05-13}] [expr {$z-10}]
-    rect m3 [expr {16.85+13}] [expr {$z+21.5}] [expr {45.05-13}] [expr {$z+27.5}]
-    foreach xcol $columns {
-        set xt [expr {$xcol - 0.73}]
-        rect m5 [expr {$xt-1.5}] [expr {$z-24}] [expr {$xt+1.5}] [expr {$z+35.5}]
-        pad m4 $xt [zone_y vcal] 1.6 1.6
-        pad via4 $xt [zone_y vcal] 1.18 1.18
-    }
 
     # ICOMP DECOUPLING: top plate on an m5 rail from the icomp bus, bottom plate on the vdd rail
     set yi [expr {$z+24.5+22.5}]

@@ -5,9 +5,9 @@ photodetector, in SKY130. It samples one end of a 50 ohm anode strip into 16 cap
 (2.5 GSa/s), and converts all 16 at once with a shared ramp and one comparator a cell, 8 bits over 0.1
 to 0.6 V (about 2.2 mV a code). At start-up the channel converts an on-chip reference pair, VCAL and
 VCAL/4, through its own cells and trims the ramp current by binary search until the code difference of
-the two lands on its target, so the calibration path's gain is calibrated on chip. The line's gain
-differs from it. With the array extracted with resistance the calibration fails at ff_cold, and at tt
-and ss_hot the line then misses the specification's full-scale error. The input is terminated at the
+the two lands on its target, so the conversion gain is calibrated on chip and offsets common to all
+cells leave it alone. The 16 calibration gates open at once, so each has a bus reservoir and supply
+decap of its own and holds the reference with the line switch's gain. The input is terminated at the
 pin, so the far cell sees the same voltage and bandwidth as the near one.
 
 ## Block diagram
@@ -111,9 +111,10 @@ Figures from the clean-clone .ci/run of 2026-12-21 (commit 41b310d; array and mi
 
 <!-- end of generated table -->
 
-full_scale_error is the model's, and the channel on transistors misses it after its own calibration.
-calibration_done holds with the array extracted with capacitance only, and fails at ff_cold with
-resistance.
+full_scale_error and inl are the model's. On transistors, calibrated_full_scale holds the line's
+full-scale error after an exact calibration, with the array extracted with resistance, and the trim's
+half step comes on top; calibration_done is the closed-loop start-up calibration on the array extracted
+with capacitance only.
 
 ## Curves
 

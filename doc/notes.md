@@ -75,7 +75,9 @@ runs of the named bench.
 - **Numerical scatter in the pedestal bench.** At the default reltol the cells scattered by a few mV
   (sigma 7.8 against 4.9 mV for the same seed). The pedestal deck uses reltol=1e-4.
 - **VCAL bus dip.** All 16 cells releasing together dipped the vcal bus, and calibration converted
-  12 mV lower than the line at tt. The array carries 5 pF of MIM on vcal.
+  12 mV lower than the line at tt (schematic). 5 pF of MIM on vcal at the pin end left 2.2 mV; with
+  resistance in the extraction it did not hold, and each cell now has a reservoir of its own (see
+  the calibration path below).
 - **Half-width NMOS dummies.** They over-cancelled: +12 mV held at 0.1 V and an +18 mV code offset at
   the ramp start (tt), a 4 to 6% slope error after calibration. The NMOS dummy is 0.4 of the switch.
 
@@ -147,8 +149,47 @@ runs of the named bench.
   The channel and power benches list it now. The delay bench, which instantiates the channel, failed
   at every crossing until it drove the two new control pins.
 - **Bus settling.** Against the array's 5 pF of VCAL decoupling and the 16 cells on the bus, the
-  1.1 kohm tap leaves 0.031 LSB of error 32 cycles after each change of level at ss_hot (reference
-  bench, schematic reference, extracted array).
+  1.1 kohm tap left 0.031 LSB of error 32 cycles after each change of level at ss_hot (reference
+  bench, schematic reference, extracted array). With the cells' reservoirs the bus carries about
+  20 pF, and the same tap left 0.43 LSB with units of 0.6 kohm; units of 0.4 kohm (W = 2.85, L = 3)
+  leave 0.034 LSB, at 240 uA from VCAL at ss_hot and 330 uA at ff_cold while calibrating (reference
+  bench, signoff sim of 2026-12-22).
+
+## Calibration path
+
+- **The calibration path's own gain.** With the array extracted with resistance, the 16 calibration
+  gates, released at once onto one bus, held VCAL less VCAL/4 3 % longer than the bus, while the
+  line held its span 2.4 % short (calibration bench, signoff sim at each corner of 2026-12-22). The
+  search trims the ramp on the calibration path, so after an exact calibration the line converted
+  4.99 % low at tt, 4.08 % at ss_hot and 6.31 % at ff_cold, and at ff_cold seven far cells held VCAL/4
+  up to 87 mV below the bus, under the ramp start, and read 0, which the search takes for an extreme
+  code. Cause: every gate's channel charge goes into the bus at the same moment, the far cells reach
+  the bus's 5 pF at the pin end only through its wiring, and they hold the dip, which is deeper at
+  VCAL/4, where the switches carry more charge from a higher source impedance. A line switch opens
+  alone and finds the whole line at its source. Attempts, each on the array extracted with
+  resistance at tt, ss_hot and ff_cold:
+  1. A 1.2 pF MIM reservoir in each cell on the bus. Runs of a single cell with the bus emulated
+     (outside the project) had shown that 1 to 1.5 pF at the gate's source, whatever the resistance
+     behind it, holds the calibration span within 0.4 % of the line's at the three corners. The
+     gradient along the row went, but the calibration span came out 0.9 to 1.2 % short of the line's:
+     the 16 drivers that switch at once slowed on their shared supply wiring (gate fall 44 ps against
+     the line driver's 34 ps at tt).
+  2. Supply decap under the reservoir, 3.2 pF of nfet gate at L = 1 um: within 0.25 % at the three
+     corners, but its 96 fingers a cell added 1728 devices to the extracted array, which every long
+     bench simulates.
+  3. Fewer, longer fingers: four devices of W = 20 um and L = 5 um a cell (3.4 pF) gave 0.11 % at tt.
+  4. A MIM keeps 1.34 um from unrelated met3, which the tracks between the calibration half and the
+     zone did not leave (DRC), so the reservoir moved below the calibration half, where only the
+     supply tracks cross on met3, with a met5 rail up to the bus. With 1.2 pF the line converted
+     0.47, 0.46 and 0.43 % high after an exact calibration; with 1.0 pF and 2.9 pF of decap 0.39, 0.41
+     and 0.27 %, with VCAL/4 held at 0.132 V or more in every cell (calibration bench, codes). Kept.
+  The 5 pF at the pin end went, the array grew from 169.7 to 209.1 um in height, and the divider's
+  units were cut for the bus's settling (calibration reference, above).
+- **The model's calibration path.** The model sampled the bus with the line's gain and pedestal. The
+  characterisation now opens the calibration gates on VCAL and VCAL/4 as the sequencer does and gives
+  each cell a calibration gain and pedestal of its own, against the bus levels of the reference
+  model. With capacitance only, the calibration path holds its span 0.5 % shorter than the line at
+  tt (model bench, signoff sim of 2026-12-22, reservoir of 1.2 pF).
 
 ## Channel bench
 
