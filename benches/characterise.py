@@ -38,6 +38,8 @@ PARAMETER_NAMES = {
     "sampler_aperture": "sampler_aperture_s",           # switch gate at VDD/2 to the instant that the held level
                                                         # of a 250 MHz sine stands for
     "sampler_feedthrough": "sampler_feedthrough_{cell}",  # held level change over the pin's while holding
+    "calibration_gain": "calibration_gain_{cell}",      # held = gain * bus + pedestal through the calibration gates,
+    "calibration_pedestal": "calibration_pedestal_v_{cell}",  # against the model's bus levels
     "comparator_offset": "comparator_offset_v_at_{level}",  # static trip, ramp less held, at held levels
     "comparator_delay": "comparator_delay_s_at_{level}",    # ramp crossing the trip level to COMP at VDD/2
     "ramp_load": "comparator_ramp_load_f",              # ramp-side capacitance added when a comparator fires
@@ -469,6 +471,29 @@ alter @vcal_logic[pwl] = [ 0 {vdd} 1 {vdd} ]
 tran 0.5n {read + 1e-9:.4e}
 meas tran quarter_read find v(bus) at={read:.4e}
 """
+
+    # CALIBRATION PATH
+    # The cells sample VCAL and then VCAL/4 through the calibration gates, which all open at once as at the end of
+    # the sequencer's settling, with the ramp at VRAMP0. Each level stands for 64 cycles with the gates closed, and
+    # the held levels are read once the gates have opened.
+    full_open = 20e-9
+    quarter_set = full_open + 20e-9
+    quarter_open = quarter_set + 64 * PERIOD
+    read_after = 10e-9
+    gates = " ".join(f"{time:.4e} {level}" for time, level in (
+        (0, vdd), (full_open, vdd), (full_open + 100e-12, 0), (quarter_set, 0), (quarter_set + 100e-12, vdd),
+        (quarter_open, vdd), (quarter_open + 100e-12, 0)))
+    deck += f"""
+* CALIBRATION PATH
+alter @vref_low_logic[pwl] = [ 0 0 {quarter_set:.4e} 0 {quarter_set + 100e-12:.4e} {vdd} ]
+alter @vcal_logic[pwl] = [ {gates} ]
+save v(bus) {" ".join(f"v({node})" for node in holds)}
+tran 0.2n {quarter_open + read_after + 2e-9:.4e} 0 {2e-9:.4e}
+meas tran bus_full find v(bus) at={full_open - 1e-9:.4e}
+meas tran bus_quarter find v(bus) at={quarter_open - 1e-9:.4e}
+{chr(10).join(f"meas tran gated_full_{k} find v({node}) at={full_open + read_after:.4e}" for k, node in enumerate(holds))}
+{chr(10).join(f"meas tran gated_quarter_{k} find v({node}) at={quarter_open + read_after:.4e}" for k, node in enumerate(holds))}
+"""
     deck += ".endc\n.end\n"
     output = run_deck("array", deck)
 
@@ -479,6 +504,7 @@ meas tran quarter_read find v(bus) at={read:.4e}
         names += [f"{kind}_{index}_{k}" for kind in ("tracked", "static", "held", "coupled", "trip")
                   for k in range(CELLS)]
     names += ["quarter", "quarter_read"] + [f"cell_phase_{k}" for k in range(CELLS)]
+    names += ["bus_full", "bus_quarter"] + [f"gated_{level}_{k}" for level in ("full", "quarter") for k in range(CELLS)]
     names += [f"{kind}_{k}" for kind in ("gate_fall", "sine_held", "sine_pin") for k in range(CELLS)]
     names += ["sine_pin_end"] + [f"{kind}_{index}" for kind in ("held_pin", "fed_pin") for index in range(len(LEVELS))]
     names += [f"fed_{index}_{k}" for index in range(len(LEVELS)) for k in range(CELLS)]
@@ -496,7 +522,9 @@ meas tran quarter_read find v(bus) at={read:.4e}
                "gate_falls": np.array([found[f"gate_fall_{k}"] for k in range(CELLS)]),
                "sine_held": np.array([found[f"sine_held_{k}"] for k in range(CELLS)]),
                "sine_pin": np.array([found[f"sine_pin_{k}"] for k in range(CELLS)]),
-               "sine_pin_end": found["sine_pin_end"]}
+               "sine_pin_end": found["sine_pin_end"],
+               "gated": {name: np.array([found[f"gated_{name}_{k}"] for k in range(CELLS)]) for name in ("full", "quarter")},
+               "bus": {name: found[f"bus_{name}"] for name in ("full", "quarter")}}
     if np.any(~np.isfinite(results["cell_poles"])) or np.any(results["cell_poles"] <= 0):
         raise CharacterisationError("a cell's phase at 250 MHz gave no pole: see array.log")
     for index, level in enumerate(LEVELS):
@@ -697,6 +725,22 @@ def characterise():
     cell_pedestals += offsets[MIDDLE] - np.mean(offsets[MIDDLE])
     bow = pedestal_curvature * np.max(np.abs(distance)) ** 2
 
+    # CALIBRATION PATH
+    # All 16 gates open at once onto the bus, so the cells hold it with a gain and pedestal of their own. Both are
+    # taken against the bus levels that the model's reference gives, so what lies between them and the held levels
+    # on transistors, the VCAL pin's drop included, stays in them.
+    model_bus = {"full": VCAL, "quarter": array["reference_ratio"] * VCAL + array["reference_error"]}
+    gated = {name: (array["gated"][name] - share * VRAMP0) / (1 - share) for name in model_bus}
+    calibration_gain = (gated["full"] - gated["quarter"]) / (model_bus["full"] - model_bus["quarter"])
+    calibration_pedestal = gated["full"] - calibration_gain * model_bus["full"] + offsets[MIDDLE] - \
+        np.mean(offsets[MIDDLE])
+
+    def line_held(level):
+        return gain * level + pedestal_slope * (level - MIDDLE) + pedestal_curvature * (level - MIDDLE) ** 2
+
+    line_span = line_held(model_bus["full"]) - line_held(model_bus["quarter"])
+    calibration_span = calibration_gain * (model_bus["full"] - model_bus["quarter"])
+
     parameters = {
         "clock_period": PERIOD,
         "vcal": VCAL,
@@ -716,6 +760,8 @@ def characterise():
         "sampler_pole": [float(pole) for pole in array["cell_poles"]],
         "sampler_aperture": aperture,
         "sampler_feedthrough": [float(item) for item in fed / (1 - share)],
+        "calibration_gain": [float(item) for item in calibration_gain],
+        "calibration_pedestal": [float(item) for item in calibration_pedestal],
         "comparator_offset": at_held_levels(offsets),
         "comparator_delay": at_held_levels(delays),
         "ramp_load": float(np.mean(list(load_change.values()))),
@@ -744,6 +790,8 @@ def characterise():
         "aperture_residual_mv": 1e3 * float(np.sqrt(np.mean(aperture_residual ** 2))),
         "feedthrough_pct": 100 * float(np.mean(fed)),
         "feedthrough_spread_pct": 100 * float(np.ptp(fed)),
+        "calibration_against_line_pct": 100 * (float(np.mean(calibration_span) / np.mean(line_span)) - 1),
+        "calibration_held_quarter_min_v": float(np.min(array["gated"]["quarter"])),
         "ramp_load_0p1_ff": load_change[0.1] * 1e15,
         "ramp_load_0p6_ff": load_change[0.6] * 1e15,
     }

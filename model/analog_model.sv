@@ -23,7 +23,8 @@ package analog_model;
         return 1'b1;
     for (int k = 0; k < 16; k++)
       if (name == $sformatf("sampler_gain_%0d", k) || name == $sformatf("sampler_pedestal_v_%0d", k) ||
-          name == $sformatf("sampler_pole_hz_%0d", k) || name == $sformatf("sampler_feedthrough_%0d", k))
+          name == $sformatf("sampler_pole_hz_%0d", k) || name == $sformatf("sampler_feedthrough_%0d", k) ||
+          name == $sformatf("calibration_gain_%0d", k) || name == $sformatf("calibration_pedestal_v_%0d", k))
         return 1'b1;
     return 1'b0;
   endfunction

@@ -1,4 +1,4 @@
-// Sample cell: tracks the line or the calibration bus through one pole, and holds with its gain and pedestal.
+// Sample cell: tracks the line through one pole or the calibration bus, and holds each with its own gain.
 `timescale 1ns/1ps
 
 module sampler #(
@@ -21,6 +21,8 @@ module sampler #(
   real          tau;
   real          aperture;            // switch open against the tap's fall, s
   real          feedthrough;         // held level change over the pin's while holding
+  real          calibration_gain;    // held level per volt of the bus
+  real          calibration_pedestal;
   real          held_level = 0.0;    // at the hold
   real          pin_held = 0.0;      // pin at the hold
   real          node = 0.0;          // capacitor, followed through the pole while tracking
@@ -33,6 +35,7 @@ module sampler #(
   logic [63:0]  bus_seen = '0;
   real          bus_level = 0.0;
   logic         tracking = 1'b0;
+  logic         from_bus = 1'b0;     // the source that the cell tracks or last tracked
   real          last_change = 0.0;
   logic         settled = 1'b0;      // toggles to publish the settled level
 
@@ -50,6 +53,8 @@ module sampler #(
     aperture = given("sampler_aperture_s") ? parameter_value("sampler_aperture_s") : 0.0;
     feedthrough = given($sformatf("sampler_feedthrough_%0d", INDEX)) ?
                   parameter_value($sformatf("sampler_feedthrough_%0d", INDEX)) : 0.0;
+    calibration_gain     = parameter_value($sformatf("calibration_gain_%0d", INDEX));
+    calibration_pedestal = parameter_value($sformatf("calibration_pedestal_v_%0d", INDEX));
     for (int i = 0; i < 5; i++) begin
       source[i]    = 0.0;
       vin_terms[i] = 0.0;
@@ -88,10 +93,11 @@ module sampler #(
   endfunction
 
   // TRACK AND HOLD
-  // At a hold the level is the one tracked an aperture away from the tap's fall, through the source that stood
-  // at the fall; a source change inside the aperture is not seen. While the cell holds, its level follows the
-  // pin's travel since the hold by the feedthrough, at each change of VIN: a sine on VIN during the hold is seen
-  // only where VIN changes.
+  // At a hold from the line the level is the one tracked an aperture away from the tap's fall, through the source
+  // that stood at the fall; a source change inside the aperture is not seen. The bus is a settled DC level when
+  // the calibration gates open, so a hold from it takes the bus through the calibration gain and pedestal. While
+  // the cell holds, its level follows the pin's travel since the hold by the feedthrough, at each change of VIN:
+  // a sine on VIN during the hold is seen only where VIN changes.
   always @(track_line or track_bus or vin or bus or settled) begin
     real time_s;
     real opened;
@@ -120,12 +126,14 @@ module sampler #(
     source_time = track_bus ? time_s : vin_time;
 
     if (tracking && !(track_line || track_bus)) begin
-      node       = held(opened);
+      node       = from_bus ? calibration_gain * bus_level + calibration_pedestal : held(opened);
       held_level = node;
       pin_held   = pin_opened;
     end else if (!(track_line || track_bus))
       node = held_level + feedthrough * (pin_at(time_s) - pin_held);
     tracking    = track_line || track_bus;
+    if (tracking)
+      from_bus = track_bus;
     level       = $realtobits(node);
     last_change = time_s;
   end

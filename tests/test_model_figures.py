@@ -247,3 +247,45 @@ def test_a_feedthrough_for_no_cell_fails(compiled):
     lines = (CASES / "model_parameters_tt.txt").read_text().splitlines()
     with pytest.raises(ModelError):
         level_codes(compiled, lines + ["sampler_feedthrough_16 0.01"], "feed_16", LEVELS_EVENT)
+
+
+# CALIBRATION PATH
+# The search puts the calibration path's span on SPAN, so a calibration path that holds its span 5 % short trims
+# the ramp about 5 % shallower (two steps of 2.3 % at trim 14), and the line's span over 0.1 to 0.6 V, about 227
+# codes, grows by about 11 codes.
+def calibration_scaled(lines, factor):
+    values = {line.split()[0]: float(line.split()[1]) for line in lines if line.strip() and not line.startswith("#")}
+    scaled = []
+    for line in lines:
+        name = line.split()[0] if line.strip() else ""
+        if name.startswith("calibration_gain_"):
+            scaled.append(f"{name} {values[name] * factor:.9g}")
+        elif name.startswith("calibration_pedestal_v_"):
+            cell = name.rsplit("_", 1)[1]
+            # the held VCAL stays where it was
+            gain = values[f"calibration_gain_{cell}"]
+            scaled.append(f"{name} {values[name] + gain * (1 - factor) * values['vcal_v']:.9g}")
+        else:
+            scaled.append(line)
+    return scaled
+
+
+def test_a_short_calibration_span_trims_a_shallower_ramp_and_widens_the_line(compiled):
+    lines = (CASES / "model_parameters_tt.txt").read_text().splitlines()
+    stimulus = ["dc 0.1", "dc 0.6"]
+    runs = {}
+    for name, factor in (("as_line", 1.0), ("short", 0.95)):
+        parameters = compiled.parent / f"calibration_{name}.txt"
+        parameters.write_text("".join(line + "\n" for line in calibration_scaled(lines, factor)))
+        runs[name] = run_model(compiled, parameters, stimulus, f"calibration_{name}")
+    assert 1 <= runs["as_line"].trim - runs["short"].trim <= 3
+    widening = np.mean(runs["short"].codes[1] - runs["short"].codes[0]) - \
+        np.mean(runs["as_line"].codes[1] - runs["as_line"].codes[0])
+    assert 6 <= widening <= 16
+
+
+def test_a_cell_without_its_calibration_gain_fails(compiled):
+    lines = [line for line in (CASES / "model_parameters_tt.txt").read_text().splitlines()
+             if not line.startswith("calibration_gain_7 ")]
+    with pytest.raises(ModelError):
+        sine_codes(compiled, lines, "no_calibration_gain")

@@ -8,7 +8,7 @@ trim one step off) are taken on it. Real values cross module boundaries as 64-bi
 
 | Module | File | Equation |
 |---|---|---|
-| sampler | sampler.sv | the capacitor follows gain times VIN (or the calibration bus) through one pole while its tap or the calibration gate is high; at the hold it keeps the level of one aperture after the tap's fall plus a pedestal that depends on the level, and then follows VIN's later travel by its feedthrough |
+| sampler | sampler.sv | the capacitor follows gain times VIN through one pole while its tap is high, and at the hold keeps the level of one aperture after the tap's fall plus a pedestal that depends on the level; it follows the calibration bus while the calibration gate is high, and holds the calibration gain times the bus plus the calibration pedestal when the gate opens; once held, it follows VIN's later travel by its feedthrough |
 | ramp | ramp.sv | C dV/dt = I (1 + curvature t / 256 T), with I from N0 units and the five trim bits and C grown by each tripped comparator; reset to 0 V, then to VRAMP0 plus the reset error, and released when both switches open |
 | comparator | comparator.sv | trips when the ramp passes the held level plus an offset, and raises COMP one delay later; offset and delay are quadratic in the level through their values at 0.1, 0.35 and 0.6 V |
 | reference | reference.sv | VCAL on the bus, or ratio times VCAL plus the bus error while the divider is on and selected |
@@ -53,6 +53,8 @@ with an error, and each cell needs its own pole or the common one. `k` runs from
 | sampler_pole_hz | Hz | the pole of every cell that has no pole of its own |
 | sampler_aperture_s | s | the instant whose tracked level a cell holds, after its switch gate crosses half the supply (negative: before), from the held levels of a 250 MHz sine; 0 if not given |
 | sampler_feedthrough_k | | cell k's held level change over the pin's while it holds, from a 0.1 V step of the pin; 0 if not given |
+| calibration_gain_k | | cell k's held level per volt of the bus, through the calibration gates, against the bus levels that the reference model gives |
+| calibration_pedestal_v_k | V | cell k's held level through the calibration gates minus calibration_gain_k times the bus |
 | comparator_offset_v_at_0p1, _0p35, _0p6 | V | trip level minus held level, at held levels of 0.1, 0.35 and 0.6 V |
 | comparator_delay_s_at_0p1, _0p35, _0p6 | s | the ramp's crossing of the trip level to COMP at the logic, at the same levels |
 | comparator_ramp_load_f | F | ramp-side capacitance that one comparator adds when it trips |
@@ -64,8 +66,12 @@ A cell samples after the cells before it have left the line, so its pole is its 
 cell instead, and a cell's own pole takes precedence over it.
 
 The held level of cell k at a DC input v is then gain_k v + pedestal_k + slope (v - 0.35) + curvature
-(v - 0.35)^2. The model samples the bus with the line's gain and pedestal. The transistors do not, so
-the model's full-scale error is not the channel's.
+(v - 0.35)^2. Through the calibration gates it is calibration_gain_k b + calibration_pedestal_v_k at a bus
+level b, a path of its own: all 16 gates open at once onto the bus, while each line switch opens alone. Both
+are taken from the held levels of VCAL and VCAL/4 on transistors against the bus that the reference model
+gives, so the VCAL pin's drop under the divider's current is part of them. On the extracted array at tt the
+calibration path holds its span 0.5 % shorter than the line (characterisation in the model bench, signoff
+sim of 2026-12-22).
 
 The switch opens 11 ps before its gate crosses half the supply at tt (14 ps at ss_hot, 9 ps at ff_cold),
 so a cell holds the level that it tracked one aperture from its tap's fall. The tracked level comes from
