@@ -50,7 +50,9 @@ comparator_ramp_load_f 4.5e-15
 reference_ratio 0.25
 reference_bus_error_v 0.0002
 """ + "".join(f"sampler_gain_{k} {0.998 - 0.0001 * k:.4f}\n" for k in range(16)) \
-  + "".join(f"sampler_pedestal_v_{k} {-0.018 + 0.002 * ((7 * k) % 5 - 2):.3f}\n" for k in range(16))
+  + "".join(f"sampler_pedestal_v_{k} {-0.018 + 0.002 * ((7 * k) % 5 - 2):.3f}\n" for k in range(16)) \
+  + "".join(f"calibration_gain_{k} {0.998 - 0.0001 * k:.4f}\n" for k in range(16)) \
+  + "".join(f"calibration_pedestal_v_{k} {-0.018 + 0.002 * ((7 * k) % 5 - 2):.3f}\n" for k in range(16))
 
 
 class BenchError(RuntimeError):

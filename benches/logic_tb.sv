@@ -78,6 +78,10 @@ module logic_tb;
   real pedestal_curvature;
   real gain_set [16];
   real pedestal_set [16];
+  real nominal_calibration_gain [16];
+  real nominal_calibration_pedestal [16];
+  real calibration_gain_set [16];
+  real calibration_pedestal_set [16];
   real delay_set [16];          // a cell's comparator delay when positive, the model's otherwise
   real nominal_gain [16];
   real nominal_pedestal [16];
@@ -111,6 +115,10 @@ module logic_tb;
       nominal_pedestal[k] = parameter_value($sformatf("sampler_pedestal_v_%0d", k));
       gain_set[k]         = nominal_gain[k];
       pedestal_set[k]     = nominal_pedestal[k];
+      nominal_calibration_gain[k]     = parameter_value($sformatf("calibration_gain_%0d", k));
+      nominal_calibration_pedestal[k] = parameter_value($sformatf("calibration_pedestal_v_%0d", k));
+      calibration_gain_set[k]         = nominal_calibration_gain[k];
+      calibration_pedestal_set[k]     = nominal_calibration_pedestal[k];
       delay_set[k]        = 0.0;
       held[k]             = 0.0;
     end
@@ -133,6 +141,8 @@ module logic_tb;
     always @(cells_changed) begin
       model.cells[k].cell_sampler.gain     = gain_set[k];
       model.cells[k].cell_sampler.pedestal = pedestal_set[k];
+      model.cells[k].cell_sampler.calibration_gain     = calibration_gain_set[k];
+      model.cells[k].cell_sampler.calibration_pedestal = calibration_pedestal_set[k];
       for (int i = 0; i < 3; i++)
         model.cells[k].cell_comparator.delay[i] = delay_set[k] > 0.0 ? delay_set[k] : delay[i];
     end
@@ -203,11 +213,16 @@ module logic_tb;
     return low ? ratio * vcal + bus_error : vcal;
   endfunction
 
+  // A cell holds the bus through its calibration gate with a gain and pedestal of its own.
+  function real bus_held(input int k, input bit low);
+    return calibration_gain_set[k] * bus_level(low) + calibration_pedestal_set[k];
+  endfunction
+
   function int predicted_sum(input int trim_value, input bit low);
     int total;
     total = 0;
     for (int k = 0; k < 16; k++)
-      total += predicted_code(k, held_level(k, bus_level(low)), ramp_slope(trim_value));
+      total += predicted_code(k, bus_held(k, low), ramp_slope(trim_value));
     return total;
   endfunction
 
@@ -219,7 +234,7 @@ module logic_tb;
     int value;
     for (int level = 0; level < 2; level++)
       for (int k = 0; k < 16; k++) begin
-        value = predicted_code(k, held_level(k, bus_level(level[0])), ramp_slope(trim_value));
+        value = predicted_code(k, bus_held(k, level[0]), ramp_slope(trim_value));
         if (value == 0 || value == 255)
           return 1'b1;
       end
@@ -230,8 +245,8 @@ module logic_tb;
     real total;
     total = 0.0;
     for (int k = 0; k < 16; k++)
-      total += firing(held_level(k, bus_level(1'b0)), slope, cell_delay(k, held_level(k, bus_level(1'b0))))
-               - firing(held_level(k, bus_level(1'b1)), slope, cell_delay(k, held_level(k, bus_level(1'b1))));
+      total += firing(bus_held(k, 1'b0), slope, cell_delay(k, bus_held(k, 1'b0)))
+               - firing(bus_held(k, 1'b1), slope, cell_delay(k, bus_held(k, 1'b1)));
     return total;
   endfunction
 
@@ -908,8 +923,10 @@ module logic_tb;
 
     // With equal cells every difference is a multiple of 16, so a span halfway between two trims is a tie.
     for (int k = 0; k < 16; k++) begin
-      gain_set[k]     = 1.0;
-      pedestal_set[k] = -0.018;
+      gain_set[k]                 = 1.0;
+      pedestal_set[k]             = -0.018;
+      calibration_gain_set[k]     = 1.0;
+      calibration_pedestal_set[k] = -0.018;
     end
     scale_ramp(1.0);
     tie_trim = -1;
@@ -925,8 +942,10 @@ module logic_tb;
     check_calibration("calibration_tie_goes_to_lower_trim", tie_trim, 1'b1, tie_trim >= 0);
     span = 12'(SPAN);
     for (int k = 0; k < 16; k++) begin
-      gain_set[k]     = nominal_gain[k];
-      pedestal_set[k] = nominal_pedestal[k];
+      gain_set[k]                 = nominal_gain[k];
+      pedestal_set[k]             = nominal_pedestal[k];
+      calibration_gain_set[k]     = nominal_calibration_gain[k];
+      calibration_pedestal_set[k] = nominal_calibration_pedestal[k];
     end
     check_calibration("calibration_nominal_again", -1, 1'b1, 1'b1);
 
