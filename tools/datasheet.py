@@ -9,6 +9,7 @@ END = "<!-- end of generated table -->"
 # Where each bench's figure comes from. A bench that holds the array simulates its layout, extracted.
 VIEWS = {
     "channel": "extracted array, other blocks schematic",
+    "calibration": "array extracted with resistance, other blocks schematic",
     "power": "extracted array, other blocks schematic; logic from OpenSTA on the routed netlist",
     "bandwidth": "extracted array",
     "noise": "extracted array, schematic bias and ramp",

@@ -111,8 +111,8 @@ extracted array, two-point calibration to trim 14; 0.46 LSB rms):
 
 ![250 MHz capture at tt](doc/capture_tt.png)
 
-The drawn array (`layout/array.tcl`, 494.5 by 169.7 um, 16 cells between two end dummies, R_TERM at
-the pin end):
+The drawn array (`layout/array.tcl`, 494.5 by 209.1 um, 16 cells between two end dummies, R_TERM at
+the pin end; the two large MIMs in each cell are its calibration bus reservoir, over the supply decap):
 
 ![array layout](doc/array_layout.png)
 
@@ -157,8 +157,9 @@ Two commands, from the project's root:
 describes it). It judges every row of the specification's table over the corners. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`, which CI prints. There are three configurations, run at the same time:
-`signoff/array.toml` judges the drawn array alone (DRC, LVS, extraction with resistance, its two rows
-and its layout fault); `signoff/yellow_ramp.toml` judges the channel, with the array extracted with
+`signoff/array.toml` judges the drawn array (DRC, LVS, extraction with resistance, its layout fault,
+the far cell's bandwidth and DC gain, and the calibration path against the line, converted on the
+channel's analog blocks around the array); `signoff/yellow_ramp.toml` judges the channel, with the array extracted with
 capacitance only; and `signoff/channel_mismatch.toml` holds the capture under mismatch, whose long runs
 would otherwise start last. All three must end PASS or OPEN.
 
