@@ -4,7 +4,7 @@
 * where its resistance scales the tap by R/(4R + Ron) instead of adding to the lower unit (0.15 % against
 * 0.6 %); the search sees the tap's ratio, not its absolute level.
 xenable vcal ref_on top vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 12 ohm at ss_hot, 0.55 V
-xunit3 top upper vss sky130_fd_pr__res_high_po w=2.85 l=3   $ 0.4 kohm: the tap settles the 25 pF bus within 32 cycles at ss_hot
+xunit3 top upper vss sky130_fd_pr__res_high_po w=2.85 l=3   $ 0.4 kohm: the tap settles the cells' 20 pF of reservoir within 32 cycles at ss_hot
 xunit2 upper middle vss sky130_fd_pr__res_high_po w=2.85 l=3
 xunit1 middle quarter vss sky130_fd_pr__res_high_po w=2.85 l=3
 xunit0 quarter vss vss sky130_fd_pr__res_high_po w=2.85 l=3

@@ -214,9 +214,9 @@ run that the README records unless the entry names another run.
        and the slope ends up to 2.8 % low.
      - The level switches at the finish of the preceding conversion, with the calibration gates
        closed at the same edge, and the cells and bus settle for at least 32 cycles (39 in the
-       logic as built); four 1.5 kohm units give a 1.1 kohm tap, 70 uA from VCAL; SPAN is given to
-       1/16 of a code.
-     - Row ``reference_settling`` at ss_hot: 0.031 LSB against 0.1 LSB (reference bench, array on the
+       logic as built); four units of about 0.4 kohm give the tap that settles the cells' bus
+       reservoirs, 240 uA from VCAL at ss_hot; SPAN is given to 1/16 of a code.
+     - Row ``reference_settling`` at ss_hot: 0.007 LSB against 0.1 LSB (reference bench, array on the
        bus). The logic bench checks 32 cycles of closed gates on a steady bus before each calibration
        conversion. The channel bench prints the trim found on transistors.
    * - W2

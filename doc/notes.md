@@ -188,8 +188,13 @@ runs of the named bench.
 - **The model's calibration path.** The model sampled the bus with the line's gain and pedestal. The
   characterisation now opens the calibration gates on VCAL and VCAL/4 as the sequencer does and gives
   each cell a calibration gain and pedestal of its own, against the bus levels of the reference
-  model. With capacitance only, the calibration path holds its span 0.5 % shorter than the line at
-  tt (model bench, signoff sim of 2026-12-22, reservoir of 1.2 pF).
+  model. With capacitance only, the calibration path holds its span 0.12 to 0.56 % shorter than the
+  line over the corners (model bench, clean-clone `.ci/run` of 2026-12-22 at commit 05f89ec). The
+  logic bench, which runs the model with parameters of its own, stopped at time 0 until it gave them.
+- **Side effects.** In the same run the far-cell bandwidth fell from 1224 to 1154 MHz at ss_hot with
+  capacitance only (1168 to 1101 MHz with resistance), and the typical capture's residual rose from
+  0.46 to 0.58 LSB; the fitted amplitude, which had read 5.75 % low at ff_cold, read 1.98 to 2.78 %
+  low, and the model's INL at ss_cold fell from 1.055 to 0.903 LSB.
 
 ## Channel bench
 
@@ -499,4 +504,9 @@ at tt. Attempts, in order:
 - **Power bench left on the old ports.** The same run failed on `supply_current`: the power bench's
   gate-level run of the logic still drove the two vectors that the logic had before its ports were
   named, so no conversion started. The netlist writer and the testbench now use the named ports.
-
+- **The calibration bench.** The array's configuration gained the calibration bench, four conversions
+  on the analog channel with the array extracted with resistance at each of its corners. The whole
+  `.ci/run` at commit 05f89ec took 36.2 minutes of wall time and 203 CPU-minutes with nothing else
+  running; the array's configuration took 31 minutes, most of it that bench, the channel's 36 and the
+  capture under mismatch 18, all three at once. The closed loop of the whole start-up calibration on
+  that netlist would take about 10 us of transient a corner, so the bench converts at one trim.

@@ -69,9 +69,9 @@ The held level of cell k at a DC input v is then gain_k v + pedestal_k + slope (
 (v - 0.35)^2. Through the calibration gates it is calibration_gain_k b + calibration_pedestal_v_k at a bus
 level b, a path of its own: all 16 gates open at once onto the bus, while each line switch opens alone. Both
 are taken from the held levels of VCAL and VCAL/4 on transistors against the bus that the reference model
-gives, so the VCAL pin's drop under the divider's current is part of them. On the extracted array at tt the
-calibration path holds its span 0.5 % shorter than the line (characterisation in the model bench, signoff
-sim of 2026-12-22).
+gives, so the VCAL pin's drop under the divider's current is part of them. On the array extracted with
+capacitance only, the calibration path holds its span 0.12 to 0.56 % shorter than the line over the corners
+(characterisation in the model bench, clean-clone CI run of 2026-12-22 at commit 05f89ec).
 
 The switch opens 11 ps before its gate crosses half the supply at tt (14 ps at ss_hot, 9 ps at ff_cold),
 so a cell holds the level that it tracked one aperture from its tap's fall. The tracked level comes from
