@@ -487,10 +487,8 @@ meas tran quarter_read find v(bus) at={read:.4e}
 * CALIBRATION PATH
 alter @vref_low_logic[pwl] = [ 0 0 {quarter_set:.4e} 0 {quarter_set + 100e-12:.4e} {vdd} ]
 alter @vcal_logic[pwl] = [ {gates} ]
-save v(bus) {" ".join(f"v({node})" for node in holds)}
+save {" ".join(f"v({node})" for node in holds)}
 tran 0.2n {quarter_open + read_after + 2e-9:.4e} 0 {2e-9:.4e}
-meas tran bus_full find v(bus) at={full_open - 1e-9:.4e}
-meas tran bus_quarter find v(bus) at={quarter_open - 1e-9:.4e}
 {chr(10).join(f"meas tran gated_full_{k} find v({node}) at={full_open + read_after:.4e}" for k, node in enumerate(holds))}
 {chr(10).join(f"meas tran gated_quarter_{k} find v({node}) at={quarter_open + read_after:.4e}" for k, node in enumerate(holds))}
 """
@@ -504,7 +502,7 @@ meas tran bus_quarter find v(bus) at={quarter_open - 1e-9:.4e}
         names += [f"{kind}_{index}_{k}" for kind in ("tracked", "static", "held", "coupled", "trip")
                   for k in range(CELLS)]
     names += ["quarter", "quarter_read"] + [f"cell_phase_{k}" for k in range(CELLS)]
-    names += ["bus_full", "bus_quarter"] + [f"gated_{level}_{k}" for level in ("full", "quarter") for k in range(CELLS)]
+    names += [f"gated_{level}_{k}" for level in ("full", "quarter") for k in range(CELLS)]
     names += [f"{kind}_{k}" for kind in ("gate_fall", "sine_held", "sine_pin") for k in range(CELLS)]
     names += ["sine_pin_end"] + [f"{kind}_{index}" for kind in ("held_pin", "fed_pin") for index in range(len(LEVELS))]
     names += [f"fed_{index}_{k}" for index in range(len(LEVELS)) for k in range(CELLS)]
@@ -523,8 +521,7 @@ meas tran bus_quarter find v(bus) at={quarter_open - 1e-9:.4e}
                "sine_held": np.array([found[f"sine_held_{k}"] for k in range(CELLS)]),
                "sine_pin": np.array([found[f"sine_pin_{k}"] for k in range(CELLS)]),
                "sine_pin_end": found["sine_pin_end"],
-               "gated": {name: np.array([found[f"gated_{name}_{k}"] for k in range(CELLS)]) for name in ("full", "quarter")},
-               "bus": {name: found[f"bus_{name}"] for name in ("full", "quarter")}}
+               "gated": {name: np.array([found[f"gated_{name}_{k}"] for k in range(CELLS)]) for name in ("full", "quarter")}}
     if np.any(~np.isfinite(results["cell_poles"])) or np.any(results["cell_poles"] <= 0):
         raise CharacterisationError("a cell's phase at 250 MHz gave no pole: see array.log")
     for index, level in enumerate(LEVELS):
